@@ -8,9 +8,9 @@ XMNI IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=4u
 XMN1 VBP IBIAS VSS VSS sg13_hv_nmos w=10u l=4u
 XMPD VBP VBP VDD VDD sg13_hv_pmos w=40u l=4u ng=2
 
-* VBN, a 1/13.5 replica of a sink with its degeneration scaled up (6.75 kOhm)
+* VBN, a 1/27 replica of a sink with its degeneration scaled up (6.75 kOhm)
 XMPN VBN VBP VDD VDD sg13_hv_pmos w=40u l=4u ng=2
-XMNR VBN VBN SNR VSS sg13_hv_nmos w=160u l=2.8u ng=8
+XMNR VBN VBN SNR VSS sg13_hv_nmos w=320u l=2.8u ng=16
 XRNR SNR VSS VSS rppd w=4u l=103.9u b=0
 
 * VBNC, a cascode-density diode over a triode NMOS gated from VBNC
