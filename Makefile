@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists crossings
+.PHONY: all proof test deps netlists crossings xa-sweep
 
 all: test
 
@@ -38,3 +38,9 @@ crossings: deps netlists
 			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner | head -n 1 || exit 1; \
 		done; \
 	done
+
+# gain error against the level of XA at the fast, hot corner, outside CI
+xa-sweep: deps netlists
+	$(SIGNOFF) sim tools/xa_sweep.toml xa_sweep --corner ff_3v6_125 --out build/xa_sweep
+	@grep -E '^(shift|xa_mv|t1_margin_mv|sink_margin_mv|error_pct) =' \
+		build/xa_sweep/spec/xa_sweep/ff_3v6_125/run.log | paste - - - - -
