@@ -346,6 +346,50 @@ def swing_floor(vin, vout, nominal, within, upto):
     return candidates.min()
 
 
+# cmdepth: how far below ground the inputs keep the gain
+
+def cm_depth(vcm, vin_pos, vout_pos, vin_neg, vout_neg, nominal, within, level):
+    vcm = _real("vcm", vcm, minimum=3)
+    vin_pos, vout_pos, vin_neg, vout_neg = (
+        _real(name, values, minimum=3) for name, values in
+        (("vin_pos", vin_pos), ("vout_pos", vout_pos), ("vin_neg", vin_neg), ("vout_neg", vout_neg)))
+    _same_length(vcm=vcm, vin_pos=vin_pos, vout_pos=vout_pos, vin_neg=vin_neg, vout_neg=vout_neg)
+    if nominal == 0 or not math.isfinite(nominal):
+        raise MeasureError(f"nominal gain must be finite and nonzero, got {nominal}")
+    _positive("within", within)
+
+    # Sweep down from 0 V
+    if not np.all(np.diff(vcm) < 0):
+        raise MeasureError("vcm does not fall at every step")
+    if abs(vcm[0]) > 1e-3 * (vcm[0] - vcm[1]):
+        raise MeasureError(f"the sweep starts at {vcm[0]:.4g} V, not at 0 V")
+    if vcm[-1] > level:
+        raise MeasureError(f"the sweep stops at {vcm[-1]:.4g} V, above {level:.4g} V")
+
+    # Incremental gain
+    step = vin_pos - vin_neg
+    if np.any(step <= 0):
+        raise MeasureError("vin_pos is not above vin_neg at every common mode")
+    gain = (vout_pos - vout_neg) / step
+    lower, upper = sorted(nominal * (1.0 + sign * within / 100.0) for sign in (-1, 1))
+    outside = np.flatnonzero((gain < lower) | (gain > upper))
+    if outside.size and outside[0] == 0:
+        raise MeasureError(f"the gain is {gain[0]:.4g} at 0 V, not within {within:g} % of {nominal:g}")
+
+    # First exit from the band
+    # We interpolate linearly between the last step inside and the first one
+    # outside, to the edge that the gain crosses. A gain that stays inside to
+    # the end of the sweep gives the end as the depth, which is a lower bound.
+    if outside.size:
+        after = outside[0]
+        edge = upper if gain[after] > upper else lower
+        fraction = (edge - gain[after - 1]) / (gain[after] - gain[after - 1])
+        exit_level = vcm[after - 1] + fraction * (vcm[after] - vcm[after - 1])
+    else:
+        exit_level = vcm[-1]
+    return -exit_level, float(np.interp(level, vcm[::-1], gain[::-1]))
+
+
 # Kinds
 
 @contextlib.contextmanager
@@ -434,6 +478,14 @@ def run_swing(directory, options):
     return [("vlin_mv", 1e3 * floor)]
 
 
+def run_cmdepth(directory, options):
+    path = directory / "cmdepth.dat"
+    vectors = load(path, "vcm", "vin_pos", "vout_pos", "vin_neg", "vout_neg")[1:]
+    with blame(path):
+        depth, gain = cm_depth(*vectors, options.nominal, options.within, options.level)
+    return [("cm_depth_mv", 1e3 * depth), ("gain_cm_low", gain)]
+
+
 KINDS = {
     "function": run_function,
     "gain": run_gain,
@@ -442,6 +494,7 @@ KINDS = {
     "ac": run_ac,
     "startup": run_startup,
     "swing": run_swing,
+    "cmdepth": run_cmdepth,
 }
 
 
@@ -477,6 +530,11 @@ def build_parser():
     swing.add_argument("--nominal", type=float, default=50.0)
     swing.add_argument("--within", type=float, default=2.0, help="allowed gain deviation in percent")
     swing.add_argument("--upto", type=float, default=1.0, help="top of the checked output range in V")
+
+    cmdepth = kinds.add_parser("cmdepth", parents=[common], help="common-mode depth below ground from cmdepth.dat")
+    cmdepth.add_argument("--nominal", type=float, default=50.0)
+    cmdepth.add_argument("--within", type=float, default=2.0, help="allowed gain deviation in percent")
+    cmdepth.add_argument("--level", type=float, default=-0.1, help="common mode at which the gain is printed, in V")
     return parser
 
 

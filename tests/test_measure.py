@@ -129,6 +129,19 @@ def swing_table(folder, gain=50.0):
     write_table(folder / "swing.dat", ["v-sweep", "vin", "vout"], [vin, vin, vout])
 
 
+def cmdepth_table(folder, levels, gains, vcm=None):
+    # piecewise-linear gain over the common mode, with an offset that moves
+    # with it and an 8 mV step that is not centred on zero
+    if vcm is None:
+        vcm = -np.arange(141) * 5e-3
+    gain = np.interp(-vcm, -np.asarray(levels), gains)
+    offset = 0.02 + 0.3 * vcm ** 2
+    vin_pos = np.full_like(vcm, 5e-3)
+    vin_neg = np.full_like(vcm, -3e-3)
+    write_table(folder / "cmdepth.dat", ["v-sweep", "vcm", "vin_pos", "vout_pos", "vin_neg", "vout_neg"],
+                [vcm, vcm, vin_pos, offset + gain * vin_pos, vin_neg, offset + gain * vin_neg])
+
+
 # Simulator output
 
 def test_read_table_ac_from_ngspice():
@@ -337,6 +350,80 @@ def test_swing_short_sweep_fails(tmp_path, capsys):
     expect_failure("swing", tmp_path, "--upto", "1.5", capsys=capsys)
 
 
+# cmdepth
+
+DROOP = ([0.0, -0.1, -0.2, -0.3, -0.7], [50.2, 49.8, 49.5, 46.9, 30.0])
+
+
+def test_cmdepth_falling_gain(tmp_path, capsys):
+    cmdepth_table(tmp_path, *DROOP)
+    code, figures, _ = run("cmdepth", tmp_path, capsys=capsys)
+    assert code == 0
+    # 49.5 at -0.2 V to 46.9 at -0.3 V crosses 49 at -0.2 - 0.1 * 0.5 / 2.6
+    assert figures["cm_depth_mv"] == pytest.approx(200 + 100 * 0.5 / 2.6, abs=1e-3)
+    assert figures["gain_cm_low"] == pytest.approx(49.8, abs=1e-6)
+    code, figures, _ = run("cmdepth", tmp_path, "--within", "5", capsys=capsys)
+    assert figures["cm_depth_mv"] == pytest.approx(200 + 100 * 2.0 / 2.6, abs=1e-3)
+
+
+def test_cmdepth_rising_gain(tmp_path, capsys):
+    cmdepth_table(tmp_path, [0.0, -0.2, -0.3, -0.7], [50.0, 50.5, 52.0, 60.0])
+    code, figures, _ = run("cmdepth", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cm_depth_mv"] == pytest.approx(200 + 100 / 3, abs=1e-3)
+    assert figures["gain_cm_low"] == pytest.approx(50.25, abs=1e-6)
+
+
+def test_cmdepth_stops_at_first_exit(tmp_path, capsys):
+    cmdepth_table(tmp_path, [0.0, -0.1, -0.12, -0.14, -0.3, -0.4, -0.7],
+                  [50.0, 50.0, 48.5, 50.0, 50.0, 45.0, 40.0])
+    code, figures, _ = run("cmdepth", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cm_depth_mv"] == pytest.approx(100 + 20 / 1.5, abs=1e-3)
+
+
+def test_cmdepth_inside_to_the_end(tmp_path, capsys):
+    cmdepth_table(tmp_path, [0.0, -0.7], [50.0, 49.5])
+    code, figures, _ = run("cmdepth", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cm_depth_mv"] == pytest.approx(700.0, abs=1e-6)
+
+
+def test_cmdepth_gain_between_steps(tmp_path, capsys):
+    cmdepth_table(tmp_path, *DROOP, vcm=-np.arange(81) * 3e-3)
+    code, figures, _ = run("cmdepth", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["gain_cm_low"] == pytest.approx(49.8, abs=2e-3)
+    assert figures["cm_depth_mv"] == pytest.approx(200 + 100 * 0.5 / 2.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [[48.5, 48.5], [-50.0, -50.0], [100.0, 100.0], [25.0, 25.0]])
+def test_cmdepth_wrong_gain_at_zero_fails(tmp_path, capsys, gains):
+    cmdepth_table(tmp_path, [0.0, -0.7], gains)
+    expect_failure("cmdepth", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("vcm", [
+    -np.arange(141) * 5e-3 + 0.01,
+    np.arange(141) * 5e-3 - 0.7,
+    -np.arange(15) * 5e-3,
+    np.concatenate((-np.arange(30) * 5e-3, [-0.14], -np.arange(31, 141) * 5e-3)),
+    np.concatenate((-np.arange(30) * 5e-3, -np.arange(30, 141) * 5e-3 + 0.06)),
+], ids=["above_zero", "upwards", "short", "repeated", "turns_back"])
+def test_cmdepth_bad_sweep_fails(tmp_path, capsys, vcm):
+    cmdepth_table(tmp_path, *DROOP, vcm=vcm)
+    expect_failure("cmdepth", tmp_path, capsys=capsys)
+
+
+def test_cmdepth_swapped_inputs_fail(tmp_path, capsys):
+    cmdepth_table(tmp_path, *DROOP)
+    path = tmp_path / "cmdepth.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("vin_pos", "vin_tmp").replace("vin_neg", "vin_pos").replace("vin_tmp", "vin_neg")
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure("cmdepth", tmp_path, capsys=capsys)
+
+
 # Bad input for every kind
 
 def write_good(kind, folder):
@@ -354,11 +441,13 @@ def write_good(kind, folder):
         startup_table(folder)
     elif kind == "swing":
         swing_table(folder)
+    elif kind == "cmdepth":
+        cmdepth_table(folder, *DROOP)
     return next(folder.glob("*.dat"))
 
 
 KIND_OPTIONS = {"startup": ["--ramp-end", "50e-6"]}
-KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing"]
+KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth"]
 
 
 def drop_last_column(lines):
@@ -480,3 +569,6 @@ def test_pure_functions_reject_bad_vectors():
         measure.closed_loop(np.array([]), np.array([]))
     with pytest.raises(measure.MeasureError):
         measure.swing_floor(np.arange(5.0), np.arange(4.0), 50.0, 2.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        vcm = -np.arange(10) * 0.05
+        measure.cm_depth(vcm, vcm + 5e-3, vcm, vcm - 5e-3, vcm[:-1], 50.0, 2.0, -0.1)
