@@ -18,10 +18,11 @@ let vin = v(inp) - v(inn)
 let vout = v(out) - v(ref)
 wrdata gain_cm_low.dat vin vout
 
-* inputs at 1.5 V, REF 0 V
+* inputs at 1.485 V, REF 0 V
 * The sweep starts at +10 mV because OUT can't go below REF 0 V, so OUT
-* covers the same 0.5 to 1.5 V span as above
-alter VCM dc=1.5
+* covers the same 0.5 to 1.5 V span as above. The common mode sits 15 mV
+* under the top of the pin range, so INP ends at 1.5 V.
+alter VCM dc=1.485
 alter VREF dc=0
 dc VD 10m 30m 1m
 let vin = v(inp) - v(inn)
