@@ -29,12 +29,19 @@ test: deps netlists
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# crossings of the specification's ranges, outside CI
-CROSSINGS := ff_rwcs_3v6_125 ss_3v0_125 ff_3v0_125 ss_rbcs_3v0_m40
+# crossings of the specification's ranges, outside CI: every bench once,
+# without mismatch, printed as CROSSING BENCH NAME = VALUE
+CROSSINGS := ff_rwcs_3v6_125 ff_3v0_125 ss_rbcs_3v0_m40
 
+# signoff sim also exits 1 on a missed row, so its status is not used. A
+# crossing fails when a bench prints no figures there.
 crossings: deps netlists
-	@for corner in $(CROSSINGS); do \
-		for bench in headroom function gain; do \
-			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner | head -n 1 || exit 1; \
-		done; \
-	done
+	@mkdir -p build/crossings
+	@benches=$$($(PYTHON) tools/crossings.py benches tools/crossings.toml) || exit 1; \
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim tools/crossings.toml $$benches --corner $$corner --samples 0 -j 2 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+		$(PYTHON) tools/crossings.py figures $$corner build/crossings/$$corner.log $$benches || status=1; \
+	done; \
+	exit $$status

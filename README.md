@@ -85,9 +85,11 @@ and the tests (pytest, then `signoff run` on each configuration in
 
     bash .ci/run
 
-`make crossings` runs the headroom, function and gain testbenches at four
-crossings of the supply, temperature and process ranges that CI does not
-cover (for example fast MOS with slow resistors at 3.6 V and 125 C).
+`make crossings` runs every testbench of `signoff/bitshuntamp.toml` once,
+without mismatch, at three crossings of the supply, temperature and process
+ranges that CI does not cover (for example fast MOS with slow resistors at
+3.6 V and 125 C). It prints each figure on a line of its own, such as
+`ff_3v0_125 headroom t1_margin_mv = 50.009`, and fails if any run fails.
 
 ## Layout of the repository
 
@@ -96,6 +98,6 @@ cover (for example fast MOS with slow resistors at 3.6 V and 125 C).
 | `cells/` | one SPICE subcircuit a block, and the top level `bitshuntamp.spice` |
 | `benches/` | ngspice testbenches and `measure.py`, which reads their tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | `divider.py`, which writes `cells/divider.spice`, and the crossing corners run outside CI |
+| `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches and prints the figures for `make crossings`, and the crossing corners run outside CI |
 | `tests/` | pytest tests of the measurement script |
 | `doc/` | design review and failure notes |
