@@ -26,8 +26,9 @@ def bench_names(path):
 def figures(corner, log, benches):
     # signoff sim prints "BENCH CORNER: name=value, ..." for a run that printed
     # figures, and an error in the same place for one that failed.
+    text = log.read_text().splitlines()
     lines = {}
-    for line in log.read_text().splitlines():
+    for line in text:
         bench, _, rest = line.partition(f" {corner}: ")
         if rest:
             lines[bench] = rest
@@ -44,7 +45,7 @@ def figures(corner, log, benches):
             print(f"{corner} {bench} {match.group(1)} = {match.group(2)}")
 
     # Missed rows are shown, but only a failed run fails the crossing.
-    for line in log.read_text().splitlines():
+    for line in text:
         if line.startswith("row ") and ", missed " in line:
             print(f"{corner} {line}")
     return failed
