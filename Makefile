@@ -29,15 +29,20 @@ test: deps netlists
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# crossings of the specification's ranges, outside CI
-CROSSINGS := ff_rwcs_3v6_125 ss_3v0_125 ff_3v0_125 ss_rbcs_3v0_m40
+# crossings of the specification's ranges, outside CI: every bench once,
+# without mismatch. A run that fails, or a binding row missed at a crossing,
+# fails the target after every crossing has run.
+CROSSINGS := ff_rwcs_3v6_125 ff_3v0_125 ss_rbcs_3v0_m40
 
 crossings: deps netlists
-	@for corner in $(CROSSINGS); do \
-		for bench in headroom function gain; do \
-			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner | head -n 1 || exit 1; \
-		done; \
-	done
+	@benches=$$($(PYTHON) tools/crossings.py tools/crossings.toml) || exit 1; \
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		echo "== crossing $$corner"; \
+		$(SIGNOFF) sim tools/crossings.toml $$benches --corner $$corner --samples 0 -j 4 \
+			--out build/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # gain error against the level of XA at the fast, hot corner, outside CI
 xa-sweep: deps netlists

@@ -45,3 +45,75 @@ sink headroom, which we took back by moving XA up 10 mV through the triode
 replica, and a larger systematic gain error at ff_3v6_125 because T1 runs
 closer to its saturation voltage (worst of 30 samples 1.05 % before,
 1.17 % after).
+
+Noise at slow MOS and 125 C over its limit
+------------------------------------------
+
+Release 0.1 was judged at three corners, and the noise testbench printed
+30.1 nV/rtHz at ss_3v0_125 when that corner was run
+(``signoff sim signoff/bitshuntamp.toml noise --corner ss_3v0_125``, now a
+locked corner). A per-device listing there (``noise v(out) VD lin 1 10k 10k
+1``, ``print all`` in the noise1 plot, each output density divided by the
+gain of 50) gave 10.4 nV/rtHz for each sink degeneration resistor, 9.8 for
+each sink, 8.5 for each T1/T2 device and 5.5 for each core degeneration
+half. The sinks' share falls as Gm1 rises, and the pair's own share falls
+with more current, so we doubled the current of the core and the sinks.
+
+Every trial below was run with ``signoff sim signoff/bitshuntamp.toml noise
+headroom loop ac function --corner tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125``
+on the edited cells. Noise is the worst corner (always ss_3v0_125), the T1
+margin is at ff_3v6_125.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - 10 kHz (nV/rtHz)
+     - 100 Hz (nV/rtHz)
+     - T1 margin (mV)
+     - Result
+   * - Widths of T1/T2 (800u/2u), tails and sinks doubled, every
+       degeneration resistor halved, cascodes and mirror doubled in width to
+       keep their density and so the level of XA
+     - 22.1
+     - 141
+     - 46.4
+     - 10 kHz met with 8 % left under 24, 100 Hz far off
+   * - T1/T2 at 1600u/2u
+     - 19.4
+     - 103
+     - 0.3
+     - failed, T1 leaves saturation (gain 49.33 at ff_3v6_125)
+   * - T1/T2 at 800u/4u
+     - 24.4
+     - 133
+     - 103.9
+     - failed, 10 kHz over 24
+   * - T1/T2 at 1200u/4u, 1600u/4u, 1600u/6u
+     - 22.3, 21.1, 22.6
+     - 112, 100, 104
+     - 72.1, 51.1, 82.5
+     - met, 100 Hz off
+   * - T1/T2 at 2000u/8u and 2400u/8u
+     - 22.8, 22.0
+     - 101, 95
+     - 88.1, 74.1
+     - met, 100 Hz off
+   * - T1/T2 at 2400u/6u
+     - 20.9
+     - 90.9
+     - 52.4
+     - kept
+
+A wider T1 at the same length lowers its source-gate voltage faster than its
+saturation voltage, so with the inputs at -0.11 V its drain-source margin
+collapses. A longer T1 raises its inversion level and widens the margin, but
+the lower gm lets the sinks' noise through. The 2400u/6u device gave the
+lowest 100 Hz figure with about the margin of release 0.1.
+
+At 100 Hz the listing then showed the sinks at 62 % of the power and the
+mirror's top devices at 11 %. Sinks of 6480u (the VBN replica scaled with
+them) gave 82.3 nV/rtHz, the mirror's top devices at 240u/6u then 80.6, and
+sinks of 8640u/2.8u 75.4 nV/rtHz with 20.7 nV/rtHz at 10 kHz. The sink
+margin rose to 59 mV at ss_3v0_m40, since the wider sinks have a lower
+saturation voltage.

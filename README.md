@@ -85,9 +85,12 @@ and the tests (pytest, then `signoff run` on each configuration in
 
     bash .ci/run
 
-`make crossings` runs the headroom, function and gain testbenches at four
-crossings of the supply, temperature and process ranges that CI does not
-cover (for example fast MOS with slow resistors at 3.6 V and 125 C).
+`make crossings` runs every testbench of `signoff/bitshuntamp.toml` once,
+without mismatch, at three crossings of the supply, temperature and process
+ranges that CI does not cover (for example fast MOS with slow resistors at
+3.6 V and 125 C). It prints what `signoff sim` prints for each, and fails
+if a run fails or a binding row is missed at a crossing. `make xa-sweep`
+prints the gain error at ff_3v6_125 against the level of XA and XB.
 
 ## Layout of the repository
 
@@ -96,6 +99,6 @@ cover (for example fast MOS with slow resistors at 3.6 V and 125 C).
 | `cells/` | one SPICE subcircuit a block, and the top level `bitshuntamp.spice` |
 | `benches/` | ngspice testbenches and `measure.py`, which reads their tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | `divider.py`, which writes `cells/divider.spice`, and the crossing corners run outside CI |
+| `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches for `make crossings`, and the configurations run outside CI (crossing corners, the XA sweep) |
 | `tests/` | pytest tests of the measurement script |
 | `doc/` | design review and failure notes |
