@@ -278,6 +278,21 @@ def closed_loop(frequency, vout):
     return gain_dc, found[0]
 
 
+# ac and loop: OUT's operating level
+
+def operating_level(out_dc, out_set, tolerance):
+    out_dc = _real("out_dc", out_dc, minimum=1)
+    out_set = _real("out_set", out_set, minimum=1)
+    if np.ptp(out_dc) != 0 or np.ptp(out_set) != 0:
+        raise MeasureError("out_dc and out_set must each hold one value on every row")
+    if not (math.isfinite(tolerance) and tolerance >= 0):
+        raise MeasureError(f"tolerance must be zero or positive, got {tolerance}")
+    if abs(out_dc[0] - out_set[0]) > tolerance:
+        raise MeasureError(f"OUT sits at {out_dc[0]:.4g} V, {out_set[0]:.4g} V within "
+                           f"{tolerance:.3g} V is asked")
+    return out_dc[0]
+
+
 # startup: settling after the supply ramp
 
 def startup_settle(time, vout, vref, ramp_end, band, expect, tolerance):
@@ -442,10 +457,12 @@ def run_loop(directory, options):
     figures = []
     margins = []
     for name, path in _named_files(directory, "loop"):
-        frequency, loop_gain = load(path, "T")
+        frequency, loop_gain, out_dc, out_set = load(path, "T", "out_dc", "out_set")
         with blame(path):
+            level = operating_level(out_dc, out_set, options.tolerance)
             margin, crossover, t0_db = loop_margin(frequency, loop_gain)
-        figures += [(f"pm_{name}_deg", margin),
+        figures += [(f"out_{name}_v", level),
+                    (f"pm_{name}_deg", margin),
                     (f"fc_{name}_khz", crossover / 1e3),
                     (f"t0_{name}_db", t0_db)]
         margins.append(margin)
@@ -453,11 +470,18 @@ def run_loop(directory, options):
 
 
 def run_ac(directory, options):
-    path = directory / "ac.dat"
-    frequency, vout = load(path, "vout")
-    with blame(path):
-        gain_dc, bandwidth = closed_loop(frequency, vout)
-    return [("gain_dc", gain_dc), ("bw_khz", bandwidth / 1e3)]
+    figures = []
+    bandwidths = []
+    for name, path in _named_files(directory, "ac"):
+        frequency, vout, out_dc, out_set = load(path, "vout", "out_dc", "out_set")
+        with blame(path):
+            level = operating_level(out_dc, out_set, options.tolerance)
+            gain_dc, bandwidth = closed_loop(frequency, vout)
+        figures += [(f"out_{name}_v", level),
+                    (f"gain_{name}", gain_dc),
+                    (f"bw_{name}_khz", bandwidth / 1e3)]
+        bandwidths.append(bandwidth / 1e3)
+    return figures + [("bw_khz", min(bandwidths))]
 
 
 def run_startup(directory, options):
@@ -517,8 +541,11 @@ def build_parser():
     cmrr = kinds.add_parser("cmrr", parents=[common], help="DC CMRR from cmrr.dat")
     cmrr.add_argument("--nominal", type=float, default=50.0)
 
-    kinds.add_parser("loop", parents=[common], help="phase margin from loop_*.dat")
-    kinds.add_parser("ac", parents=[common], help="closed-loop bandwidth from ac.dat")
+    loop = kinds.add_parser("loop", parents=[common], help="phase margin from loop_*.dat")
+    ac = kinds.add_parser("ac", parents=[common], help="closed-loop bandwidth from ac_*.dat")
+    for parser_of_kind in (loop, ac):
+        parser_of_kind.add_argument("--tolerance", type=float, default=0.003,
+                                    help="allowed distance of OUT from its set level in V")
 
     startup = kinds.add_parser("startup", parents=[common], help="settling time from startup.dat")
     startup.add_argument("--ramp-end", type=float, required=True, help="end of the supply ramp in s")

@@ -96,15 +96,23 @@ def two_pole_margin(dc_gain, pole1_hz, pole2_hz):
 LOOP_FREQUENCY = np.logspace(0, 9, 9 * 100 + 1)
 
 
-def loop_table(folder, name, dc_gain=1000.0, pole1_hz=100.0, pole2_hz=1e6):
+def level_columns(count, out_dc, out_set):
+    return [np.full(count, out_dc), np.full(count, out_set)]
+
+
+def loop_table(folder, name, dc_gain=1000.0, pole1_hz=100.0, pole2_hz=1e6, out_dc=1.0, out_set=1.0):
     loop_gain = two_pole(LOOP_FREQUENCY, dc_gain, pole1_hz, pole2_hz)
-    write_table(folder / f"loop_{name}.dat", ["frequency", "T"], [LOOP_FREQUENCY, loop_gain])
+    write_table(folder / f"loop_{name}.dat", ["frequency", "T", "out_dc", "out_set"],
+                [LOOP_FREQUENCY, loop_gain, *level_columns(LOOP_FREQUENCY.size, out_dc, out_set)])
 
 
-def ac_table(folder, pole_hz=150e3, gain=50.0):
-    frequency = np.logspace(1, 8, 7 * 50 + 1)
-    vout = gain / (1 + 1j * frequency / pole_hz)
-    write_table(folder / "ac.dat", ["frequency", "vout"], [frequency, vout])
+AC_FREQUENCY = np.logspace(2, 8, 6 * 40 + 1)
+
+
+def ac_table(folder, name="ref", pole_hz=150e3, gain=50.0, out_dc=1.0, out_set=1.0):
+    vout = gain / (1 + 1j * AC_FREQUENCY / pole_hz)
+    write_table(folder / f"ac_{name}.dat", ["frequency", "vout", "out_dc", "out_set"],
+                [AC_FREQUENCY, vout, *level_columns(AC_FREQUENCY.size, out_dc, out_set)])
 
 
 def startup_table(folder, tau=10e-6, final=1.5):
@@ -270,8 +278,9 @@ def test_loop_without_crossover_fails(tmp_path, capsys, dc_gain, pole1_hz):
 
 
 def test_loop_needs_complex_gain(tmp_path, capsys):
-    write_table(tmp_path / "loop_tt.dat", ["frequency", "T"],
-                [LOOP_FREQUENCY, np.abs(two_pole(LOOP_FREQUENCY, 1000.0, 100.0, 1e6))])
+    write_table(tmp_path / "loop_tt.dat", ["frequency", "T", "out_dc", "out_set"],
+                [LOOP_FREQUENCY, np.abs(two_pole(LOOP_FREQUENCY, 1000.0, 100.0, 1e6)),
+                 *level_columns(LOOP_FREQUENCY.size, 1.0, 1.0)])
     expect_failure("loop", tmp_path, capsys=capsys)
 
 
@@ -281,12 +290,77 @@ def test_ac_bandwidth(tmp_path, capsys):
     ac_table(tmp_path, pole_hz=150e3)
     code, figures, _ = run("ac", tmp_path, capsys=capsys)
     assert code == 0
-    assert figures["gain_dc"] == pytest.approx(50.0, rel=1e-6)
-    assert figures["bw_khz"] == pytest.approx(150.0, rel=2e-3)
+    assert figures["gain_ref"] == pytest.approx(50.0, rel=1e-5)
+    assert figures["bw_ref_khz"] == pytest.approx(150.0, rel=2e-3)
+    assert figures["out_ref_v"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["bw_khz"] == figures["bw_ref_khz"]
+
+
+@pytest.mark.parametrize("names", [("out50m", "ref"), ("ref", "out50m")])
+def test_ac_worst_file(tmp_path, capsys, names):
+    wide, narrow = names
+    ac_table(tmp_path, wide, pole_hz=400e3, out_dc=0.0502, out_set=0.05)
+    ac_table(tmp_path, narrow, pole_hz=120e3, gain=47.0, out_dc=0.9996, out_set=1.0)
+    code, figures, _ = run("ac", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures[f"bw_{wide}_khz"] == pytest.approx(400.0, rel=2e-3)
+    assert figures[f"bw_{narrow}_khz"] == pytest.approx(120.0, rel=2e-3)
+    assert figures[f"gain_{narrow}"] == pytest.approx(47.0, rel=1e-4)
+    assert figures[f"out_{wide}_v"] == pytest.approx(0.0502, abs=1e-9)
+    assert figures["bw_khz"] == pytest.approx(120.0, rel=2e-3)
 
 
 def test_ac_flat_response_fails(tmp_path, capsys):
     ac_table(tmp_path, pole_hz=1e12)
+    expect_failure("ac", tmp_path, capsys=capsys)
+
+
+def test_ac_one_bad_level_fails(tmp_path, capsys):
+    ac_table(tmp_path, "ref")
+    ac_table(tmp_path, "out50m", out_dc=0.05, out_set=0.05)
+    path = tmp_path / "ac_out50m.dat"
+    path.write_text("\n".join(text_in_number(path.read_text().splitlines())) + "\n")
+    expect_failure("ac", tmp_path, capsys=capsys)
+    path.unlink()
+    code, figures, _ = run("ac", tmp_path, capsys=capsys)
+    assert code == 0
+    assert "bw_out50m_khz" not in figures
+
+
+@pytest.mark.parametrize("kind", ["ac", "loop"])
+@pytest.mark.parametrize("out_dc, passes", [(0.0529, True), (0.0531, False), (0.025, False), (0.0471, True)])
+def test_output_level(tmp_path, capsys, kind, out_dc, passes):
+    if kind == "ac":
+        ac_table(tmp_path, "out50m", out_dc=out_dc, out_set=0.05)
+    else:
+        loop_table(tmp_path, "out50m", out_dc=out_dc, out_set=0.05)
+    if passes:
+        code, figures, _ = run(kind, tmp_path, capsys=capsys)
+        assert code == 0
+        assert figures["out_out50m_v"] == pytest.approx(out_dc, abs=1e-9)
+    else:
+        expect_failure(kind, tmp_path, capsys=capsys)
+    code, _, _ = run(kind, tmp_path, "--tolerance", "0.03", capsys=capsys)
+    assert code == 0
+
+
+@pytest.mark.parametrize("kind", ["ac", "loop"])
+def test_output_level_needs_its_columns(tmp_path, capsys, kind):
+    write_good(kind, tmp_path)
+    path = next(tmp_path.glob("*.dat"))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line.rsplit(None, 2)[0] for line in lines) + "\n")
+    expect_failure(kind, tmp_path, capsys=capsys)
+
+
+def test_output_level_must_be_constant(tmp_path, capsys):
+    ac_table(tmp_path)
+    path = tmp_path / "ac_ref.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[7].split()
+    fields[-2] = "1.001"
+    lines[7] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
     expect_failure("ac", tmp_path, capsys=capsys)
 
 
@@ -536,8 +610,9 @@ def test_directory_from_environment(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["ac"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "gain_dc = 50"
-    assert float(lines[1].split(" = ")[1]) == pytest.approx(150.0, rel=2e-3)
+    assert lines[:2] == ["out_ref_v = 1", "gain_ref = 50"]
+    assert lines[3].startswith("bw_khz = ")
+    assert float(lines[3].split(" = ")[1]) == pytest.approx(150.0, rel=2e-3)
 
 
 def test_script_exit_codes(tmp_path):
