@@ -22,10 +22,13 @@ XMBC VBNC VBNC SBC VSS sg13_hv_nmos w=27u l=1u
 XMBT SBC VBNC VSS VSS sg13_hv_nmos w=3.3u l=2u
 
 * NMOS legs cascoded from VBNC
+* The cascodes are 8x the VBNC diode, so their lower Vgs lifts C2 and C3 about
+* 50 mV above the saturation voltage of XMN2 and XMN3. At the diode's width
+* those two sat 7 to 15 mV inside triode.
 XMN2 C2 IBIAS VSS VSS sg13_hv_nmos w=10u l=4u
-XMK2 VBO VBNC C2 VSS sg13_hv_nmos w=27u l=1u
+XMK2 VBO VBNC C2 VSS sg13_hv_nmos w=216u l=1u ng=8
 XMN3 C3 IBIAS VSS VSS sg13_hv_nmos w=10u l=4u
-XMK3 VBPC VBNC C3 VSS sg13_hv_nmos w=27u l=1u
+XMK3 VBPC VBNC C3 VSS sg13_hv_nmos w=216u l=1u ng=8
 
 * VBO diode for the output-stage load
 XMPO VBO VBO VDD VDD sg13_hv_pmos w=20u l=2u
