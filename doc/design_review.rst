@@ -4,11 +4,14 @@ Design review
 The plan of the amplifier was reviewed before any design work, by reading
 it against the specification and working concrete cases by hand. A second
 reading of the plan added cases 9 and 10. The table keeps each finding, its
-fix and the testbench or run that now covers it. Runs are named by command.
-"CI" is ``signoff run signoff/bitshuntamp.toml``, and "crossings" is
-``make crossings``, which runs the headroom, function and gain testbenches
-through ``signoff sim tools/crossings.toml`` outside CI. All
-figures below come from the schematic.
+fix and the testbench or run that now covers it. Cases 11 to 19 come from a
+review of release 0.1 as built, with its own testbenches run at corners and
+output levels that CI did not cover, and they are in the second table. Runs
+are named by command. "CI" is ``signoff run signoff/bitshuntamp.toml``, and
+"crossings" is ``make crossings``, which runs every testbench through
+``signoff sim tools/crossings.toml`` outside CI. All figures below come from
+the schematic. The figures of cases 1 to 10 are those of the release 0.1
+circuit, and the section on release 0.2 gives the current ones.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +109,10 @@ figures below come from the schematic.
      - startup and startup_state rows in CI. The measurement's test
        ``test_startup_stuck_at_rail_fails`` feeds it a record stuck at 3.3 V.
 
-Runs for the serious findings
------------------------------
+Runs for the serious findings of the plan
+-----------------------------------------
+
+These runs were made on the release 0.1 circuit.
 
 Finding 1, headroom testbench at the lowest gate voltage (INN at -0.11 V).
 The gain error is the worst of 30 samples and all three input cases.
@@ -198,3 +203,165 @@ with the tails furthest apart is not the worst here, because the 4 um tails
 move little with their voltage. The start-up testbench ended 11.9, 8.8 and
 24.8 mV from REF + 0.5 V at tt, ss_3v0_m40 and ff_3v6_125 and settled before
 the end of the supply ramp at every corner.
+
+Review of release 0.1 on the schematic
+--------------------------------------
+
+"Before" figures are from the release 0.1 circuit, "after" figures from
+``signoff run signoff/bitshuntamp.toml`` on the current one, at the four
+corners tt, ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 samples where a
+row names samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Noise at 10 kHz was 30.1 nV/rtHz at ss_3v0_125 and 28.5 at
+       ff_3v6_125, against 30. The sinks with their 500 Ohm resistors made
+       about half the power at the hot corners, T1/T2 a third.
+     - serious
+     - Core and sink currents doubled (240 uA tails, 270 uA sinks), every
+       degeneration resistor halved, T1/T2 at 2400u/6u. The trials are in
+       the failure notes.
+     - noise row at four corners in CI: 20.7 nV/rtHz at ss_3v0_125, 19.5
+       at ff_3v6_125. The drawn core must stay under 24.
+   * - 12
+     - Noise at 100 Hz (stretch) was 199 nV/rtHz at ss_3v0_125, nearly all
+       flicker of T1/T2 (two thirds) and the sinks (a quarter).
+     - minor
+     - T1/T2 gate area 14400 um2 each (18x), sinks 24192 um2 each (4x),
+       mirror top devices 1440 um2 each (4x).
+     - noise_100hz stretch row in CI: 75.4 nV/rtHz at ss_3v0_125, met.
+   * - 13
+     - With REF at 1.0 V and OUT at 61 mV the bandwidth was 71 kHz (tt), and
+       92 kHz at 86 mV (ff_3v6_125). The ac testbench measured only at
+       1.0 V and the loop testbench no lower than 0.25 V.
+     - serious
+     - A 2560u driver near weak inversion behind an NMOS follower. The ac
+       and loop testbenches servo OUT to 50 and 100 mV as well, and fail if
+       OUT is more than 3 mV off.
+     - bandwidth, phase_margin and vlin rows in CI: 235 kHz (OUT 50 mV,
+       ss_3v0_125), 68.0 deg (OUT at VDD - 0.3 V, ff_3v6_125), vlin
+       28.5 mV (ff_3v6_125).
+   * - 14
+     - XMN2 and XMN3 sat 7 to 15 mV inside triode at every corner, and the
+       output stage ran at 105 uA instead of 110 uA.
+     - minor
+     - Their cascodes at 8x the VBNC diode width.
+     - bias_margin row in CI: 52.2 mV at ss_3v0_m40.
+   * - 15
+     - CMRR was measured at typical only. At ff_3v6_125 it was 80.7 dB worst
+       of 30 samples, under the 85 dB stretch row, because T1 nears triode
+       between -0.1 and 0.1 V.
+     - minor
+     - cmrr_corners (70 dB) and cmrr_85_corners (85 dB, stretch) rows with
+       30 samples at four corners. T1 at L = 6 um keeps more margin at the
+       same drain voltage.
+     - cmrr_corners in CI: 92.9 dB at ff_3v6_125, sample 3. The stretch
+       row is met at every corner.
+   * - 16
+     - Nothing told a user how far below -0.1 V the inputs may go. At
+       ff_3v6_125 the gain was already 2.1 % low at -0.15 V.
+     - minor
+     - The cmdepth testbench sweeps the common mode down from 0 V and prints
+       the depth at which the gain leaves 50 +- 2 %.
+     - cm_depth stretch row (150 mV) in CI: 164.0 mV at ff_3v6_125, 147.8
+       before.
+   * - 17
+     - The gain error at ff_3v6_125 was 0.75 % on average over 30 samples,
+       against 0.2 % at tt.
+     - minor
+     - ``make xa-sweep`` moves XA and XB with a current into VBNC. With the
+       release 0.1 core the error fell from 0.70 % at XA = 277 mV (T1
+       margin 67 mV at -0.1 V) to 0.38 % at 205 mV and rose to 2.75 % at
+       337 mV, so its cause is T1's drain close to its saturation voltage
+       while T2's is far from it. The L = 6 um T1 gives 0.22 % at the same
+       XA.
+     - gain_error rows in CI: mean 0.27 % and worst 0.55 % at ff_3v6_125.
+   * - 18
+     - The loop testbench's top level took INN to -0.13 V and the gain
+       testbench's cm_high case took INP to 1.515 V, outside the input pins'
+       range.
+     - minor
+     - The input pin range is -0.11 to 1.5 V. Each loop and ac level puts
+       the lower input at -0.1 V, and cm_high sits at 1.485 V.
+     - loop, ac and gain testbenches in CI. The start-up ramp briefly pulls
+       INN to -0.116 V through the 1 kOhm source.
+   * - 19
+     - ``make crossings`` ran only the headroom, function and gain
+       testbenches, so the noise miss at slow, hot MOS went unseen.
+     - serious
+     - It runs every testbench once at each crossing. ss_3v0_125 is a
+       locked corner now.
+     - ``make crossings``, in the table below.
+
+Crossings of release 0.2
+------------------------
+
+``make crossings`` on the current circuit, one run of every testbench
+without mismatch. No binding or stretch row is missed at a crossing. With
+the release 0.1 circuit the same run missed noise_100hz (186 nV/rtHz at
+ff_rwcs_3v6_125) and vlin (81.2 mV), and printed 29.0 nV/rtHz at 10 kHz and
+a CMRR of 83.8 dB there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_rwcs_3v6_125
+     - ff_3v0_125
+     - ss_rbcs_3v0_m40
+   * - function gain
+     - 49.90
+     - 49.91
+     - 50.00
+   * - gain error, worst case (%)
+     - 0.19
+     - 0.18
+     - 0.11
+   * - offset (mV)
+     - 0.25
+     - 0.12
+     - 0.04
+   * - CMRR (dB)
+     - 96.0
+     - 99.2
+     - 128.3
+   * - noise at 10 kHz / 100 Hz (nV/rtHz)
+     - 20.0 / 70.3
+     - 19.6 / 70.8
+     - 13.5 / 54.3
+   * - bandwidth, OUT 50 mV / 100 mV / 1.0 V (kHz)
+     - 250 / 421 / 496
+     - 336 / 582 / 695
+     - 663 / 861 / 909
+   * - worst phase margin (deg)
+     - 72.1
+     - 69.2
+     - 68.6
+   * - supply current (mA)
+     - 0.728
+     - 0.722
+     - 0.711
+   * - start-up settling (us) / final error (mV)
+     - 9.6 / 14.4
+     - 7.8 / 7.3
+     - 11.4 / 1.9
+   * - T1 / sink / bias-leg margin (mV)
+     - 56.3 / 58.8 / 82.2
+     - 56.6 / 72.7 / 78.3
+     - 443.5 / 79.1 / 52.8
+   * - VOL / VDD - VOH / vlin (mV)
+     - 0.24 / 88.5 / 27.4
+     - 0.32 / 78.9 / 24.3
+     - 0.22 / 61.6 / 18.3
+   * - common-mode depth (mV)
+     - 166.8
+     - 166.3
+     - 547.1

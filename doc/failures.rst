@@ -117,3 +117,67 @@ them) gave 82.3 nV/rtHz, the mirror's top devices at 240u/6u then 80.6, and
 sinks of 8640u/2.8u 75.4 nV/rtHz with 20.7 nV/rtHz at 10 kHz. The sink
 margin rose to 59 mV at ss_3v0_m40, since the wider sinks have a lower
 saturation voltage.
+
+Bandwidth lost with OUT near ground
+-----------------------------------
+
+With REF at 1.0 V and OUT servoed to 50 mV, the closed-loop bandwidth fell
+to 56 kHz at ss_3v0_125 and 80 kHz at ff_3v6_125, and vlin was 68 to
+112 mV. These figures, and those of the first two attempts below, were run
+with the doubled core of the first trial above (T1/T2 at 800u/2u) by
+``signoff sim signoff/bitshuntamp.toml ac loop swing --corner
+tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125``. At OUT = 50 mV the 80u driver sinks
+about 118 uA in triode, with a gm of 0.43 to 0.58 mS against a gds of 1.9 to
+2.1 mS, so the output stage's own gain is 0.2 to 0.3. The Miller capacitor
+then acts as Cm (1 + A2) and the loop crossover falls by A2 / (1 + A2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst bandwidth at OUT 50 mV (kHz)
+     - Worst vlin (mV)
+     - Result
+   * - Driver 4x wider (320u), gate on Y
+     - 117 (ss_3v0_125)
+     - 85.0 (ff_3v6_125)
+     - failed, vlin at three corners, and XMCA only 29 mV inside
+       saturation at ff_3v6_125 with OUT at 3.3 V
+   * - Driver 16x and 32x wider (1280u, 2560u), gate on Y, operating point
+       only
+     - not run
+     - not run
+     - failed, the driver's Vgs of 0.34 to 0.37 V pulls Y so low that XMCA
+       goes 42 mV (1280u) and 73 mV (2560u) into triode with OUT at 3.3 V
+   * - 2560u driver behind an NMOS follower (20u/1u, 20 uA)
+     - 206 (ss_3v0_125)
+     - 42.7 (ss_3v0_125)
+     - kept
+
+The follower holds Y 0.7 to 1 V above the driver's gate, so the NMOS
+cascode on Y keeps at least 0.62 V above its saturation voltage. Near weak
+inversion the 2560u driver keeps a stage gain of 1.8 to 4.9 at OUT = 50 mV.
+With the final core the bandwidth at OUT = 50 mV is 235 kHz at ss_3v0_125
+and vlin is 28.5 mV at worst (``signoff run signoff/bitshuntamp.toml``).
+
+Servo that latched the ac testbench
+-----------------------------------
+
+The ac and loop testbenches hold OUT at 50 and 100 mV with a slow servo on
+the differential input. A plain high-gain servo let the first Newton steps
+drive the inputs far out of range, and the operating point settled in a
+latched state. The servo in ``benches/servo.inc`` now trims at most 10 mV
+around (vset - REF) / 50 through a tanh, and both testbenches fail unless
+OUT sits within 3 mV of its level.
+
+Bias legs out of saturation
+---------------------------
+
+XMN2 and XMN3, which feed VBO and VBPC, sat 7 to 15 mV inside triode at
+every corner, because their cascodes had the density of the VBNC diode and
+left C2 and C3 below the saturation voltage. The output stage ran at 105 uA
+instead of 110 uA. Cascodes of 8x the diode width (216u) lift C2 and C3, and
+the headroom testbench now prints the worse of the two margins as
+bias_margin_mv, at least 52.2 mV (ss_3v0_m40). A 4x cascode left only 34 mV
+there. The load now runs at 107.5 uA. The rest of the gap to 110 uA is
+XMN2's lower Vds against the input diode.

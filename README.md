@@ -12,13 +12,16 @@ transconductors convert the input (T1) and a divided copy of the output (T2)
 into currents. Their drains are crossed, so a folded-cascode summing stage
 sees the difference, and the loop drives that difference to zero. Because
 Gm1 equals Gm2 by matching, the rppd divider alone sets the gain, and
-OUT = REF + 50 (INP - INN).
+OUT = REF + 50 (INP - INN). The summing stage drives a wide NMOS output
+device through a source follower. Near weak inversion that device keeps its
+gain with OUT at 50 mV, so the bandwidth and phase margin hold over the whole
+output range.
 
 ```
  INP ──┐                                            ┌──────────────┐
  INN ──┤ T1 ──XA──┐     ┌── summing_stage ──────────┤ Y  output_   ├── OUT ──┐
        │ gm_core  ├─────┤ sinks, NMOS cascodes,     │    stage     │         │
- FBP ──┤ T2 ──XB──┘     │ PMOS cascode mirror       │ CS + Miller  │ SENSE ──┘
+ FBP ──┤ T2 ──XB──┘     │ PMOS cascode mirror       │ follower, CS │ SENSE ──┘
  REF ──┘   ▲                                        └──────────────┘   │
            └── FBP ◄── divider: 98 units over 2 to REF (G20: 95 over 5) ◄─┘
  bias: IBIAS 10 uA ──► VBP, VBN, VBNC, VBPC, VBO
@@ -29,40 +32,50 @@ OUT = REF + 50 (INP - INN).
 | Pin | Range | Function |
 |---|---|---|
 | VDD, VSS | 3.0 to 3.6 V, 0 V | supply |
-| INP, INN | -0.1 to 1.5 V | inputs |
+| INP, INN | -0.11 to 1.5 V | inputs, each pin |
 | REF | 0 to 1.5 V | output reference, from a low impedance |
 | OUT | 0.05 V to VDD - 0.3 V | output, for 100 kOhm and 20 pF |
 | SENSE | tied to OUT at the load | top of the feedback divider |
 | G20 | VSS or VDD | low for gain 50, high for gain 20 |
 | IBIAS | about 0.9 V | 10 uA into the pin |
 
+Each input pin may go to -0.11 V, since the proof's 10 mV peak at a -0.1 V
+common mode already takes one pin to -0.105 V, and the headroom testbench
+holds T1 in saturation at -0.11 V. Below that the gain still stays within
+2 % of 50 down to the common-mode depth in the results, but the pins are not
+specified there. The bandwidth and phase margin are measured with OUT servoed
+to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
+
 ## Results
 
 Every figure below comes from the schematic, in the run
 `signoff run signoff/bitshuntamp.toml` of this commit (corners tt at 3.3 V and
-27 C, ss_3v0_m40 and ff_3v6_125, with 30 fixed-seed mismatch samples where a
-row names samples). The worst corner is given. The core has not been drawn,
-so no figure is from an extracted layout yet.
+27 C, ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
+samples where a row names samples). The worst corner is given. The core has
+not been drawn, so no figure is from an extracted layout yet.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| gain at typical (function_tt) | 49 to 51 | 49.93 | tt |
-| gain at every corner | 49 to 51 | 49.65 | ff_3v6_125 |
-| gain error, worst of three input and REF cases | 2 % | 1.17 % | ff_3v6_125, sample 28 |
-| input offset | 5 mV | 1.67 mV | tt, sample 22 |
-| input noise at 10 kHz | 30 nV/rtHz | 28.5 nV/rtHz | ff_3v6_125 |
-| DC CMRR, -0.1 to 1.5 V | 70 dB | 103.3 dB | tt, sample 23 |
-| -3 dB bandwidth | 100 kHz | 233 kHz | ss_3v0_m40 |
-| phase margin, worst of three output levels | 50 deg | 83.1 deg | ff_3v6_125 |
-| supply current | 1.3 mA | 0.425 mA | tt |
-| start-up settling after the 10 us ramp | 100 us | 0 us | every corner |
-| noise at 100 Hz (stretch) | 80 nV/rtHz | 187 nV/rtHz, missed | ff_3v6_125 |
-| CMRR (stretch) | 85 dB | 103.3 dB | tt, sample 23 |
-| T1 headroom margin at -0.11 V | 30 mV | 46.4 mV | ff_3v6_125 |
-| sink headroom margin at -0.11 V | 30 mV | 52.3 mV | ss_3v0_m40 |
-| VOL, REF 1.5 V | 50 mV | 5.9 mV | ff_3v6_125 |
-| VDD - VOH, REF 0 V | 300 mV | 103 mV | ff_3v6_125 |
-| lowest linear output (stretch) | 50 mV | 82.8 mV, missed | ff_3v6_125 |
+| gain at typical (function_tt) | 49 to 51 | 49.98 | tt |
+| gain at every corner | 49 to 51 | 49.90 | ff_3v6_125 |
+| gain error, worst of three input and REF cases | 2 % | 0.55 % | ff_3v6_125, sample 29 |
+| input offset | 5 mV | 0.85 mV | tt, sample 16 |
+| input noise at 10 kHz | 30 nV/rtHz | 20.7 nV/rtHz | ss_3v0_125 |
+| DC CMRR, -0.1 to 1.5 V, at typical | 70 dB | 111.0 dB | tt, sample 23 |
+| DC CMRR at every corner | 70 dB | 92.9 dB | ff_3v6_125, sample 3 |
+| -3 dB bandwidth, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 235 kHz | ss_3v0_125, OUT 50 mV |
+| phase margin, worst of five output levels | 50 deg | 68.0 deg | ff_3v6_125, OUT 3.3 V |
+| supply current | 1.3 mA | 0.719 mA | tt |
+| start-up settling after the 10 us ramp | 100 us | 12.0 us | ss_3v0_m40 |
+| noise at 100 Hz (stretch) | 80 nV/rtHz | 75.4 nV/rtHz | ss_3v0_125 |
+| CMRR (stretch), typical and every corner | 85 dB | 92.9 dB | ff_3v6_125, sample 3 |
+| T1 headroom margin at -0.11 V | 30 mV | 53.1 mV | ff_3v6_125 |
+| sink headroom margin at -0.11 V | 30 mV | 64.9 mV | ss_3v0_m40 |
+| bias-leg margin (XMN2, XMN3) | 30 mV | 52.2 mV | ss_3v0_m40 |
+| VOL, REF 1.5 V | 50 mV | 0.4 mV | ss_3v0_125 |
+| VDD - VOH, REF 0 V | 300 mV | 101 mV | ff_3v6_125 |
+| lowest linear output (stretch) | 50 mV | 28.5 mV | ff_3v6_125 |
+| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 164 mV | ff_3v6_125 |
 
 The rows that stay open, with their reasons, are listed in `signoff/pending`.
 The design review and its runs are in `doc/design_review.rst`, and the
