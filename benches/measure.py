@@ -453,14 +453,20 @@ def run_cmrr(directory, options):
     return [("cmrr_db", rejection), ("vout_ptp_uv", 1e6 * response)]
 
 
+def _levels(directory, prefix, wanted, tolerance, measure):
+    # one file an output level, each checked for OUT at its set level
+    for name, path in _named_files(directory, prefix):
+        frequency, response, out_dc, out_set = load(path, wanted, "out_dc", "out_set")
+        with blame(path):
+            level = operating_level(out_dc, out_set, tolerance)
+            yield name, level, measure(frequency, response)
+
+
 def run_loop(directory, options):
     figures = []
     margins = []
-    for name, path in _named_files(directory, "loop"):
-        frequency, loop_gain, out_dc, out_set = load(path, "T", "out_dc", "out_set")
-        with blame(path):
-            level = operating_level(out_dc, out_set, options.tolerance)
-            margin, crossover, t0_db = loop_margin(frequency, loop_gain)
+    for name, level, (margin, crossover, t0_db) in _levels(
+            directory, "loop", "T", options.tolerance, loop_margin):
         figures += [(f"out_{name}_v", level),
                     (f"pm_{name}_deg", margin),
                     (f"fc_{name}_khz", crossover / 1e3),
@@ -472,11 +478,8 @@ def run_loop(directory, options):
 def run_ac(directory, options):
     figures = []
     bandwidths = []
-    for name, path in _named_files(directory, "ac"):
-        frequency, vout, out_dc, out_set = load(path, "vout", "out_dc", "out_set")
-        with blame(path):
-            level = operating_level(out_dc, out_set, options.tolerance)
-            gain_dc, bandwidth = closed_loop(frequency, vout)
+    for name, level, (gain_dc, bandwidth) in _levels(
+            directory, "ac", "vout", options.tolerance, closed_loop):
         figures += [(f"out_{name}_v", level),
                     (f"gain_{name}", gain_dc),
                     (f"bw_{name}_khz", bandwidth / 1e3)]
