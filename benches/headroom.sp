@@ -8,17 +8,43 @@
 VD D 0 10m
 XDUT VDD 0 INP INN REF OUT OUT 0 IBIAS bitshuntamp
 
+* replicas
+* Each replica copies one device's size and is driven from the net voltages
+* around that device, so its vdss is the device's own. The drawn core is
+* extracted one device a finger under other names, so its devices can't be
+* probed by name, while its labelled nets can. Sizes follow the cells.
+.subckt replica_pmos D G S B w=1u l=1u ng=1
+ED DR 0 D 0 1
+EG GR 0 G 0 1
+ES SR 0 S 0 1
+EB BR 0 B 0 1
+XM DR GR SR BR sg13_hv_pmos w={w} l={l} ng={ng}
+.ends replica_pmos
+.subckt replica_nmos D G S B w=1u l=1u ng=1
+ED DR 0 D 0 1
+EG GR 0 G 0 1
+ES SR 0 S 0 1
+EB BR 0 B 0 1
+XM DR GR SR BR sg13_hv_nmos w={w} l={l} ng={ng}
+.ends replica_nmos
+
+XR1P xdut.xa INP xdut.xcore.s1p xdut.xcore.tail1 replica_pmos w=2400u l=6u ng=120
+XR1N xdut.xb INN xdut.xcore.s1n xdut.xcore.tail1 replica_pmos w=2400u l=6u ng=120
+XRSA xdut.xa xdut.vbn xdut.xsum.sa 0 replica_nmos w=8640u l=2.8u ng=432
+XRSB xdut.xb xdut.vbn xdut.xsum.sb 0 replica_nmos w=8640u l=2.8u ng=432
+XRN2 xdut.xbias.c2 IBIAS 0 0 replica_nmos w=10u l=4u
+XRN3 xdut.xbias.c3 IBIAS 0 0 replica_nmos w=10u l=4u
+
 .control
 op
 
-* margins, Vds minus the model's vdss
-let t1p = v(xdut.xcore.s1p) - v(xdut.xa) - @n.xdut.xcore.xm1p.nsg13_hv_pmos[vdss]
-let t1n = v(xdut.xcore.s1n) - v(xdut.xb) - @n.xdut.xcore.xm1n.nsg13_hv_pmos[vdss]
-let ska = v(xdut.xa) - v(xdut.xsum.sa) - @n.xdut.xsum.xmsa.nsg13_hv_nmos[vdss]
-let skb = v(xdut.xb) - v(xdut.xsum.sb) - @n.xdut.xsum.xmsb.nsg13_hv_nmos[vdss]
-
-let bn2 = v(xdut.xbias.c2) - @n.xdut.xbias.xmn2.nsg13_hv_nmos[vdss]
-let bn3 = v(xdut.xbias.c3) - @n.xdut.xbias.xmn3.nsg13_hv_nmos[vdss]
+* margins, Vds minus the replica's vdss
+let t1p = v(xdut.xcore.s1p) - v(xdut.xa) - @n.xr1p.xm.nsg13_hv_pmos[vdss]
+let t1n = v(xdut.xcore.s1n) - v(xdut.xb) - @n.xr1n.xm.nsg13_hv_pmos[vdss]
+let ska = v(xdut.xa) - v(xdut.xsum.sa) - @n.xrsa.xm.nsg13_hv_nmos[vdss]
+let skb = v(xdut.xb) - v(xdut.xsum.sb) - @n.xrsb.xm.nsg13_hv_nmos[vdss]
+let bn2 = v(xdut.xbias.c2) - @n.xrn2.xm.nsg13_hv_nmos[vdss]
+let bn3 = v(xdut.xbias.c3) - @n.xrn3.xm.nsg13_hv_nmos[vdss]
 
 * worse of each pair, (a + b - |a - b|) / 2
 let t1_margin_mv = 500 * (t1p + t1n - abs(t1p - t1n))
