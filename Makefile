@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists crossings xa-sweep
+.PHONY: all proof test deps netlists crossings xa-sweep rules
 
 all: test
 
@@ -49,3 +49,7 @@ xa-sweep: deps netlists
 	$(SIGNOFF) sim tools/xa_sweep.toml xa_sweep --corner ff_3v6_125 --out build/xa_sweep
 	@grep -E '^(shift|xa_mv|t1_margin_mv|sink_margin_mv|error_pct) =' \
 		build/xa_sweep/spec/xa_sweep/ff_3v6_125/run.log | paste - - - - -
+
+# the project's own LU.b, wide-line spacing and NW.b1 on the drawn core
+rules: deps
+	$(PYTHON) layout/rules.py build/gds/gm_core.gds gm_core

@@ -113,5 +113,6 @@ prints the gain error at ff_3v6_125 against the level of XA and XB.
 | `benches/` | ngspice testbenches and `measure.py`, which reads their tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches for `make crossings`, and the configurations run outside CI (crossing corners, the XA sweep) |
-| `tests/` | pytest tests of the measurement script |
+| `layout/` | `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS (`make rules` runs it on the core) |
+| `tests/` | pytest tests of the measurement and rule scripts |
 | `doc/` | design review and failure notes |
