@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists crossings xa-sweep
+.PHONY: all proof test deps netlists layout picture crossings xa-sweep
 
 all: test
 
@@ -14,13 +16,20 @@ netlists:
 	$(PYTHON) tools/divider.py cells/divider.spice
 	@git diff --quiet -- cells/divider.spice || { echo "cells/divider.spice differs from tools/divider.py" >&2; exit 1; }
 
+# drawn core, build/gds/gm_core.gds, with its centroid check
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/gm_core.py
+
+picture: layout
+	$(KLAYOUT) -zz -r layout/gm_core_png.py
+
 # release proof: the function testbench at typical
 proof: deps netlists
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/bitshuntamp.toml function --corner tt | tee build/proof.log
 	@grep -o 'gain=[-0-9.e+]*' build/proof.log | sed 's/^/bitshuntamp typical /'
 
-test: deps netlists
+test: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -1,0 +1,382 @@
+# gm_core layout from the SG13_dev PCells: klayout -zz -r layout/gm_core.py
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "gm_core.gds"
+
+ACTIV, POLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+NWELL, THICK_OXIDE, POLY_RESISTOR = (31, 0), (44, 0), (128, 0)
+METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
+
+# Each placed device instance carries its schematic name in this GDS property.
+DEVICE_PROPERTY = 1
+LIMIT_UM = 0.1
+
+# Row cross-section, from the well's lower edge (um). ntap1 draws nBuLay
+# 0.24 um around its active, so each tap sits 1 um inside its well and wells
+# of different nets are 2 um apart, which keeps NBL.c (3.2 um) and NBL.d
+# (2.2 um) as well as NW.b1 (1.8 um). Taps above and below the 20 um fingers
+# leave no P+ more than 12 um from a tie (LU.a).
+ROW_HEIGHT = 28.0
+ROW_PITCH = 30.0
+ACTIVE_Y = 3.0
+FINGER_W = 20.0
+TAP_Y = (1.0, 26.0)
+BAR_Y = (23.15, 23.75)
+GATE_STRIP_Y = (23.30, 25.10)
+GATE_LINE_Y = ((23.40, 24.00), (24.40, 25.00))
+STRAP_Y = (5.5, 10.5, 15.5, 20.5)
+STRAP_HALF = 1.0
+WELL_MARGIN = 2.0
+GROUP_GAP = 1.0
+
+# S/D spaces as pmosHV draws them, between fingers and at the active's ends
+SD_INNER, SD_END = 0.38, 0.34
+
+
+def active_width(fingers, length):
+    return fingers * length + (fingers - 1) * SD_INNER + 2 * SD_END
+
+
+# Pair rows hold P N N P (or F R R F) in 15-finger groups, so each half has
+# eight groups over four rows. The tails fill two rows of 12-finger groups.
+# Every device row is mirrored about the core's centre line, and the right
+# half of a row about its middle. Roles a and b are (device, gate, source,
+# drain), and straps the Metal2 nets across the fingers, bottom up.
+PAIR_GROUPS = (("dummy", 2), ("a", 15), ("b", 15))
+TAIL_GROUPS = (("dummy", 2), ("a", 12), ("b", 12))
+ROWS = {
+    "T1": dict(length=6.0, groups=PAIR_GROUPS, well="TAIL1", straps=("S1P", "XA", "XB", "S1N"),
+               a=("XM1P", "INP", "S1P", "XA"), b=("XM1N", "INN", "S1N", "XB")),
+    "T2": dict(length=6.0, groups=PAIR_GROUPS, well="TAIL2", straps=("S2F", "XB", "XA", "S2R"),
+               a=("XM2F", "FBP", "S2F", "XB"), b=("XM2R", "REF", "S2R", "XA")),
+    "tails": dict(length=4.0, groups=TAIL_GROUPS, well="VDD", straps=("VDD", "TAIL1", "TAIL2", "VDD"),
+                  a=("XMT1", "VBP", "VDD", "TAIL1"), b=("XMT2", "VBP", "VDD", "TAIL2")),
+    "dummy": dict(length=6.0, groups=(("dummy", 2), ("dummy", 15), ("dummy", 15)), well="VDD", straps=()),
+}
+# Upper half, from the centre out, above the resistor array (|y| < 15 um).
+# The T1 rows face the tails and the dummy row, the T2 rows each other.
+UPPER_ROWS = tuple((kind, 17.0 + i * ROW_PITCH) for i, kind in enumerate(("tails", "T1", "T2", "T2", "T1", "dummy")))
+
+# Degeneration bars, two in parallel (w=4u each) for every resistor, so each
+# one sits on the array's centre. Nets are (upper end, lower end).
+BAR_W, BAR_L, BAR_PITCH = 4.0, 7.45, 5.2
+BARS = ("dummy", "XR1P", "XR2F", "XR1N", "XR2R", "XR2R", "XR1N", "XR2F", "XR1P", "dummy")
+RESISTOR_NETS = {"XR1P": ("TAIL1", "S1P"), "XR1N": ("TAIL1", "S1N"), "XR2F": ("TAIL2", "S2F"), "XR2R": ("TAIL2", "S2R")}
+RESISTOR_LINES = {"TAIL1": (5.0, 7.0), "TAIL2": (8.0, 10.0), "S1P": (-6.75, -5.25), "S1N": (-9.25, -7.75),
+                  "S2F": (-11.75, -10.25), "S2R": (-14.25, -12.75)}
+
+RESISTOR_TIE_X = 27.5
+
+# Vertical Metal3 trunks (net, x, width), mirrored pairs. Tail and supply
+# trunks are 3 um wide for the 240 uA of each tail.
+TRUNKS = (("S1P", -36, 2), ("S1N", 36, 2), ("S2F", -41, 2), ("S2R", 41, 2), ("TAIL1", -46, 3), ("TAIL2", 46, 3),
+          ("XA", -51, 2), ("XB", 51, 2), ("INP", -56, 2), ("INN", 56, 2), ("FBP", -61, 2), ("REF", 61, 2),
+          ("VDD", -66.5, 3), ("VDD", 66.5, 3), ("VBP", -71, 2), ("VBP", 71, 2))
+LABELS = ("VDD", "INP", "INN", "FBP", "REF", "XA", "XB", "VBP", "S1P", "S1N", "S2F", "S2R", "TAIL1", "TAIL2")
+
+
+class Core:
+    def __init__(self, layout):
+        self.layout = layout
+        self.top = layout.create_cell("gm_core")
+        self.metal2 = []  # (net, box) for the trunk vias
+        self.variants = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def vias(self, layer, x1, y1, x2, y2, size=0.19, space=0.29):
+        # as many cuts as fit in the box, centred
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
+        y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
+                self.box(layer, x, y, x + size, y + size)
+
+    def strap(self, net, x1, y1, x2, y2):
+        self.box(METAL2, x1, y1, x2, y2)
+        self.metal2.append((net, db.DBox(x1, y1, x2, y2)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        return self.variants[key]
+
+    def place(self, cell, trans, device=None):
+        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        if device:
+            instance.set_property(DEVICE_PROPERTY, device)
+        return instance
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def span(y1, y2, sign, base):
+    a, b = sign * (base + y1), sign * (base + y2)
+    return min(a, b), max(a, b)
+
+
+def draw_row(core, kind, base, sign):
+    row = ROWS[kind]
+    length = row["length"]
+    groups = [(role, fingers, False) for role, fingers in row["groups"]]
+    groups += [(role, fingers, True) for role, fingers in reversed(row["groups"])]
+    widths = [active_width(fingers, length) for _, fingers, _ in groups]
+    half = (sum(widths) + GROUP_GAP * (len(groups) - 1)) / 2
+    inner = half - widths[0] - GROUP_GAP
+    gate_nets = (row["a"][1], row["b"][1]) if "a" in row else ()
+
+    def rect(layer, x1, x2, y1, y2):
+        low, high = span(y1, y2, sign, base)
+        core.box(layer, x1, low, x2, high)
+
+    def vias(layer, x1, x2, y1, y2, **spacing):
+        low, high = span(y1, y2, sign, base)
+        core.vias(layer, x1, low, x2, high, **spacing)
+
+    def strap(net, x1, x2, y1, y2):
+        low, high = span(y1, y2, sign, base)
+        core.strap(net, x1, low, x2, high)
+
+    # thick oxide over the row, n-taps along both long sides
+    rect(THICK_OXIDE, -half - WELL_MARGIN, half + WELL_MARGIN, 0, ROW_HEIGHT)
+    tap = core.pcell("ntap1", w=f"{2 * half:.3f}u", l="1u")
+    for tap_y in TAP_Y:
+        core.place(tap, db.DTrans(-half, span(tap_y, tap_y + 1.0, sign, base)[0]))
+        strap(row["well"], -half, half, tap_y, tap_y + 1.0)
+        vias(VIA1, -half + 0.3, half - 0.3, tap_y + 0.3, tap_y + 0.7)
+
+    x = -half
+    orientation = {(False, 1): db.DTrans.R0, (True, 1): db.DTrans.M90,
+                   (False, -1): db.DTrans.M0, (True, -1): db.DTrans.R180}
+    for (role, fingers, mirrored), width in zip(groups, widths):
+        left, right = x, x + width
+        x = right + GROUP_GAP
+        cell = core.pcell("pmosHV", w=f"{fingers * FINGER_W:g}u", l=f"{length:g}u", ng=fingers)
+        device = None if role == "dummy" else row[role][0]
+        core.place(cell, db.DTrans(orientation[(mirrored, sign)], right if mirrored else left,
+                                   sign * (base + ACTIVE_Y)), device)
+        step = length + SD_INNER
+        columns = [right - 0.15 - j * step if mirrored else left + 0.15 + j * step for j in range(fingers + 1)]
+
+        # gate bar over the finger ends, its contacts and Metal1 strip
+        bar_left, bar_right = left + SD_END, right - SD_END
+        rect(POLY, bar_left, bar_right, *BAR_Y)
+        contact_y = sum(BAR_Y) / 2
+        vias(CONT, bar_left + 0.1, bar_right - 0.1, contact_y - 0.08, contact_y + 0.08, size=0.16, space=0.34)
+        strip_top = TAP_Y[1] + 0.5 if role == "dummy" else GATE_STRIP_Y[1]
+        rect(METAL1, bar_left, bar_right, GATE_STRIP_Y[0], strip_top)
+
+        if role == "dummy":
+            # gate to the upper tap, every source and drain to the lower one
+            for column in columns:
+                rect(METAL1, column - 0.08, column + 0.08, TAP_Y[0] + 0.5, ACTIVE_Y)
+            continue
+
+        name, gate, source, drain = row[role]
+        for net, (low, high) in zip(gate_nets, GATE_LINE_Y):
+            if net == gate:
+                vias(VIA1, bar_left + 0.5, bar_right - 0.5, low + 0.1, high - 0.1, space=1.81)
+        for j, column in enumerate(columns):
+            net = source if j % 2 == 0 else drain
+            for strap_net, centre in zip(row["straps"], STRAP_Y):
+                if strap_net == net:
+                    rect(METAL1, column - 0.15, column + 0.15, centre - 0.75, centre + 0.75)
+                    vias(VIA1, column - 0.095, column + 0.095, centre - 0.7, centre + 0.7)
+
+    # Metal2 straps and gate lines along the row
+    for net, centre in zip(row["straps"], STRAP_Y):
+        strap(net, -inner, inner, centre - STRAP_HALF, centre + STRAP_HALF)
+    for net, (low, high) in zip(gate_nets, GATE_LINE_Y):
+        strap(net, -inner, inner, low, high)
+    return half
+
+
+def draw_resistors(core):
+    bar = core.pcell("rppd", w=f"{BAR_W:g}u", l=f"{BAR_L}u", b="0")
+    tie = core.pcell("ptap1", w="1u", l="20u")
+    for side in (-1, 1):
+        core.place(tie, db.DTrans(side * RESISTOR_TIE_X - 0.5, -10.0))
+    for k, name in enumerate(BARS):
+        centre = (k - (len(BARS) - 1) / 2) * BAR_PITCH
+        core.place(bar, db.DTrans(centre - BAR_W / 2, -BAR_L / 2), None if name == "dummy" else name)
+        head = BAR_L / 2 + 0.13  # inner edge of each head's Metal1
+        if name == "dummy":
+            # both ends on the substrate ties
+            tie_x = RESISTOR_TIE_X if centre > 0 else -RESISTOR_TIE_X
+            for sign in (-1, 1):
+                core.box(METAL1, min(centre, tie_x), sign * (head + 0.04), max(centre, tie_x), sign * (head + 0.26))
+            continue
+        for sign, net in zip((1, -1), RESISTOR_NETS[name]):
+            low, high = RESISTOR_LINES[net]
+            reach = high - 0.1 if sign > 0 else low + 0.1
+            core.box(METAL1, centre - 1.0, min(sign * head, reach), centre + 1.0, max(sign * head, reach))
+            core.vias(VIA1, centre - 0.9, low + 0.1, centre + 0.9, high - 0.1)
+
+    # collecting lines, from the outermost bar of a net to its trunk
+    for net, (low, high) in RESISTOR_LINES.items():
+        xs = [(k - (len(BARS) - 1) / 2) * BAR_PITCH for k, name in enumerate(BARS)
+              if name != "dummy" and net in RESISTOR_NETS[name]]
+        xs += [x for trunk, x, _ in TRUNKS if trunk == net]
+        core.strap(net, min(xs) - 1.5, low, max(xs) + 1.5, high)
+
+
+def draw(layout):
+    core = Core(layout)
+
+    # device rows, the lower half mirrored
+    halves = {}
+    for sign in (1, -1):
+        for kind, base in UPPER_ROWS:
+            halves[kind] = draw_row(core, kind, base, sign)
+    draw_resistors(core)
+
+    # wells: each row's own, joined into the T1 and T2 combs and the tails' C;
+    # the 3 um spines stay 2.5 um clear of the other comb's rows
+    pair_edge = halves["T1"] + WELL_MARGIN
+    spine = pair_edge + 2.5
+    for kind, base in UPPER_ROWS:
+        left, right = -halves[kind] - WELL_MARGIN, halves[kind] + WELL_MARGIN
+        if kind == "T1":
+            left = -spine - 3.0
+        elif kind == "T2":
+            right = spine + 3.0
+        for sign in (1, -1):
+            low, high = span(0, ROW_HEIGHT, sign, base)
+            core.box(NWELL, left, low, right, high)
+    reach = {kind: base + ROW_HEIGHT for kind, base in UPPER_ROWS}
+    core.box(NWELL, -spine - 3.0, -reach["T1"], -spine, reach["T1"])
+    core.box(NWELL, spine, -reach["T2"], spine + 3.0, reach["T2"])
+    tail_edge = halves["tails"] + WELL_MARGIN
+    core.box(NWELL, -tail_edge - 3.0, -reach["tails"], -tail_edge + 1.0, reach["tails"])
+
+    # substrate ring on VSS, its corners joined in Metal1
+    ring_x, ring_y = spine + 6.0, reach["dummy"] + 3.0
+    across = core.pcell("ptap1", w=f"{2 * ring_x + 2:g}u", l="1u")
+    along = core.pcell("ptap1", w="1u", l=f"{2 * ring_y - 4:g}u")
+    for sign in (-1, 1):
+        core.place(across, db.DTrans(-ring_x - 1, ring_y if sign > 0 else -ring_y - 1))
+        core.place(along, db.DTrans(ring_x if sign > 0 else -ring_x - 1, -ring_y + 2))
+        for corner in (-1, 1):
+            x = sign * (ring_x + 0.5)
+            core.box(METAL1, x - 0.42, corner * (ring_y - 2.5), x + 0.42, corner * (ring_y + 0.5))
+
+    # trunks over the Metal2 of their net, with a via at every crossing
+    for net, x, width in TRUNKS:
+        crossed = [box for strap_net, box in core.metal2 if strap_net == net and box.left < x < box.right]
+        top = max(max(box.top, -box.bottom) for box in crossed)
+        trunk = db.DBox(x - width / 2, -top, x + width / 2, top)
+        core.box(METAL3, trunk.left, trunk.bottom, trunk.right, trunk.top)
+        for box in crossed:
+            cross = box & trunk
+            core.vias(VIA2, cross.left + 0.06, cross.bottom + 0.06, cross.right - 0.06, cross.top - 0.06)
+
+    # labels on the uppermost Metal2 of each net that crosses the centre line
+    for net in LABELS:
+        box = max((box for strap_net, box in core.metal2 if strap_net == net and box.left < 0 < box.right),
+                  key=lambda box: box.top)
+        core.top.shapes(layout.layer(*METAL2_TEXT)).insert(db.DText(net, db.DTrans(0, box.center().y)))
+    core.top.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText("VSS", db.DTrans(0, ring_y + 0.5)))
+    return core.top
+
+
+# Centroids, measured on the drawn gates and resistor bodies
+
+GROUPS = {
+    "T1 (XM1P, XM1N)": ("XM1P", "XM1N"), "T2 (XM2F, XM2R)": ("XM2F", "XM2R"),
+    "XM1P": ("XM1P",), "XM1N": ("XM1N",), "XM2F": ("XM2F",), "XM2R": ("XM2R",),
+    "T1 resistors": ("XR1P", "XR1N"), "T2 resistors": ("XR2F", "XR2R"),
+    "XR1P": ("XR1P",), "XR1N": ("XR1N",), "XR2F": ("XR2F",), "XR2R": ("XR2R",),
+    "tails (XMT1, XMT2)": ("XMT1", "XMT2"), "XMT1": ("XMT1",), "XMT2": ("XMT2",),
+}
+
+
+def device_areas(layout, cell):
+    """Gate area (poly over active) of every MOS, body of every resistor, by device name."""
+    areas = {}
+    for instance in cell.each_inst():
+        name = instance.property(DEVICE_PROPERTY)
+        if not name:
+            continue
+        shapes = lambda layer: db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(
+            instance.cplx_trans)
+        body = shapes(POLY_RESISTOR)
+        if body.is_empty():
+            body = shapes(POLY) & shapes(ACTIV)
+        areas.setdefault(name, db.Region()).insert(body)
+    return areas
+
+
+def centroid(region, dbu):
+    area = x = y = 0.0
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids():
+            points = [(p.x, p.y) for p in piece.each_point()]
+            for (x1, y1), (x2, y2) in zip(points, points[1:] + points[:1]):
+                cross = x1 * y2 - x2 * y1
+                area += cross
+                x += (x1 + x2) * cross
+                y += (y1 + y2) * cross
+    return x / (3 * area) * dbu, y / (3 * area) * dbu
+
+
+def centroid_offsets(layout, cell):
+    """Offset (dx, dy) in um of each group's centroid from the core's centre (its bounding box's)."""
+    areas = device_areas(layout, cell)
+    centre = cell.dbbox().center()
+    offsets = {}
+    for group, names in GROUPS.items():
+        region = db.Region()
+        for name in names:
+            if name not in areas:
+                raise ValueError(f"no drawn device {name}")
+            region.insert(areas[name])
+        x, y = centroid(region, layout.dbu)
+        offsets[group] = (x - centre.x, y - centre.y)
+    return offsets
+
+
+def report(layout, cell):
+    """Print each group's offset; return the names of those beyond the limit."""
+    failed = []
+    box = cell.dbbox()
+    print(f"gm_core {box.width():.2f} um x {box.height():.2f} um, centre ({box.center().x:.3f}, {box.center().y:.3f})")
+    for group, (dx, dy) in centroid_offsets(layout, cell).items():
+        distance = (dx * dx + dy * dy) ** 0.5
+        verdict = "ok" if distance <= LIMIT_UM else "OFF"
+        dx, dy = round(dx, 4) or 0.0, round(dy, 4) or 0.0
+        print(f"  {group:<20} dx={dx:+.4f} dy={dy:+.4f} um  {verdict}")
+        if distance > LIMIT_UM:
+            failed.append(group)
+    return failed
+
+
+def main():
+    if db.Library.library_by_name("SG13_dev") is None:
+        sys.exit("the SG13_dev PCells are not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = draw(layout)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(GDS))
+    print(f"wrote {GDS.relative_to(ROOT)}")
+    failed = report(layout, top)
+    if failed:
+        print("centroid off by more than %.1f um: %s" % (LIMIT_UM, ", ".join(failed)), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
