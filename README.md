@@ -51,8 +51,9 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 Every figure below comes from the schematic, in the run
 `signoff run signoff/bitshuntamp.toml` of this commit (corners tt at 3.3 V and
 27 C, ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
-samples where a row names samples). The worst corner is given. The core has
-not been drawn, so no figure is from an extracted layout yet.
+samples where a row names samples). The worst corner is given. The core is
+drawn (see Layout below), but the testbenches still simulate its schematic,
+so no figure is from an extracted layout yet.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -81,11 +82,57 @@ The rows that stay open, with their reasons, are listed in `signoff/pending`.
 The design review and its runs are in `doc/design_review.rst`, and the
 failures met on the way in `doc/failures.rst`.
 
+## Layout
+
+The drawn core is gm_core: both transconductors, their split degeneration
+and their tails. `layout/gm_core.py` places the kit's PCells (pmosHV, rppd,
+ntap1, ptap1) with klayout.db and writes `build/gds/gm_core.gds`, which is
+never committed. Gain accuracy rests on Gm1 = Gm2, so every matched group is
+centred on the middle of the core, T1 and T2 as well as each pair's halves.
+
+![gm_core](doc/gm_core.png)
+
+The upper half of the core, from the top edge down to the centre line, holds
+the rows below. The lower half mirrors it about the centre line, and every
+row mirrors its left half onto its right.
+
+| Row | Well | Contents, left to right |
+|---|---|---|
+| dummy | VDD | dummy fingers only |
+| T1 | TAIL1 | 2 dummies, P N N P in 15-finger groups, 2 dummies |
+| T2 | TAIL2 | 2 dummies, F R R F in 15-finger groups, 2 dummies |
+| T2 | TAIL2 | as above |
+| T1 | TAIL1 | as above |
+| tails | VDD | 2 dummies, XMT1 XMT2 XMT2 XMT1 in 12-finger groups, 2 dummies |
+| resistors (on the centre line) | none | ten rppd bars, w=4u l=7.45u: dummy, 1P, 2F, 1N, 2R, 2R, 1N, 2F, 1P, dummy |
+
+Each degeneration resistor is two bars in parallel, which LVS merges back to
+w=8u. The T1 rows with a spine on the left form one comb-shaped well on
+TAIL1, and the T2 rows with a spine on the right form its interlocking twin
+on TAIL2. Both tail rows share one C-shaped well on VDD around the resistors.
+Every row has the same well enclosure on both long sides, with an n-tap strip
+along each of them, and wells of different nets are at least 2 um apart. A
+ptap ring on VSS surrounds the core. Sources and drains are joined by Metal2
+straps across each row, gates by Metal2 lines above the fingers, and the
+rows by vertical Metal3 trunks (3 um wide for the tails and VDD).
+
+The row pitch is 30 um, and the core is 438.2 um by 398.1 um. The ports and
+the inner nets S1P, S1N, S2F, S2R, TAIL1 and TAIL2 are labelled on Metal2,
+and VSS on the ring's Metal1. Dummies have every terminal on their well's
+net, so LVS drops them.
+
+The script prints the offset of each group's centroid from the centre of
+the core's bounding box, taken from the drawn gates (poly over active) and
+resistor bodies, and fails beyond 0.1 um. `tests/test_layout.py` repeats the
+check on the GDS, moves one finger group in a copy to see it fail, and
+checks the drawn W L and the wells. `signoff/gm_core.toml` holds the core's
+DRC, LVS and extraction.
+
 ## Running it
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with pip, GNU make, and `signoff`, the sign-off command that judges every
-row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+The project needs ngspice 45, KLayout 0.30, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with pip, GNU make, and `signoff`, the sign-off command
+that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 On a fresh machine, the release proof at typical (the function testbench
@@ -97,6 +144,9 @@ and the tests (pytest, then `signoff run` on each configuration in
 `signoff/`, then the pending list):
 
     bash .ci/run
+
+`make layout` draws the core, and `make picture` saves `build/gm_core.png`
+from it (`doc/gm_core.png` is a copy). `make test` draws the core first.
 
 `make crossings` runs every testbench of `signoff/bitshuntamp.toml` once,
 without mismatch, at three crossings of the supply, temperature and process
@@ -113,5 +163,6 @@ prints the gain error at ff_3v6_125 against the level of XA and XB.
 | `benches/` | ngspice testbenches and `measure.py`, which reads their tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches for `make crossings`, and the configurations run outside CI (crossing corners, the XA sweep) |
-| `tests/` | pytest tests of the measurement script |
-| `doc/` | design review and failure notes |
+| `tests/` | pytest tests of the measurement script and of the drawn core |
+| `layout/` | `gm_core.py`, which draws the core, and `gm_core_png.py`, its picture |
+| `doc/` | design review, failure notes and the picture of the core |
