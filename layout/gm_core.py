@@ -364,7 +364,8 @@ def report(layout, cell):
 
 def main():
     if db.Library.library_by_name("SG13_dev") is None:
-        sys.exit("the SG13_dev PCells are not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout")
+        print("the SG13_dev PCells are not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout", file=sys.stderr)
+        sys.exit(1)
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
