@@ -7,8 +7,10 @@ XOUT VDD VSS Y OUT VBO IBIAS output_stage
 XDIV SENSE REF FBP G20 VDD VSS divider
 XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBO bias
 
-* estimated wire loads
-* XA and XB run the length of the sink arrays, FBP crosses from the divider
+* estimated wire loads between blocks
+* The core's own wiring comes from its extraction, so none of these lies
+* inside it. XA and XB run the length of the sink arrays, FBP crosses from the
+* divider to the core.
 CWXA XA VSS 150f
 CWXB XB VSS 150f
 CWY Y VSS 50f
