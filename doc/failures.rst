@@ -181,3 +181,24 @@ the headroom testbench now prints the worse of the two margins as
 bias_margin_mv, at least 52.2 mV (ss_3v0_m40). A 4x cascode left only 34 mV
 there. The load now runs at 107.5 uA. The rest of the gap to 110 uA is
 XMN2's lower Vds against the input diode.
+
+Slow operating points on the extracted core
+-------------------------------------------
+
+With the core's extraction in every testbench (744 PMOS fingers in place of
+ten devices), ``signoff run signoff/bitshuntamp.toml`` took 24 minutes on
+eight cores, against 1.5 minutes with the schematic. A hand run of the
+headroom deck showed why. Direct Newton fails at every operating point, on
+the schematic too, and dynamic gmin stepping then takes about 1100
+iterations, which cost 0.5 ms each on the schematic and about 7 ms on the
+extraction. A longer nodeset or ``itl1=400`` did not let Newton converge,
+and ``gminsteps=0`` only halved the count. We kept the default solver, since
+the run fits CI's time, and the cause stays open for the next release.
+
+Wells spaced for the buried layer
+---------------------------------
+
+The first core drew wells of different nets 1.8 um apart (NW.b1). The kit's
+ntap1 PCell also draws nBuLay 0.24 um around its active, which brings in
+NBL.c and NBL.d, so the kit's deck refused the spacing. Wells of different
+nets are now 2.0 um apart, and ``make rules`` measures 2.0 um.

@@ -48,35 +48,49 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 
 ## Results
 
-Every figure below comes from the schematic, in the run
-`signoff run signoff/bitshuntamp.toml` of this commit (corners tt at 3.3 V and
-27 C, ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
-samples where a row names samples). The worst corner is given. The core is
-drawn (see Layout below), but the testbenches still simulate its schematic,
-so no figure is from an extracted layout yet.
+Every figure below comes from `signoff run signoff/bitshuntamp.toml` (corners
+tt at 3.3 V and 27 C, ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30
+fixed-seed mismatch samples where a row names samples), and the worst corner
+is given. In the "extracted core" column, which is what CI judges, gm_core is
+simulated from its C-only extraction (one device a finger, with its own
+mismatch draw) and the other blocks from their schematics. The "schematic"
+column is the same run with gm_core still simulated from
+`cells/gm_core.spice`, before its layout key was added. The Gm ratio row comes
+from `signoff run signoff/gm_core.toml`, the core alone on its extraction.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| gain at typical (function_tt) | 49 to 51 | 49.98 | tt |
-| gain at every corner | 49 to 51 | 49.90 | ff_3v6_125 |
-| gain error, worst of three input and REF cases | 2 % | 0.55 % | ff_3v6_125, sample 29 |
-| input offset | 5 mV | 0.85 mV | tt, sample 16 |
-| input noise at 10 kHz | 30 nV/rtHz | 20.7 nV/rtHz | ss_3v0_125 |
-| DC CMRR, -0.1 to 1.5 V, at typical | 70 dB | 111.0 dB | tt, sample 23 |
-| DC CMRR at every corner | 70 dB | 92.9 dB | ff_3v6_125, sample 3 |
-| -3 dB bandwidth, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 235 kHz | ss_3v0_125, OUT 50 mV |
-| phase margin, worst of five output levels | 50 deg | 68.0 deg | ff_3v6_125, OUT 3.3 V |
-| supply current | 1.3 mA | 0.719 mA | tt |
-| start-up settling after the 10 us ramp | 100 us | 12.0 us | ss_3v0_m40 |
-| noise at 100 Hz (stretch) | 80 nV/rtHz | 75.4 nV/rtHz | ss_3v0_125 |
-| CMRR (stretch), typical and every corner | 85 dB | 92.9 dB | ff_3v6_125, sample 3 |
-| T1 headroom margin at -0.11 V | 30 mV | 53.1 mV | ff_3v6_125 |
-| sink headroom margin at -0.11 V | 30 mV | 64.9 mV | ss_3v0_m40 |
-| bias-leg margin (XMN2, XMN3) | 30 mV | 52.2 mV | ss_3v0_m40 |
-| VOL, REF 1.5 V | 50 mV | 0.4 mV | ss_3v0_125 |
-| VDD - VOH, REF 0 V | 300 mV | 101 mV | ff_3v6_125 |
-| lowest linear output (stretch) | 50 mV | 28.5 mV | ff_3v6_125 |
-| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 164 mV | ff_3v6_125 |
+| Row | Limit | Schematic | Extracted core | Where (extracted) |
+|---|---|---|---|---|
+| gain at typical (function_tt) | 49 to 51 | 49.98 | 49.98 | tt |
+| gain at every corner | 49 to 51 | 49.90 | 49.90 | ff_3v6_125 |
+| gain error, worst of three input and REF cases | 2 % | 0.55 % | 0.71 % | ff_3v6_125, sample 2 |
+| input offset | 5 mV | 0.85 mV | 0.99 mV | tt, sample 22 |
+| input noise at 10 kHz | 30 nV/rtHz | 20.7 nV/rtHz | 20.5 nV/rtHz | ss_3v0_125 |
+| DC CMRR, -0.1 to 1.5 V, at typical | 70 dB | 111.0 dB | 110.6 dB | tt, sample 22 |
+| DC CMRR at every corner | 70 dB | 92.9 dB | 91.8 dB | ff_3v6_125, sample 22 |
+| -3 dB bandwidth, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 235 kHz | 236 kHz | ss_3v0_125, OUT 50 mV |
+| phase margin, worst of five output levels | 50 deg | 68.0 deg | 67.7 deg | ff_3v6_125, OUT 3.3 V |
+| supply current | 1.3 mA | 0.719 mA | 0.719 mA | tt |
+| start-up settling after the 10 us ramp | 100 us | 12.0 us | 12.1 us | ss_3v0_m40 |
+| noise at 100 Hz (stretch) | 80 nV/rtHz | 75.4 nV/rtHz | 75.3 nV/rtHz | ss_3v0_125 |
+| CMRR (stretch), typical and every corner | 85 dB | 92.9 dB | 91.8 dB | ff_3v6_125, sample 22 |
+| T1 headroom margin at -0.11 V | 30 mV | 53.1 mV | 53.0 mV | ff_3v6_125 |
+| sink headroom margin at -0.11 V | 30 mV | 64.9 mV | 64.9 mV | ss_3v0_m40 |
+| bias-leg margin (XMN2, XMN3) | 30 mV | 52.2 mV | 52.2 mV | ss_3v0_m40 |
+| VOL, REF 1.5 V | 50 mV | 0.4 mV | 0.4 mV | ss_3v0_125 |
+| VDD - VOH, REF 0 V | 300 mV | 101 mV | 101 mV | ff_3v6_125 |
+| lowest linear output (stretch) | 50 mV | 28.5 mV | 28.5 mV | ff_3v6_125 |
+| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 164 mV | 164 mV | ff_3v6_125 |
+| Gm1 against Gm2, core alone | 1 % | not run | 0.38 % | ff_3v6_125, sample 1 |
+
+The signoff log calls every row "met on the schematic", because four of the
+five blocks are schematics. Its note lists those four, and gm_core is not
+among them.
+
+Two planted faults, each a patch in `tests/faults/` that signoff applies to a
+copy, show that the checks catch a designer's slip: `miller_to_vss` returns
+the Miller capacitors to VSS (the phase margin row falls to -74 deg) and
+`t2_well_on_vdd` ties T2's well to VDD in the layout script (LVS refuses
+it).
 
 The rows that stay open, with their reasons, are listed in `signoff/pending`.
 The design review and its runs are in `doc/design_review.rst`, and the
@@ -126,7 +140,21 @@ the core's bounding box, taken from the drawn gates (poly over active) and
 resistor bodies, and fails beyond 0.1 um. `tests/test_layout.py` repeats the
 check on the GDS, moves one finger group in a copy to see it fail, and
 checks the drawn W L and the wells. `signoff/gm_core.toml` holds the core's
-DRC, LVS and extraction.
+DRC (the kit's deck, no violation), LVS (10 devices and 9 ports match) and
+C-only extraction (11.6 pF of wiring, 744 MOS fingers with the dummies), and
+a row on the core alone: the core testbench drives the four gates, holds XA
+and XB at 0.28 V and prints Gm1 against Gm2 over 30 samples. The kit's
+Magic setup counts each gate's area over the well as wiring too, about 12 fF
+a finger on top of the model's own gate capacitance, so the extracted loads
+on INP, INN, FBP, REF and VBP read high.
+
+`layout/rules.py` measures three of the kit's rules on the built GDS in
+full, because the kit's deck checks LU.b only by interaction, runs the
+TopMetal2 wide-line rule only in its recommended set and was seen to miss
+NW.b1 where a channel joins two wells. On the core it finds no N+ outside a
+well (so LU.b has nothing to measure), no wide-line violation (the closest
+space beside a wide Metal2 line is 0.40 um against 0.24 um), and 2.0 um
+between wells of different nets against 1.8 um.
 
 ## Running it
 
@@ -145,8 +173,9 @@ and the tests (pytest, then `signoff run` on each configuration in
 
     bash .ci/run
 
-`make layout` draws the core, and `make picture` saves `build/gm_core.png`
-from it (`doc/gm_core.png` is a copy). `make test` draws the core first.
+`make layout` draws the core, `make rules` measures it, and `make picture`
+saves `build/gm_core.png` from it (`doc/gm_core.png` is a copy). `make test`
+draws and measures the core first.
 
 `make crossings` runs every testbench of `signoff/bitshuntamp.toml` once,
 without mismatch, at three crossings of the supply, temperature and process
