@@ -194,11 +194,3 @@ iterations, which cost 0.5 ms each on the schematic and about 7 ms on the
 extraction. A longer nodeset or ``itl1=400`` did not let Newton converge,
 and ``gminsteps=0`` only halved the count. We kept the default solver, since
 the run fits CI's time, and the cause stays open for the next release.
-
-Wells spaced for the buried layer
----------------------------------
-
-The first core drew wells of different nets 1.8 um apart (NW.b1). The kit's
-ntap1 PCell also draws nBuLay 0.24 um around its active, which brings in
-NBL.c and NBL.d, so the kit's deck refused the spacing. Wells of different
-nets are now 2.0 um apart, and ``make rules`` measures 2.0 um.

@@ -215,51 +215,29 @@ def wide_pair(path, layer, width, space, run):
                             layer: [(0, 0, width, run), (width + space, 0, 2 * width + space, run)]})
 
 
-def test_metal1_wide_pair_too_close(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", METAL1, 12, 0.36, 12), "--rule", "wide")
-    assert result.returncode == 1
-    assert summary["M1.f"] == (1, pytest.approx(0.36))
-    assert summary["M1.e"][0] == 0
+# wide pairs: layer, width, space, run, rule, exit code, (count, worst)
+WIDE_PAIRS = {
+    "metal1_too_close": (METAL1, 12, 0.36, 12, "M1.f", 1, (1, 0.36)),
+    "metal1_clean_at_1p2": (METAL1, 12, 0.72, 12, "M1.f", 0, (0, 0.72)),
+    "metal1_short_run": (METAL1, 12, 0.36, 6, "M1.f", 0, None),
+    "metal1_at_0p6_of_the_width": (METAL1, 6, 0.36, 12, "M1.f", 0, (0, None)),
+    "topmetal2_at_0p6_of_the_width": (TOPMETAL2, 3, 3, 60, "TM2.bR", 0, (0, None)),
+    "topmetal2_too_close": (TOPMETAL2, 6, 3, 60, "TM2.bR", 1, (1, 3.0)),
+    "topmetal2_clean_at_1p2": (TOPMETAL2, 6, 6, 60, "TM2.bR", 0, (0, 6.0)),
+    "topmetal2_short_run": (TOPMETAL2, 6, 3, 30, "TM2.bR", 0, None),
+}
 
 
-def test_metal1_wide_pair_clean_at_1p2(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", METAL1, 12, 0.72, 12), "--rule", "wide")
-    assert result.returncode == 0, result.stdout
-    assert summary["M1.f"] == (0, pytest.approx(0.72))
-
-
-def test_metal1_wide_pair_short_run_passes(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", METAL1, 12, 0.36, 6), "--rule", "wide")
-    assert result.returncode == 0, result.stdout
-
-
-def test_metal1_pair_at_0p6_of_the_width_passes(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", METAL1, 6, 0.36, 12), "--rule", "wide")
-    assert result.returncode == 0, result.stdout
-    assert summary["M1.f"] == (0, None)
-
-
-def test_topmetal2_pair_at_0p6_of_the_width_passes(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", TOPMETAL2, 3, 3, 60), "--rule", "wide")
-    assert result.returncode == 0, result.stdout
-    assert summary["TM2.bR"] == (0, None)
-
-
-def test_topmetal2_too_close(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", TOPMETAL2, 6, 3, 60), "--rule", "wide")
-    assert result.returncode == 1
-    assert summary["TM2.bR"] == (1, pytest.approx(3.0))
-
-
-def test_topmetal2_clean_at_1p2(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", TOPMETAL2, 6, 6, 60), "--rule", "wide")
-    assert result.returncode == 0, result.stdout
-    assert summary["TM2.bR"] == (0, pytest.approx(6.0))
-
-
-def test_topmetal2_short_run_passes(tmp_path):
-    result, summary = run_rules(wide_pair(tmp_path / "a.gds", TOPMETAL2, 6, 3, 30), "--rule", "wide")
-    assert result.returncode == 0, result.stdout
+@pytest.mark.parametrize("case", sorted(WIDE_PAIRS))
+def test_wide_pair(tmp_path, case):
+    layer, width, space, run, rule, code, expected = WIDE_PAIRS[case]
+    result, summary = run_rules(wide_pair(tmp_path / "a.gds", layer, width, space, run), "--rule", "wide")
+    assert result.returncode == code, result.stdout
+    if expected is not None:
+        count, worst = expected
+        assert summary[rule] == (count, None if worst is None else pytest.approx(worst))
+    if case == "metal1_too_close":
+        assert summary["M1.e"][0] == 0
 
 
 # NW.b1: well A holds a PMOS whose source and A's tap are VDD; its drain
