@@ -127,6 +127,16 @@ def _positive(name, value):
         raise MeasureError(f"{name} must be positive, got {value}")
 
 
+def _nominal(nominal):
+    if nominal == 0 or not math.isfinite(nominal):
+        raise MeasureError(f"nominal gain must be finite and nonzero, got {nominal}")
+
+
+def _tolerance(tolerance):
+    if not (math.isfinite(tolerance) and tolerance >= 0):
+        raise MeasureError(f"tolerance must be zero or positive, got {tolerance}")
+
+
 def _log_crossing(frequency, magnitude, level):
     # The crossing is placed on a straight line in log frequency against log
     # magnitude between the first sample at or below the level and the one before.
@@ -204,8 +214,7 @@ def gain_error_pct(vin, vout, nominal):
     vin = _real("vin", vin)
     vout = _real("vout", vout)
     _same_length(vin=vin, vout=vout)
-    if nominal == 0 or not math.isfinite(nominal):
-        raise MeasureError(f"nominal gain must be finite and nonzero, got {nominal}")
+    _nominal(nominal)
     if vin[-1] == vin[0]:
         raise MeasureError("vin has the same value at both ends of the sweep")
     slope = (vout[-1] - vout[0]) / (vin[-1] - vin[0])
@@ -285,8 +294,7 @@ def operating_level(out_dc, out_set, tolerance):
     out_set = _real("out_set", out_set, minimum=1)
     if np.ptp(out_dc) != 0 or np.ptp(out_set) != 0:
         raise MeasureError("out_dc and out_set must each hold one value on every row")
-    if not (math.isfinite(tolerance) and tolerance >= 0):
-        raise MeasureError(f"tolerance must be zero or positive, got {tolerance}")
+    _tolerance(tolerance)
     if abs(out_dc[0] - out_set[0]) > tolerance:
         raise MeasureError(f"OUT sits at {out_dc[0]:.4g} V, {out_set[0]:.4g} V within "
                            f"{tolerance:.3g} V is asked")
@@ -298,8 +306,7 @@ def operating_level(out_dc, out_set, tolerance):
 def startup_settle(time, vout, vref, ramp_end, band, expect, tolerance):
     time, vout, vref = _record(time, vout=vout, vref=vref)
     _positive("band", band)
-    if not (math.isfinite(tolerance) and tolerance >= 0):
-        raise MeasureError(f"tolerance must be zero or positive, got {tolerance}")
+    _tolerance(tolerance)
     if not time[0] <= ramp_end < time[-1]:
         raise MeasureError(f"ramp end {ramp_end:.4g} s lies outside the record "
                            f"({time[0]:.4g} s to {time[-1]:.4g} s)")
@@ -335,8 +342,7 @@ def swing_floor(vin, vout, nominal, within, upto):
     vin = _real("vin", vin, minimum=3)
     vout = _real("vout", vout, minimum=3)
     _same_length(vin=vin, vout=vout)
-    if nominal == 0 or not math.isfinite(nominal):
-        raise MeasureError(f"nominal gain must be finite and nonzero, got {nominal}")
+    _nominal(nominal)
     _positive("within", within)
     step = np.diff(vin)
     if not (np.all(step > 0) or np.all(step < 0)):
@@ -369,8 +375,7 @@ def cm_depth(vcm, vin_pos, vout_pos, vin_neg, vout_neg, nominal, within, level):
         _real(name, values, minimum=3) for name, values in
         (("vin_pos", vin_pos), ("vout_pos", vout_pos), ("vin_neg", vin_neg), ("vout_neg", vout_neg)))
     _same_length(vcm=vcm, vin_pos=vin_pos, vout_pos=vout_pos, vin_neg=vin_neg, vout_neg=vout_neg)
-    if nominal == 0 or not math.isfinite(nominal):
-        raise MeasureError(f"nominal gain must be finite and nonzero, got {nominal}")
+    _nominal(nominal)
     _positive("within", within)
 
     # Sweep down from 0 V
