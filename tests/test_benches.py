@@ -1,7 +1,8 @@
-import re
 from pathlib import Path
 
 import pytest
+
+from netlist import size_of
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,16 +15,6 @@ REPLICAS = {
     "XRN2": ("bias", "XMN2"),
     "XRN3": ("bias", "XMN3"),
 }
-
-
-def size_of(path, name):
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0] == name:
-            size = dict(re.findall(r"\b(w|l|ng)=(\S+)", line))
-            size.setdefault("ng", "1")
-            return size
-    raise AssertionError(f"{name} is not in {path}")
 
 
 @pytest.mark.parametrize("replica", sorted(REPLICAS))

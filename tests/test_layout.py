@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from netlist import microns, size_of
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "gm_core.gds"
 
@@ -50,9 +52,9 @@ def test_drawn_areas_match_the_schematic():
     layout, top = load()
     areas = {name: region.area() * layout.dbu ** 2 for name, region in gm_core.device_areas(layout, top).items()}
     # W L of cells/gm_core.spice
-    expected = {"XM1P": 2400 * 6, "XM1N": 2400 * 6, "XM2F": 2400 * 6, "XM2R": 2400 * 6,
-                "XMT1": 960 * 4, "XMT2": 960 * 4,
-                "XR1P": 8 * 7.45, "XR1N": 8 * 7.45, "XR2F": 8 * 7.45, "XR2R": 8 * 7.45}
+    names = ("XM1P", "XM1N", "XM2F", "XM2R", "XMT1", "XMT2", "XR1P", "XR1N", "XR2F", "XR2R")
+    sizes = {name: size_of(ROOT / "cells" / "gm_core.spice", name) for name in names}
+    expected = {name: microns(size["w"]) * microns(size["l"]) for name, size in sizes.items()}
     assert areas.keys() == expected.keys()
     for name, area in expected.items():
         assert math.isclose(areas[name], area, rel_tol=1e-6), name
