@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists layout picture rules crossings xa-sweep
+.PHONY: all proof test deps netlists layout picture rules crossings xa-sweep datasheet
 
 all: test
 
@@ -62,3 +62,12 @@ xa-sweep: deps netlists
 # the project's own LU.b, wide-line spacing and NW.b1 on the drawn core
 rules: deps layout
 	$(PYTHON) layout/rules.py build/gds/gm_core.gds gm_core
+
+# datasheet plots into doc/ from a finished signoff run
+# A folder made by signoff sim has no report.json, so name its command, e.g.
+# DATASHEET_FLAGS='--command "signoff sim signoff/bitshuntamp.toml noise"'.
+DATASHEET_RUN ?= build/signoff/bitshuntamp
+DATASHEET_FLAGS ?=
+
+datasheet: deps
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --out doc $(DATASHEET_FLAGS)

@@ -1,0 +1,159 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_measure import write_table
+
+ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "tools" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+CORNERS = ["tt", "ff_3v6_125"]
+FREQUENCY = np.logspace(1, 8, 71)
+BASIC = ["noise_density.png", "gain_error.png", "linearity.png"] + [
+    f"{kind}_{corner}.png" for kind in ("loop_gain", "closed_loop") for corner in CORNERS]
+
+
+# Synthetic run folder
+
+def level_table(path, scale, name, response, level):
+    count = scale.size
+    write_table(path, ["frequency", name, "out_dc", "out_set"],
+                [scale, response, np.full(count, level), np.full(count, level)])
+
+
+def make_run(folder, model=False, g20=False, extracted=True):
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "netlists" / ("gm_core.spice" if extracted else "gm_core.schematic.spice")).write_text("*\n")
+    (folder / "report.json").write_text("{}\n")
+    spec = folder / "spec"
+    s = 2j * np.pi * FREQUENCY
+    for corner in CORNERS:
+        noise = spec / "noise" / corner
+        noise.mkdir(parents=True)
+        write_table(noise / "noise_density.dat", ["frequency", "en"],
+                    [FREQUENCY, 20e-9 * np.sqrt(1 + 100 / FREQUENCY)])
+
+        loop = spec / "loop" / corner
+        loop.mkdir(parents=True)
+        for name, level in (("out50m", 0.05), ("ref", 1.0)):
+            level_table(loop / f"loop_{name}.dat", FREQUENCY, "T",
+                        1e4 / (1 + s / 60) / (1 + s / 2e6), level)
+
+        benches = [("ac", 50.0)] + ([("ac_g20", 20.0)] if g20 else [])
+        for bench, gain in benches:
+            ac = spec / bench / corner
+            ac.mkdir(parents=True)
+            level_table(ac / "ac_ref.dat", FREQUENCY, "vout", gain / (1 + s / 1.5e6), 1.0)
+
+        swing = spec / "swing" / corner
+        swing.mkdir(parents=True)
+        vin = np.linspace(-2e-3, 30e-3, 161)
+        vout = np.maximum(50 * vin, 0) + 0.01
+        write_table(swing / "swing.dat", ["v-sweep", "vin", "vout"], [vin, vin, vout])
+
+        if model:
+            model_folder = spec / "model" / corner
+            model_folder.mkdir(parents=True)
+            write_table(model_folder / "model_noise.dat", ["frequency", "en_nv"],
+                        [FREQUENCY, 21 * np.sqrt(1 + 100 / FREQUENCY)])
+            temp = np.linspace(-40, 125, 12)
+            write_table(model_folder / "model_budget.dat", list(datasheet.BUDGET_COLUMNS),
+                        [temp, 0.3 + 0 * temp, 0.2 + 0 * temp, 0.1 + 0 * temp, 0.3 + 0 * temp,
+                         100 + 0 * temp, 5 + 0 * temp])
+
+    lines = ["row,where,value,unit,netlist"]
+    for corner in CORNERS:
+        lines += [f"gain_error,{corner} sample {number},{0.1 * number},%,schematic" for number in (1, 2, 3)]
+    lines.append("offset,tt sample 1,0.5,mV,schematic")
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def draw(folder, out, *options):
+    return datasheet.main(["--run", str(folder), "--out", str(out), *options])
+
+
+# Drawing
+
+def test_draws_every_plot(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    assert draw(run, tmp_path / "doc") == 0
+    written = sorted(path.name for path in (tmp_path / "doc").glob("*.png"))
+    assert written == sorted(BASIC)
+    output = capsys.readouterr().out
+    assert "extracted core, from signoff run signoff/bitshuntamp.toml" in output
+    assert "model: left out" in output
+
+
+def test_draws_the_model_when_present(tmp_path, capsys):
+    run = make_run(tmp_path / "run", model=True, g20=True)
+    assert draw(run, tmp_path / "doc") == 0
+    assert (tmp_path / "doc" / "error_budget.png").is_file()
+    assert "model: drawn, gain 20: drawn" in capsys.readouterr().out
+
+
+def test_schematic_run_and_its_command(tmp_path, capsys):
+    run = make_run(tmp_path / "run", extracted=False)
+    (run / "report.json").unlink()
+    assert draw(run, tmp_path / "doc") == 1
+    assert "--command" in capsys.readouterr().err
+    assert draw(run, tmp_path / "doc", "--command", "signoff sim x") == 0
+    assert "schematic, from signoff sim x" in capsys.readouterr().out
+
+
+def test_gain_error_samples(tmp_path):
+    run = datasheet.Run(make_run(tmp_path / "run"), None)
+    samples = run.values("gain_error")
+    assert list(samples) == CORNERS
+    assert samples["ff_3v6_125"] == [(1, pytest.approx(0.1)), (2, pytest.approx(0.2)), (3, pytest.approx(0.3))]
+
+
+# Failures
+
+def remove(path):
+    path.unlink()
+
+
+@pytest.mark.parametrize("damage, options", [
+    (lambda run: remove(run / "spec" / "noise" / "tt" / "noise_density.dat"), []),
+    (lambda run: remove(run / "spec" / "swing" / "ff_3v6_125" / "swing.dat"), []),
+    (lambda run: remove(run / "spec" / "loop" / "tt" / "loop_ref.dat")
+     or remove(run / "spec" / "loop" / "tt" / "loop_out50m.dat"), []),
+    (lambda run: remove(run / "spec" / "values.csv"), []),
+    (lambda run: remove(run / "netlists" / "gm_core.spice"), []),
+    (lambda run: None, ["--model", "yes"]),
+    (lambda run: None, ["--g20", "yes"]),
+    (lambda run: (run / "spec" / "values.csv").write_text("row,where,value\noffset,tt sample 1,1\n"), []),
+    (lambda run: (run / "spec" / "values.csv").write_text(
+        "row,where,value\ngain_error,tt sample 1,abc\n"), []),
+    (lambda run: (run / "spec" / "noise" / "tt" / "noise_density.dat").write_text(
+        " frequency en\n 1.0 2.0e-9\n 10.0 abc\n"), []),
+    (lambda run: (run / "spec" / "noise" / "tt" / "noise_density.dat").write_text(
+        " frequency en_nv\n 1.0 2.0\n 10.0 2.0\n"), []),
+    (lambda run: (run / "spec" / "ac" / "tt" / "ac_ref.dat").write_text(
+        " frequency vout vout out_dc out_set\n 1.0 50.0 0.0 0.5 1.0\n 10.0 50.0 0.0 0.5 1.0\n"), []),
+], ids=["noise", "swing", "loop", "values", "netlist", "model", "g20", "no_gain_rows", "text_value",
+        "garbled", "wrong_column", "level"])
+def test_missing_or_garbled_table_fails(tmp_path, capsys, damage, options):
+    run = make_run(tmp_path / "run")
+    damage(run)
+    assert draw(run, tmp_path / "doc", *options) == 1
+    assert capsys.readouterr().err.startswith("datasheet.py: ")
+
+
+def test_missing_model_table_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run", model=True)
+    remove(run / "spec" / "model" / "ff_3v6_125" / "model_budget.dat")
+    assert draw(run, tmp_path / "doc") == 1
+    assert "model_budget.dat" in capsys.readouterr().err
+    assert draw(run, tmp_path / "doc", "--model", "no") == 0
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert draw(tmp_path / "absent", tmp_path / "doc") == 1
+    assert "absent" in capsys.readouterr().err
