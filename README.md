@@ -86,11 +86,41 @@ The signoff log calls every row "met on the schematic", because four of the
 five blocks are schematics. Its note lists those four, and gm_core is not
 among them.
 
-Two planted faults, each a patch in `tests/faults/` that signoff applies to a
-copy, show that the checks catch a designer's slip: `miller_to_vss` returns
-the Miller capacitors to VSS (the phase margin row falls to -74 deg) and
-`t2_well_on_vdd` ties T2's well to VDD in the layout script (LVS refuses
-it).
+Three rows came in after that run, so their figures are from `signoff sim`
+of their own testbench on the extracted core. The psrr testbench holds the
+inputs at -0.1 V and REF at 1.0 V and refers the supply's effect to the input
+through the gain of 50. The DC figure is the shift of (OUT - REF) / 50 as VDD
+goes from 3.0 to 3.6 V, and the 1 kHz figure is a small-signal ripple on VDD
+against the ripple at OUT over 50. Both are stretch rows at 90 dB, and both are
+missed at every corner (`signoff sim signoff/bitshuntamp.toml psrr --corner
+tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125`):
+
+| Corner | PSRR, DC over 3.0 to 3.6 V | PSRR at 1 kHz |
+|---|---|---|
+| tt | 76.5 dB | 77.2 dB |
+| ss_3v0_m40 | 77.2 dB | 79.6 dB |
+| ss_3v0_125 | 76.1 dB | 79.7 dB |
+| ff_3v6_125 | 74.0 dB | 69.3 dB |
+
+The offset row at every corner (offset_corners, 5 mV, 30 samples) reads
+0.99 mV at tt and 1.08 mV at ss_3v0_125, both at sample 22, from `signoff sim
+signoff/bitshuntamp.toml offset --corner C`. It has not yet been run at
+ss_3v0_m40 and ff_3v6_125.
+
+Three planted faults, each a patch in `tests/faults/` that signoff applies to
+a copy, show that the checks catch a designer's slip:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, which falls to -74 deg |
+| `t2_well_on_vdd` | T2's well is tied to VDD in the layout script | LVS |
+| `sink_length_swapped` | the sink resistor XRSA is entered with l=36.0u instead of 30.6u | offset, 20.0 mV in every sample at tt against 0.99 mV |
+
+With `sink_length_swapped` one sink carries less current than the other, and
+the output goes to its low rail, so 20.0 mV is the clipped reading of
+(OUT - REF) / 50 rather than the true offset. That figure is from `signoff
+sim signoff/bitshuntamp.toml offset --corner tt` on a patched copy. The
+faults group of `signoff run` has not yet been run with this entry.
 
 The rows that stay open, with their reasons, are listed in `signoff/pending`.
 The design review and its runs are in `doc/design_review.rst`, and the
@@ -177,6 +207,26 @@ and the tests (pytest, then `signoff run` on each configuration in
 saves `build/gm_core.png` from it (`doc/gm_core.png` is a copy). `make test`
 draws and measures the core first.
 
+`make datasheet` draws the datasheet plots into `doc/` from the tables of a
+finished `signoff run signoff/bitshuntamp.toml`, found in
+`build/signoff/bitshuntamp` (set `DATASHEET_RUN` for another folder). Each
+plot names the netlist behind it (schematic, extracted core or model) and the
+command that made the run, and a table that a plot needs but the run lacks
+stops the script with its path.
+
+| File | Plot | Tables read |
+|---|---|---|
+| `noise_density.png` | input noise density, 0.1 Hz to 1 MHz, each corner, with the model's line when the run has one | `spec/noise/CORNER/noise_density.dat`, `spec/model/CORNER/model_noise.dat` |
+| `loop_gain_CORNER.png` | loop gain and phase at each output level of the loop testbench | `spec/loop/CORNER/loop_*.dat` |
+| `closed_loop_CORNER.png` | closed-loop response at gain 50, and at gain 20 when the run has it | `spec/ac/CORNER/ac_*.dat`, `spec/ac_g20/CORNER/ac_*.dat` |
+| `gain_error.png` | gain error of every mismatch sample | the gain_error row in `spec/values.csv` |
+| `linearity.png` | incremental gain against OUT near ground, REF 0 V | `spec/swing/CORNER/swing.dat` |
+| `error_budget.png` | the model's error budget over temperature | `spec/model/CORNER/model_budget.dat` |
+
+`--model` and `--g20` (yes, no or auto, the default) say whether the model's
+plots and the gain-20 response are drawn. With auto they are drawn when the
+run holds `spec/model` or `spec/ac_g20`, and yes makes their absence an error.
+
 `make crossings` runs every testbench of `signoff/bitshuntamp.toml` once,
 without mismatch, at three crossings of the supply, temperature and process
 ranges that CI does not cover (for example fast MOS with slow resistors at
@@ -191,7 +241,7 @@ prints the gain error at ff_3v6_125 against the level of XA and XB.
 | `cells/` | one SPICE subcircuit a block, and the top level `bitshuntamp.spice` |
 | `benches/` | ngspice testbenches and `measure.py`, which reads their tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches for `make crossings`, and the configurations run outside CI (crossing corners, the XA sweep) |
+| `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches for `make crossings`, `datasheet.py`, which draws the datasheet plots, and the configurations run outside CI (crossing corners, the XA sweep) |
 | `layout/` | `gm_core.py`, which draws the core, `gm_core_png.py`, its picture, and `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS |
-| `tests/` | pytest tests of the measurement and rule scripts and of the drawn core |
+| `tests/` | pytest tests of the measurement, rule and datasheet scripts and of the drawn core, and the planted faults |
 | `doc/` | design review, failure notes and the picture of the core |
