@@ -14,8 +14,7 @@ spec.loader.exec_module(datasheet)
 
 CORNERS = ["tt", "ff_3v6_125"]
 FREQUENCY = np.logspace(1, 8, 71)
-BASIC = ["noise_density.png", "gain_error.png", "linearity.png"] + [
-    f"{kind}_{corner}.png" for kind in ("loop_gain", "closed_loop") for corner in CORNERS]
+BASIC = ["noise_density.png", "gain_error.png", "linearity.png", "loop_gain.png", "closed_loop.png"]
 
 
 # Synthetic run folder
@@ -70,6 +69,9 @@ def make_run(folder, model=False, g20=False, extracted=True):
     for corner in CORNERS:
         lines += [f"gain_error,{corner} sample {number},{0.1 * number},%,schematic" for number in (1, 2, 3)]
     lines.append("offset,tt sample 1,0.5,mV,schematic")
+    # the lowest margin and bandwidth at ff, so the plots pick that corner
+    lines += ["phase_margin,tt,70,deg,schematic", "phase_margin,ff_3v6_125,60,deg,schematic",
+              "bandwidth,tt,250,kHz,schematic", "bandwidth,ff_3v6_125,240,kHz,schematic"]
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -122,8 +124,8 @@ def remove(path):
 @pytest.mark.parametrize("damage, options", [
     (lambda run: remove(run / "spec" / "noise" / "tt" / "noise_density.dat"), []),
     (lambda run: remove(run / "spec" / "swing" / "ff_3v6_125" / "swing.dat"), []),
-    (lambda run: remove(run / "spec" / "loop" / "tt" / "loop_ref.dat")
-     or remove(run / "spec" / "loop" / "tt" / "loop_out50m.dat"), []),
+    (lambda run: remove(run / "spec" / "loop" / "ff_3v6_125" / "loop_ref.dat")
+     or remove(run / "spec" / "loop" / "ff_3v6_125" / "loop_out50m.dat"), []),
     (lambda run: remove(run / "spec" / "values.csv"), []),
     (lambda run: remove(run / "netlists" / "gm_core.spice"), []),
     (lambda run: None, ["--model", "yes"]),
@@ -135,7 +137,7 @@ def remove(path):
         " frequency en\n 1.0 2.0e-9\n 10.0 abc\n"), []),
     (lambda run: (run / "spec" / "noise" / "tt" / "noise_density.dat").write_text(
         " frequency en_nv\n 1.0 2.0\n 10.0 2.0\n"), []),
-    (lambda run: (run / "spec" / "ac" / "tt" / "ac_ref.dat").write_text(
+    (lambda run: (run / "spec" / "ac" / "ff_3v6_125" / "ac_ref.dat").write_text(
         " frequency vout vout out_dc out_set\n 1.0 50.0 0.0 0.5 1.0\n 10.0 50.0 0.0 0.5 1.0\n"), []),
 ], ids=["noise", "swing", "loop", "values", "netlist", "model", "g20", "no_gain_rows", "text_value",
         "garbled", "wrong_column", "level"])
@@ -157,3 +159,73 @@ def test_missing_model_table_fails(tmp_path, capsys):
 def test_missing_run_fails(tmp_path, capsys):
     assert draw(tmp_path / "absent", tmp_path / "doc") == 1
     assert "absent" in capsys.readouterr().err
+
+
+# Corner choice and the row table
+
+def test_worst_corner_both_orders(tmp_path):
+    folder = make_run(tmp_path / "run")
+    run = datasheet.Run(folder, None)
+    assert run.worst_corner("phase_margin", lowest=True) == "ff_3v6_125"
+    assert run.worst_corner("phase_margin", lowest=False) == "tt"
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("phase_margin,tt,70", "phase_margin,tt,50"))
+    assert run.worst_corner("phase_margin", lowest=True) == "tt"
+    with pytest.raises(datasheet.DatasheetError):
+        run.worst_corner("absent", lowest=True)
+
+
+CONFIG = """
+[[spec]]
+name = "offset"
+figure = "offset.vos_mv"
+max = 5.0
+unit = "mV"
+about = "input offset"
+
+[[spec]]
+name = "model_noise"
+figure = "model.noise_error_pct"
+max = 15.0
+unit = "%"
+stretch = true
+"""
+
+TABLE = "# Datasheet\n\n{start}\nold\n{end}\n\nAfter the table.\n"
+
+
+def report(folder, items, figures):
+    import json
+    folder.joinpath("report.json").write_text(json.dumps({"checks": {"spec": {
+        "items": [{"name": name, "status": status} for name, status in items.items()],
+        "figures": {f"spec.{name}": {"value": value} for name, value in figures.items()}}}}))
+
+
+def test_table_of_rows(tmp_path):
+    folder = make_run(tmp_path / "run")
+    report(folder, {"offset": "pass", "model_noise": "fail"}, {"offset": 0.5})
+    (tmp_path / "rows.toml").write_text(CONFIG)
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(TABLE.format(start=datasheet.TABLE_START, end=datasheet.TABLE_END))
+    assert draw(folder, tmp_path / "doc", "--table", str(sheet), "--config", str(tmp_path / "rows.toml")) == 0
+    text = sheet.read_text()
+    assert "old" not in text and text.endswith("After the table.\n")
+    assert "| offset: input offset | at most 5 mV | 0.5 | tt sample 1 | extracted core | pass |" in text
+    assert "| model_noise:  | at most 15 % | not measured |  | model | fail, stretch |" in text
+
+
+@pytest.mark.parametrize("damage", ["unjudged", "no_markers", "no_report"])
+def test_table_failures(tmp_path, capsys, damage):
+    folder = make_run(tmp_path / "run")
+    report(folder, {"offset": "pass", "model_noise": "pass"}, {"offset": 0.5})
+    (tmp_path / "rows.toml").write_text(CONFIG)
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(TABLE.format(start=datasheet.TABLE_START, end=datasheet.TABLE_END))
+    if damage == "unjudged":
+        report(folder, {"offset": "pass"}, {"offset": 0.5})
+    elif damage == "no_markers":
+        sheet.write_text("# Datasheet\n")
+    else:
+        (folder / "report.json").write_text("{}")
+    assert draw(folder, tmp_path / "doc", "--table", str(sheet), "--config", str(tmp_path / "rows.toml")) == 1
+    assert capsys.readouterr().err.startswith("datasheet.py: ")

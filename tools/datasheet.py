@@ -4,8 +4,10 @@
 import argparse
 import csv
 import importlib.util
+import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -102,6 +104,34 @@ class Run:
             levels.append((level, frequency, response))
         return sorted(levels, key=lambda entry: entry[0])
 
+    def rows(self):
+        # every figure of values.csv as (row, where, value, netlist)
+        path = self.spec / "values.csv"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing")
+        found = []
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise DatasheetError(f"{path}: header is not row,where,value,unit,netlist")
+            for entry in reader:
+                try:
+                    value = float(entry["value"])
+                except (TypeError, ValueError):
+                    raise DatasheetError(f"{path}: row {entry['row']} has {entry['value']!r}, "
+                                         "not a number") from None
+                if not np.isfinite(value):
+                    raise DatasheetError(f"{path}: row {entry['row']} has {value}")
+                found.append((entry["row"], entry["where"], value, entry["netlist"]))
+        return found
+
+    def worst_corner(self, row, lowest):
+        entries = [(value, where) for name, where, value, _ in self.rows() if name == row]
+        if not entries:
+            raise DatasheetError(f"{self.spec / 'values.csv'}: no figures of row {row}")
+        value, where = (min if lowest else max)(entries)
+        return where.split()[0]
+
     def values(self, row):
         path = self.spec / "values.csv"
         if not path.is_file():
@@ -182,33 +212,34 @@ def plot_noise(run, out, model):
 
 
 def plot_loop(run, out):
-    for corner in run.corners("loop"):
-        fig, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
-        style(fig, f"Loop gain at {corner}", run.caption())
-        for level, frequency, loop_gain in run.levels("loop", corner, "T"):
-            magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), label=level_label(level))
-            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))))
-        magnitude.axhline(0, color="k", linewidth=0.6)
-        magnitude.set_xlim(right=1e8)
-        magnitude.set_ylim(-60, 100)
-        magnitude.set_ylabel("|T| (dB)")
-        phase.set_ylim(-300, 30)
-        phase.set_ylabel("phase (deg)")
-        phase.set_xlabel("frequency (Hz)")
-        finish(fig, out / f"loop_gain_{corner}.png")
+    corner = run.worst_corner("phase_margin", lowest=True)
+    fig, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    style(fig, f"Loop gain at {corner}, the corner of the lowest phase margin", run.caption())
+    for level, frequency, loop_gain in run.levels("loop", corner, "T"):
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop_gain)), label=level_label(level))
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop_gain))))
+    magnitude.axhline(0, color="k", linewidth=0.6)
+    magnitude.set_xlim(right=1e8)
+    magnitude.set_ylim(-60, 100)
+    magnitude.set_ylabel("|T| (dB)")
+    phase.set_ylim(-300, 30)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    finish(fig, out / "loop_gain.png")
 
 
 def plot_closed_loop(run, out, g20):
+    corner = run.worst_corner("bandwidth", lowest=True)
     benches = [("ac", 50, "-")] + ([("ac_g20", 20, "--")] if g20 else [])
-    for corner in run.corners("ac"):
-        fig, axes = figure(f"Closed-loop response at {corner}", run.caption())
-        for bench, gain, line in benches:
-            for index, (level, frequency, vout) in enumerate(run.levels(bench, corner, "vout")):
-                axes.semilogx(frequency, 20 * np.log10(np.abs(vout)), color=f"C{index}",
-                              linestyle=line, label=f"gain {gain}, {level_label(level)}")
-        axes.set_xlabel("frequency (Hz)")
-        axes.set_ylabel("gain (dB)")
-        finish(fig, out / f"closed_loop_{corner}.png")
+    fig, axes = figure(f"Closed-loop response at {corner}, the corner of the lowest bandwidth",
+                       run.caption())
+    for bench, gain, line in benches:
+        for index, (level, frequency, vout) in enumerate(run.levels(bench, corner, "vout")):
+            axes.semilogx(frequency, 20 * np.log10(np.abs(vout)), color=f"C{index}",
+                          linestyle=line, label=f"gain {gain}, {level_label(level)}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    finish(fig, out / "closed_loop.png")
 
 
 def plot_gain_error(run, out):
@@ -264,6 +295,85 @@ def plot_budget(run, out):
     finish(fig, out / "error_budget.png")
 
 
+# Table of rows
+
+TABLE_START = "<!-- rows: written by tools/datasheet.py from a signoff run, not by hand -->"
+TABLE_END = "<!-- end of rows -->"
+
+
+def spec_rows(config):
+    # [[spec]] rows of a configuration and the files it includes, in order
+    config = Path(config)
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{config}: cannot read ({error})") from None
+    rows = []
+    if "include" in data:
+        rows += spec_rows(ROOT / data["include"])
+    return rows + data.get("spec", [])
+
+
+def report_items(folder):
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        spec = report["checks"]["spec"]
+        items = {item["name"]: item["status"] for item in spec["items"]}
+        figures = {name[len("spec."):]: entry["value"] for name, entry in spec["figures"].items()
+                   if name.startswith("spec.")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: no spec check with items and figures ({error})") from None
+    return items, figures
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def row_lines(run, config, label):
+    items, figures = report_items(run.folder)
+    where = {}
+    for name, place, value, _ in run.rows():
+        if name in figures and np.isclose(value, figures[name], rtol=1e-6, atol=0):
+            where.setdefault(name, place)
+    lines = ["| Row | Limit | Worst | Where | From | Status |", "|---|---|---|---|---|---|"]
+    for row in spec_rows(config):
+        name = row["name"]
+        if name not in items:
+            raise DatasheetError(f"{run.folder / 'report.json'}: row {name} was not judged")
+        status = items[name] + (", stretch" if row.get("stretch") else "")
+        if name in figures:
+            worst = f"{figures[name]:.4g}"
+            place = where.get(name, "see the run")
+        else:
+            worst, place = "not measured", ""
+        source = "model" if row["figure"].startswith("model.") else label
+        lines.append(f"| {name}: {row.get('about', '')} | {limit_text(row)} | {worst} | {place} "
+                     f"| {source} | {status} |")
+    return lines
+
+
+def write_table(path, lines, heading):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1:
+        raise DatasheetError(f"{path}: needs exactly one pair of row-table markers")
+    head, rest = text.split(TABLE_START)
+    _, tail = rest.split(TABLE_END)
+    body = "\n".join([TABLE_START, heading, ""] + lines + [TABLE_END])
+    path.write_text(head + body + tail)
+    print(f"wrote the rows into {path}")
+
+
 # Command line
 
 def build_parser():
@@ -286,6 +396,10 @@ def build_parser():
                         help="yes: add the gain-20 response from spec/ac_g20 to each closed-loop plot, "
                              "and fail without it; no: leave it out; auto (default): yes when the run "
                              "has spec/ac_g20")
+    parser.add_argument("--table", help="markdown file whose row table is written again from the run "
+                                        "(between its two markers)")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "bitshuntamp.toml"),
+                        help="configuration whose [[spec]] rows the table lists (default: %(default)s)")
     return parser
 
 
@@ -310,6 +424,10 @@ def main(argv=None):
         plot_linearity(run, out)
         if model:
             plot_budget(run, out)
+        if options.table:
+            heading = (f"Figures from {run.command}. Transistor rows: {run.netlist} "
+                       "(the other blocks from their schematics). Model rows: the model's own block runs.")
+            write_table(options.table, row_lines(run, options.config, run.netlist), heading)
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
