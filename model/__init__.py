@@ -1,0 +1,1 @@
+"""Error and noise model of bitshuntamp, fed by block simulations at one corner."""
