@@ -10,6 +10,7 @@ XDUT VDD 0 INP INN REF OUT OUT 0 IBIAS bitshuntamp
 .control
 op
 let vos_mv = abs(v(out) - v(ref)) / 50 * 1000
-print vos_mv
+let vos_signed_mv = (v(out) - v(ref)) / 50 * 1000
+print vos_mv vos_signed_mv
 .endc
 .end
