@@ -5,14 +5,14 @@
 .param level=0
 .param ref=1.0
 .param vset={level == 0 ? 50m : (level == 1 ? 100m : ref)}
-.param cm={-0.1 + abs(vset - ref) / 100}
+.param cm={-0.1 + abs(vset - ref) / (2 * gain)}
 .include fixture.inc
 .include nodeset.inc
 .include servo.inc
 .include ../cells/bitshuntamp.spice
 
 VD D SV dc 0 ac 1
-XDUT VDD 0 INP INN REF OUT OUT 0 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@
 
 * 1 kHz, 10 mV peak differential
 VD D 0 sin(0 10m 1k)
-XDUT VDD 0 INP INN REF OUT OUT 0 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 
 .control
 save v(out) v(ref) v(inp) v(inn)

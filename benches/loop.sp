@@ -6,14 +6,14 @@
 .param level=0
 .param ref={level == 4 ? 0 : 1.0}
 .param vset={level == 0 ? 50m : (level == 1 ? 100m : (level == 2 ? 250m : (level == 3 ? ref : vdd - 0.3)))}
-.param cm={-0.1 + abs(vset - ref) / 100}
+.param cm={-0.1 + abs(vset - ref) / (2 * gain)}
 .include fixture.inc
 .include nodeset.inc
 .include servo.inc
 .include ../cells/bitshuntamp.spice
 
 VD D SV 0
-XDUT VDD 0 INP INN REF OUT SENSE 0 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT SENSE G20 IBIAS bitshuntamp
 
 * probe: VT in series, IT into the SENSE side
 VT SENSE OUT dc 0 ac 0

@@ -5,7 +5,7 @@
 
 * VDD starts from 0 V through the ramp instead of the fixture's DC level
 VD D 0 10m
-XDUT VDDR 0 INP INN REF OUT OUT 0 IBIAS bitshuntamp
+XDUT VDDR 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 VRAMP VDDR 0 pwl(0 0 10u {vdd})
 
 .control
