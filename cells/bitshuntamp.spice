@@ -3,7 +3,7 @@
 
 XCORE VDD VSS INP INN FBP REF XA XB VBP gm_core
 XSUM VDD VSS XA XB Y VBN VBNC VBPC summing_stage
-XOUT VDD VSS Y OUT VBO IBIAS output_stage
+XOUT VDD VSS Y OUT VBO IBIAS G20 output_stage
 XDIV SENSE REF FBP G20 VDD VSS divider
 XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBO bias
 

@@ -194,3 +194,43 @@ iterations, which cost 0.5 ms each on the schematic and about 7 ms on the
 extraction. A longer nodeset or ``itl1=400`` did not let Newton converge,
 and ``gminsteps=0`` only halved the count. We kept the default solver, since
 the run fits CI's time, and the cause stays open for the next release.
+
+Phase margin at gain 20
+-----------------------
+
+The first loop run with G20 high (``signoff sim signoff/bitshuntamp.toml
+loop_g20 --corner tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125 --samples 0
+--schematic``) printed a worst phase margin of 37.0 deg at tt, 39.1 at
+ss_3v0_m40, 41.6 at ss_3v0_125 and 33.3 at ff_3v6_125, against 50. The
+feedback factor at gain 20 is 2.5 times that at gain 50, so with the same
+6 pF of Miller capacitance the crossover rose from 444 kHz to 962 kHz (tt,
+OUT at REF). Two things cost phase up there. The gain-50 loop itself is
+already at -129.5 deg by 1 MHz, from the output and folding poles. On top of
+that, the tap for gain 20 sits on 4.75 kOhm instead of 1.96 kOhm, so the pole
+of T2's gate capacitance at FBP comes down, and the ratio of the two loop
+gains showed another 15.5 deg of lag at 1 MHz.
+
+We now switch more Miller capacitance onto Y with G20 high, so the crossover
+stays near its gain-50 place. The extra capacitors hang on OUT from a node
+YC, which an NMOS joins to Y at gain 20 and a transmission gate holds on OUT
+at gain 50, so at gain 50 they carry no charge and load nothing but OUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extra capacitance with G20 high
+     - Worst phase margin, tt / ss_3v0_m40 / ss_3v0_125 / ff_3v6_125 (deg)
+     - Result
+   * - none (6 pF in all)
+     - 37.0 / 39.1 / 41.6 / 33.3
+     - failed
+   * - 2 x 3 pF (12 pF in all)
+     - 58.1 / 59.7 / 61.8 / 55.8
+     - met, with under 6 deg to spare at ff_3v6_125
+   * - 3 x 3 pF (15 pF in all, 2.5 times 6 pF)
+     - 63.4 / 64.9 / 66.7 / 61.5
+     - kept
+
+The worst level is always OUT at VDD - 0.3 V with REF at 0 V. With 15 pF the
+crossover is 192 to 434 kHz over the corners and output levels, and the
+bandwidth at gain 20 is at least 260 kHz (OUT at 50 mV, ss_3v0_125).
