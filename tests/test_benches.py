@@ -28,3 +28,28 @@ def test_headroom_replica_matches_cell(replica):
 def test_size_of_finds_a_missing_device():
     with pytest.raises(AssertionError):
         size_of(ROOT / "cells" / "gm_core.spice", "XNOSUCH")
+
+
+# gain-20 decks
+# ngspice keeps the last definition of a parameter, so g20=1 must come after
+# the fixture's default of 0.
+
+GAIN20_DECKS = ["function_g20", "gain_g20", "noise_g20", "ac_g20", "loop_g20", "swing_g20"]
+
+
+def statements(path):
+    return [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+@pytest.mark.parametrize("deck", GAIN20_DECKS)
+def test_gain20_deck_sets_g20_last(deck):
+    lines = statements(ROOT / "benches" / f"{deck}.sp")
+    includes = [index for index, words in enumerate(lines) if words[0].lower() == ".include"]
+    selects = [index for index, words in enumerate(lines) if words == [".param", "g20=1"]]
+    assert includes and selects
+    assert selects[-1] > includes[-1]
+
+
+def test_fixture_defaults_to_gain50():
+    lines = statements(ROOT / "benches" / "fixture.inc")
+    assert [".param", "g20=0"] in lines

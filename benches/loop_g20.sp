@@ -1,0 +1,5 @@
+* bitshuntamp loop gain at gain 20
+* The gain-50 deck with G20 high. Its .end is dropped with the include.
+.include loop.sp
+.param g20=1
+.end

@@ -1,0 +1,5 @@
+* bitshuntamp noise testbench at gain 20
+* The gain-50 deck with G20 high. Its .end is dropped with the include.
+.include noise.sp
+.param g20=1
+.end
