@@ -410,6 +410,66 @@ def cm_depth(vcm, vin_pos, vout_pos, vin_neg, vout_neg, nominal, within, level):
     return -exit_level, float(np.interp(level, vcm[::-1], gain[::-1]))
 
 
+
+# switch: settling after a change of gain under signal
+
+# G20 is a logic pin driven from VSS to VDD
+MIN_PIN_SWING = 1.0
+
+
+def pin_edges(time, level):
+    low, high = level.min(), level.max()
+    if high - low < MIN_PIN_SWING:
+        raise MeasureError(f"g20 moves {high - low:.3g} V, at least {MIN_PIN_SWING:g} V is expected")
+
+    # Crossings of the middle level, by linear interpolation
+    middle = (low + high) / 2
+    above = level > middle
+    edges = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (middle - level[index]) / (level[index + 1] - level[index])
+        edges.append((time[index] + fraction * (time[index + 1] - time[index]), bool(above[index + 1])))
+    return edges
+
+
+def switch_settle(time, vout, vin, g20, gain_low, gain_high, band):
+    time, vout, vin, g20 = _record(time, vout=vout, vin=vin, g20=g20)
+    _nominal(gain_low)
+    _nominal(gain_high)
+    _positive("band", band)
+    edges = pin_edges(time, g20)
+    if len({rising for _, rising in edges}) != 2:
+        raise MeasureError("g20 must rise and fall at least once each")
+
+    # One segment from each edge to the next, judged at the gain that G20 now selects
+    ends = [start for start, _ in edges[1:]] + [time[-1]]
+    segments = []
+    for (start, rising), end in zip(edges, ends):
+        inside = np.flatnonzero((time >= start) & (time < end))
+        if inside.size < 2:
+            raise MeasureError(f"fewer than 2 samples between the edges at {start:.4g} s and {end:.4g} s")
+        error = vout[inside] - (gain_high if rising else gain_low) * vin[inside]
+        step = np.abs(error).max()
+
+        # Last exit from the band
+        excess = np.abs(error) - band
+        outside = np.flatnonzero(excess > 0)
+        if outside.size == 0:
+            segments.append((rising, 0.0, step))
+            continue
+        last = outside[-1]
+        if last == inside.size - 1:
+            raise MeasureError(f"vout is outside the {band:.3g} V band at {time[inside[last]]:.4g} s, "
+                               f"the end of the segment after the edge at {start:.4g} s")
+        fraction = excess[last] / (excess[last] - excess[last + 1])
+        leaves = time[inside[last]] + fraction * (time[inside[last + 1]] - time[inside[last]])
+        if leaves > start + 0.8 * (end - start):
+            raise MeasureError(f"vout still leaves the band at {leaves:.4g} s, in the last 20 % "
+                               f"of the segment after the edge at {start:.4g} s")
+        segments.append((rising, leaves - start, step))
+    return segments
+
+
 # Kinds
 
 @contextlib.contextmanager
@@ -518,6 +578,21 @@ def run_cmdepth(directory, options):
     return [("cm_depth_mv", 1e3 * depth), ("gain_cm_low", gain)]
 
 
+def run_switch(directory, options):
+    path = directory / "switch.dat"
+    time, vout, vin, g20 = load(path, "vout", "vin", "g20")
+    with blame(path):
+        segments = switch_settle(time, vout, vin, g20, options.gain_low, options.gain_high, options.band)
+
+    # worst of each direction, then of both
+    figures = []
+    for rising, name in ((True, "rise"), (False, "fall")):
+        figures += [(f"settle_{name}_us", 1e6 * max(settle for up, settle, _ in segments if up == rising)),
+                    (f"step_{name}_mv", 1e3 * max(step for up, _, step in segments if up == rising))]
+    return figures + [("settle_us", 1e6 * max(settle for _, settle, _ in segments)),
+                      ("step_mv", 1e3 * max(step for _, _, step in segments))]
+
+
 KINDS = {
     "function": run_function,
     "gain": run_gain,
@@ -527,6 +602,7 @@ KINDS = {
     "startup": run_startup,
     "swing": run_swing,
     "cmdepth": run_cmdepth,
+    "switch": run_switch,
 }
 
 
@@ -570,6 +646,11 @@ def build_parser():
     cmdepth.add_argument("--nominal", type=float, default=50.0)
     cmdepth.add_argument("--within", type=float, default=2.0, help="allowed gain deviation in percent")
     cmdepth.add_argument("--level", type=float, default=-0.1, help="common mode at which the gain is printed, in V")
+
+    switch = kinds.add_parser("switch", parents=[common], help="settling after a gain change from switch.dat")
+    switch.add_argument("--gain-low", type=float, default=50.0, help="gain with G20 low")
+    switch.add_argument("--gain-high", type=float, default=20.0, help="gain with G20 high")
+    switch.add_argument("--band", type=float, default=0.01, help="settling band about the ideal output in V")
     return parser
 
 

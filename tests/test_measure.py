@@ -150,6 +150,39 @@ def cmdepth_table(folder, levels, gains, vcm=None):
                 [vcm, vcm, vin_pos, offset + gain * vin_pos, vin_neg, offset + gain * vin_neg])
 
 
+
+SWITCH_EDGES = (0.25e-3, 0.75e-3)
+SWITCH_RAMP = 20e-9
+
+
+def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=False,
+                 gains=(50.0, 20.0), supply=3.3, edges=SWITCH_EDGES):
+    # 1 us steps, 10 ns steps for 20 us after each edge, and each edge's middle
+    time = [np.arange(0, 1.25e-3, 1e-6)]
+    for edge in edges:
+        time += [np.arange(edge, edge + 20e-6, 10e-9), [edge + SWITCH_RAMP / 2]]
+    time = np.unique(np.concatenate(time))
+
+    # G20 toggles twice through linear edges; the gain follows it with an exponential
+    # tail that starts at the edge's middle
+    vin = 0.01 * np.sin(2 * np.pi * 1000 * time)
+    gain_low, gain_high = gains
+    high = start_high
+    g20 = np.full_like(time, supply if high else 0.0)
+    vout = (gain_high if high else gain_low) * vin
+    for edge, tau, kick in zip(edges, taus, kicks):
+        ramp = np.clip((time - edge) / SWITCH_RAMP, 0, 1)
+        g20 = np.where(time >= edge, supply * (1 - ramp if high else ramp), g20)
+        middle = edge + SWITCH_RAMP / 2
+        old, new = (gain_high, gain_low) if high else (gain_low, gain_high)
+        jump = kick * (old - new) * 0.01 * np.sin(2 * np.pi * 1000 * middle)
+        after = time >= middle
+        tail = np.exp(-np.clip(time - middle, 0, None) / tau)
+        vout = np.where(after, new * vin + jump * tail, vout)
+        high = not high
+    write_table(folder / "switch.dat", ["time", "vout", "vin", "g20"], [time, vout, vin, g20])
+
+
 # Simulator output
 
 def test_read_table_ac_from_ngspice():
@@ -498,6 +531,83 @@ def test_cmdepth_swapped_inputs_fail(tmp_path, capsys):
     expect_failure("cmdepth", tmp_path, capsys=capsys)
 
 
+
+# switch
+
+def switch_settle_us(tau, kick=1.0, band=0.02):
+    # exponential tail of a 0.3 V jump times the kick, into the band
+    return 1e6 * tau * math.log(0.3 * kick / band)
+
+
+@pytest.mark.parametrize("taus", [(0.4e-6, 0.8e-6), (0.8e-6, 0.4e-6)])
+def test_switch_settles(tmp_path, capsys, taus):
+    switch_table(tmp_path, taus=taus)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    rise, fall = (switch_settle_us(tau) for tau in taus)
+    assert figures["settle_rise_us"] == pytest.approx(rise, rel=1e-3)
+    assert figures["settle_fall_us"] == pytest.approx(fall, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(max(rise, fall), rel=1e-3)
+    assert figures["step_rise_mv"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["step_fall_mv"] == pytest.approx(300.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("kicks", [(1.3, 1.0), (1.0, 1.3)])
+def test_switch_worst_step(tmp_path, capsys, kicks):
+    switch_table(tmp_path, kicks=kicks)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures["step_rise_mv"] == pytest.approx(300.0 * kicks[0], rel=1e-6)
+    assert figures["step_fall_mv"] == pytest.approx(300.0 * kicks[1], rel=1e-6)
+    assert figures["step_mv"] == pytest.approx(390.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(switch_settle_us(0.8e-6, kicks[1]), rel=1e-3)
+
+
+def test_switch_band(tmp_path, capsys):
+    switch_table(tmp_path)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.005", capsys=capsys)
+    assert code == 0
+    assert figures["settle_rise_us"] == pytest.approx(switch_settle_us(0.4e-6, band=0.005), rel=1e-3)
+
+
+def test_switch_falling_edge_first(tmp_path, capsys):
+    # G20 starts high, so the first edge goes to gain 50
+    switch_table(tmp_path, taus=(0.8e-6, 0.4e-6), start_high=True)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures["settle_fall_us"] == pytest.approx(switch_settle_us(0.8e-6), rel=1e-3)
+    assert figures["settle_rise_us"] == pytest.approx(switch_settle_us(0.4e-6), rel=1e-3)
+
+
+@pytest.mark.parametrize("gains, options", [
+    ((20.0, 50.0), []),
+    ((50.0, 20.0), ["--gain-low", "20", "--gain-high", "50"]),
+    ((50.0, 25.0), []),
+], ids=["swapped_gains", "swapped_options", "half_gain"])
+def test_switch_wrong_gain_fails(tmp_path, capsys, gains, options):
+    switch_table(tmp_path, gains=gains)
+    expect_failure("switch", tmp_path, *options, capsys=capsys)
+
+
+@pytest.mark.parametrize("tau", [200e-6, 166e-6], ids=["outside_at_end", "settles_in_last_fifth"])
+def test_switch_not_settled_fails(tmp_path, capsys, tau):
+    # 166 us takes the fall into the band 450 us after its edge, 50 us before the record ends
+    switch_table(tmp_path, taus=(0.4e-6, tau))
+    expect_failure("switch", tmp_path, "--band", "0.02", capsys=capsys)
+
+
+@pytest.mark.parametrize("change", ["flat", "one_edge", "small"])
+def test_switch_without_both_edges_fails(tmp_path, capsys, change):
+    # the one-edge record settles at gain 20 and fails only for its missing fall
+    switch_table(tmp_path, supply=0.5 if change == "small" else 3.3,
+                 edges=SWITCH_EDGES[:1] if change == "one_edge" else SWITCH_EDGES)
+    if change == "flat":
+        path = tmp_path / "switch.dat"
+        names, (time, vout, vin, _) = measure.read_table(path)
+        write_table(path, names, [time, vout, vin, np.zeros_like(time)])
+    expect_failure("switch", tmp_path, capsys=capsys)
+
+
 # Bad input for every kind
 
 def write_good(kind, folder):
@@ -517,11 +627,13 @@ def write_good(kind, folder):
         swing_table(folder)
     elif kind == "cmdepth":
         cmdepth_table(folder, *DROOP)
+    elif kind == "switch":
+        switch_table(folder)
     return next(folder.glob("*.dat"))
 
 
 KIND_OPTIONS = {"startup": ["--ramp-end", "50e-6"]}
-KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth"]
+KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch"]
 
 
 def drop_last_column(lines):
