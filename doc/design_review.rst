@@ -56,7 +56,8 @@ circuit, and the section on release 0.2 gives the current ones.
        margin of OUT at 0.25 V, at REF and at VDD - 0.3 V, and the swing
        testbench measures VOH with REF at 0 V.
      - loop testbench (phase_margin row) and swing testbench (voh_drop row)
-       in CI. Gain 20 at the top of the range waits for the gain-20 rows.
+       in CI. At gain 20 the loop_g20 and swing_g20 testbenches
+       (phase_margin_g20 and voh_drop_g20 rows) cover the same levels.
    * - 4
      - gm_core had no VSS port, so the rppd bodies and substrate ties of the
        drawn core had no net for LVS.
@@ -292,7 +293,9 @@ row names samples.
      - The input pin range is -0.11 to 1.5 V. Each loop and ac level puts
        the lower input at -0.1 V, and cm_high sits at 1.485 V.
      - loop, ac and gain testbenches in CI. The start-up ramp briefly pulls
-       INN to -0.116 V through the 1 kOhm source.
+       INN to -0.116 V through the 1 kOhm source. The gain-20 gain testbench
+       needs +-25 mV for the same output span and centres each case so that
+       both pins stay inside -0.11 to 1.5 V at every point.
    * - 19
      - ``make crossings`` ran only the headroom, function and gain
        testbenches, so the noise miss at slow, hot MOS went unseen.

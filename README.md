@@ -2,10 +2,10 @@
 
 bitshuntamp is a low-noise instrumentation amplifier IP for automotive and
 battery-powered sensor chips, built on the sg13_hv devices of IHP SG13G2. It
-has a fixed gain of 50 and an input noise density of at most 30 nV/rtHz at
-10 kHz, and its inputs work from 0.1 V below ground to 1.5 V, so it can read
-a low-side shunt directly. It runs from 3.0 to 3.6 V over -40 to 125 C. A
-pin-selected gain of 20 is wired in but not yet characterised.
+has a gain of 50, or 20 with its G20 pin high, and an input noise density of
+at most 30 nV/rtHz at 10 kHz, and its inputs work from 0.1 V below ground to
+1.5 V, so it can read a low-side shunt directly. It runs from 3.0 to 3.6 V
+over -40 to 125 C.
 
 The amplifier uses indirect current feedback. Two matched, degenerated PMOS
 transconductors convert the input (T1) and a divided copy of the output (T2)
@@ -16,6 +16,19 @@ OUT = REF + 50 (INP - INN). The summing stage drives a wide NMOS output
 device through a source follower. Near weak inversion that device keeps its
 gain with OUT at 50 mV, so the bandwidth and phase margin hold over the whole
 output range.
+
+With G20 high the divider feeds T2 from its tap at 5 units instead of 2, so
+the gain is 20. The feedback factor is then 2.5 times larger, and so is the
+loop's crossover. With the gain-50 compensation that left 33 to 42 degrees of
+phase margin over the corners (schematic, in the failure notes). The output
+stage therefore switches three more 3 pF Miller capacitors onto Y at
+gain 20 (15 pF in all, 2.5 times 6 pF), and the crossover stays near its
+gain-50 place. At gain 50 those capacitors have both plates on OUT, so they
+hold no charge and load only OUT. G20 may change while a signal is applied.
+With the proof's sine at the input, OUT comes within 20 mV of
+REF + G (INP - INN) at the new gain in under 1 us, and at the moment of
+switching it can overshoot the jump that the new gain asks for by about
+90 mV (ss_3v0_m40, extracted core, switch testbench).
 
 ```
  INP ──┐                                            ┌──────────────┐
@@ -48,10 +61,10 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bitshuntamp.toml` (corners
-tt at 3.3 V and 27 C, ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30
-fixed-seed mismatch samples where a row names samples), and the worst corner
-is given. In the "extracted core" column, which is what CI judges, gm_core is
+Every gain-50 figure below comes from `signoff run
+signoff/bitshuntamp.toml` (corners tt at 3.3 V and 27 C, ss_3v0_m40,
+ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch samples where a row
+names samples), and the worst corner is given. In the "extracted core" column, which is what CI judges, gm_core is
 simulated from its C-only extraction (one device a finger, with its own
 mismatch draw) and the other blocks from their schematics. The "schematic"
 column is the same run with gm_core still simulated from
@@ -80,7 +93,36 @@ from `signoff run signoff/gm_core.toml`, the core alone on its extraction.
 | VDD - VOH, REF 0 V | 300 mV | 101 mV | 101 mV | ff_3v6_125 |
 | lowest linear output (stretch) | 50 mV | 28.5 mV | 28.5 mV | ff_3v6_125 |
 | common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 164 mV | 164 mV | ff_3v6_125 |
+| gain 20 at typical (function_g20_tt) | 19.6 to 20.4 | 19.995 | 19.995 | tt |
+| gain 20 at every corner | 19.6 to 20.4 | 19.96 | 19.96 | ff_3v6_125 |
+| gain error at gain 20, worst of three input and REF cases | 2 % | 0.55 % | 0.43 % | ff_3v6_125, sample 4 |
+| input noise at 10 kHz, gain 20 | 30 nV/rtHz | 22.3 nV/rtHz | 22.1 nV/rtHz | ss_3v0_125 |
+| -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 260 kHz | 263 kHz | ss_3v0_125, OUT 50 mV |
+| phase margin at gain 20, worst of five output levels | 50 deg | 61.5 deg | 61.0 deg | ff_3v6_125, OUT 3.3 V |
+| VDD - VOH at gain 20, REF 0 V | 300 mV | 101 mV | 101 mV | ff_3v6_125 |
+| settling into 20 mV after G20 toggles under the proof's sine | 4.3 us | 0.96 us | 0.96 us | ss_3v0_125, G20 falling |
 | Gm1 against Gm2, core alone | 1 % | not run | 0.38 % | ff_3v6_125, sample 1 |
+
+The gain-20 rows have not been through `signoff run` yet. Their figures
+come from `signoff sim signoff/bitshuntamp.toml BENCH --corner
+tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125 --samples 0`, on the extracted core and,
+with `--schematic`, on the schematic. The gain error at gain 20 is the worst
+of 30 samples (`--samples 30`), at every corner on the extracted core
+(0.33 % at tt, 0.39 % at ss_3v0_m40, 0.34 % at ss_3v0_125) and at
+ff_3v6_125 alone on the schematic. Without mismatch it is at most 0.19 %
+(ff_3v6_125) on both netlists. With G20
+toggling, OUT overshoots the jump by about 90 mV (ss_3v0_m40, G20 rising,
+step_mv of 391 mV against a 300 mV jump).
+
+The gain-50 figures in the table were made before the output stage got its
+gain-20 capacitors. After that change, `signoff sim` on the extracted core
+(function, ac, loop, swing, startup and noise at the four corners, supply
+at tt) gave the same figures to the digits shown, except the start-up
+settling, which is now 12.0 us at ss_3v0_m40. The new devices also shift the
+mismatch draws of the blocks listed after the output stage, so the 30
+samples are a new set. The gain testbench at ff_3v6_125 now gives 0.51 %
+worst of 30 on the extracted core (sample 4) and 0.62 % on the schematic,
+and the other corners with samples have not been rerun.
 
 The signoff log calls every row "met on the schematic", because four of the
 five blocks are schematics. Its note lists those four, and gm_core is not
