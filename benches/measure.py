@@ -410,7 +410,6 @@ def cm_depth(vcm, vin_pos, vout_pos, vin_neg, vout_neg, nominal, within, level):
     return -exit_level, float(np.interp(level, vcm[::-1], gain[::-1]))
 
 
-
 # switch: settling after a change of gain under signal
 
 # G20 is a logic pin driven from VSS to VDD
