@@ -69,7 +69,10 @@ def _out_crossing(y, out, level):
 
 def run_stage(deck, temp, noise):
     output_stage = cells.read_cell("output_stage")
-    miller = [d for d in output_stage.values() if d.model == "cap_cmim"]
+    # G20 is low, so only the capacitors from Y to OUT compensate the loop
+    miller = [d for d in output_stage.values() if d.model == "cap_cmim" and set(d.nodes[:2]) == {"Y", "OUT"}]
+    if not miller:
+        raise ModelError("output_stage has no cap_cmim from Y to OUT")
     tag = decks.tag_of(temp)
     text = deck.run(f"stage_{tag}", f"bitshuntamp model: output stage and divider at {temp:g} C",
                     temp, decks.stage(temp, REF, miller, noise))

@@ -43,7 +43,7 @@ XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO bias
 
 * output stage with its load and the divider on OUT, Y swept
 VY Y 0 1.4
-XOUT VDD 0 Y OUT VBO IBIAS output_stage
+XOUT VDD 0 Y OUT VBO IBIAS 0 output_stage
 RL OUT 0 100k
 CL OUT 0 20p
 VREF REFS 0 {ref}
@@ -242,7 +242,7 @@ def amplifier(root, ref, cm):
 .include {root}/cells/bitshuntamp.spice
 
 VD D 0 dc 0 ac 1
-XDUT VDD 0 INP INN REF OUT SENSE 0 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT SENSE G20 IBIAS bitshuntamp
 
 * Tian's probe between OUT and SENSE
 VT SENSE OUT dc 0 ac 0
