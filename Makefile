@@ -63,11 +63,12 @@ xa-sweep: deps netlists
 rules: deps layout
 	$(PYTHON) layout/rules.py build/gds/gm_core.gds gm_core
 
-# datasheet plots into doc/ from a finished signoff run
-# A folder made by signoff sim has no report.json, so name its command, e.g.
+# datasheet plots and row table from a finished signoff run
+# The model's lines and the gain-20 response are required. A folder made by
+# signoff sim has no report.json, so name its command, e.g.
 # DATASHEET_FLAGS='--command "signoff sim signoff/bitshuntamp.toml noise"'.
 DATASHEET_RUN ?= build/signoff/bitshuntamp
-DATASHEET_FLAGS ?=
+DATASHEET_FLAGS ?= --model yes --g20 yes --table doc/datasheet.md
 
 datasheet: deps
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --out doc $(DATASHEET_FLAGS)

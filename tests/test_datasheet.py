@@ -229,3 +229,25 @@ def test_table_failures(tmp_path, capsys, damage):
         (folder / "report.json").write_text("{}")
     assert draw(folder, tmp_path / "doc", "--table", str(sheet), "--config", str(tmp_path / "rows.toml")) == 1
     assert capsys.readouterr().err.startswith("datasheet.py: ")
+
+
+def test_model_table(tmp_path, capsys):
+    folder = make_run(tmp_path / "run", model=True)
+    report(folder, {"offset": "pass", "model_noise": "pass"}, {"offset": 0.5})
+    (tmp_path / "rows.toml").write_text(CONFIG)
+    for index, corner in enumerate(CORNERS):
+        lines = [f"{name} = {index + 0.5}" for _, name in datasheet.MODEL_FIGURES]
+        (folder / "spec" / "model" / corner / "command.log").write_text("running\n" + "\n".join(lines) + "\n")
+    sheet = tmp_path / "sheet.md"
+    markers = "\n".join([datasheet.TABLE_START, datasheet.TABLE_END, datasheet.MODEL_START, datasheet.MODEL_END])
+    sheet.write_text(markers + "\n")
+    options = ["--table", str(sheet), "--config", str(tmp_path / "rows.toml")]
+    assert draw(folder, tmp_path / "doc", *options) == 0
+    assert "| model against transistors at 10 kHz (%) | 0.5 | 1.5 |" in sheet.read_text()
+
+    log = folder / "spec" / "model" / "ff_3v6_125" / "command.log"
+    log.write_text(log.read_text().replace("noise_error_pct = 1.5", "noise_error_pct = abc"))
+    assert draw(folder, tmp_path / "doc", *options) == 1
+    log.write_text(log.read_text().replace("noise_error_pct = abc\n", ""))
+    assert draw(folder, tmp_path / "doc", *options) == 1
+    assert "noise_error_pct" in capsys.readouterr().err

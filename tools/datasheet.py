@@ -359,19 +359,78 @@ def row_lines(run, config, label):
     return lines
 
 
-def write_table(path, lines, heading):
+MODEL_START = "<!-- model: written by tools/datasheet.py from the model testbench's logs, not by hand -->"
+MODEL_END = "<!-- end of model -->"
+MODEL_FIGURES = [
+    ("input noise at 10 kHz, model (nV/rtHz)", "en_10k_nv"),
+    ("input noise at 10 kHz, transistors (nV/rtHz)", "en_10k_tr_nv"),
+    ("model against transistors at 10 kHz (%)", "noise_error_pct"),
+    ("input noise at 100 Hz, model (nV/rtHz)", "en_100_nv"),
+    ("input noise at 100 Hz, transistors (nV/rtHz)", "en_100_tr_nv"),
+    ("noise 0.1 Hz to 10 kHz, model (uV rms)", "vn_int_uv"),
+    ("noise 0.1 Hz to 10 kHz, transistors (uV rms)", "vn_int_tr_uv"),
+    ("share of the core at 10 kHz (%)", "share_core_pct"),
+    ("share of the summing stage at 10 kHz (%)", "share_summing_pct"),
+    ("share of the divider at 10 kHz (%)", "share_divider_pct"),
+    ("Gm1 (mS)", "gm1_ms"),
+    ("Gm1 / Gm2", "gm_ratio"),
+    ("loop gain T0, model (dB)", "t0_db"),
+    ("loop gain T0, transistors (dB)", "t0_tr_db"),
+    ("crossover, model (kHz)", "fc_khz"),
+    ("crossover, transistors (kHz)", "fc_tr_khz"),
+    ("gain error, systematic (%)", "gain_error_pct"),
+    ("gain error, one sigma (%)", "gain_error_sigma_pct"),
+    ("offset, systematic, model (mV)", "vos_sys_mv"),
+    ("offset, systematic, transistors (mV)", "vos_tr_mv"),
+    ("offset, one sigma (mV)", "vos_sigma_mv"),
+    ("CMRR, systematic (dB)", "cmrr_sys_db"),
+    ("output error for 10 mV in, systematic (mV)", "out_error_mv"),
+    ("output error, one sigma (mV)", "out_error_sigma_mv"),
+]
+
+
+def model_figures(run, corner):
+    path = run.spec / "model" / corner / "command.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    missing = [name for _, name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    try:
+        return {name: float(figures[name]) for _, name in MODEL_FIGURES}
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def model_lines(run):
+    corners = run.corners("model")
+    figures = {corner: model_figures(run, corner) for corner in corners}
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for label, name in MODEL_FIGURES:
+        lines.append(f"| {label} | " + " | ".join(f"{figures[c][name]:.4g}" for c in corners) + " |")
+    return lines
+
+
+def write_table(path, lines, heading, start=TABLE_START, end=TABLE_END):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
-    if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1:
-        raise DatasheetError(f"{path}: needs exactly one pair of row-table markers")
-    head, rest = text.split(TABLE_START)
-    _, tail = rest.split(TABLE_END)
-    body = "\n".join([TABLE_START, heading, ""] + lines + [TABLE_END])
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"{path}: needs exactly one pair of markers {start} ... {end}")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    body = "\n".join([start, heading, ""] + lines + [end])
     path.write_text(head + body + tail)
-    print(f"wrote the rows into {path}")
+    print(f"wrote a table into {path}")
 
 
 # Command line
@@ -428,6 +487,10 @@ def main(argv=None):
             heading = (f"Figures from {run.command}. Transistor rows: {run.netlist} "
                        "(the other blocks from their schematics). Model rows: the model's own block runs.")
             write_table(options.table, row_lines(run, options.config, run.netlist), heading)
+            if model:
+                heading = (f"From the model testbench of {run.command}, with its block runs on the "
+                           f"{run.netlist} and the other blocks' schematics.")
+                write_table(options.table, model_lines(run), heading, MODEL_START, MODEL_END)
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
