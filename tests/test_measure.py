@@ -30,7 +30,7 @@ def write_table(path, names, columns):
             fields.append(values)
     lines = ["".join(f" {name:<15}" for name in header_names)]
     for row in zip(*fields):
-        lines.append("".join(f"{value: .8e} " for value in row))
+        lines.append("".join(f"{value: .12e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -11,6 +11,7 @@ from model import bench, blocks, budget, cells, mismatch
 from model import noise as nz
 from model.amplifier import ModelError
 from model.spice import Deck, printed
+from test_measure import write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -249,23 +250,6 @@ def test_printed_figure_missing_twice_or_garbled(text):
 
 
 # The bench on synthetic block tables
-
-def write_table(path, names, columns):
-    header_names = []
-    fields = []
-    for name, values in zip(names, columns):
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            header_names += [name, name]
-            fields += [values.real, values.imag]
-        else:
-            header_names.append(name)
-            fields.append(values)
-    lines = ["".join(f" {name:<15}" for name in header_names)]
-    for row in zip(*fields):
-        lines.append("".join(f"{value: .12e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
-
 
 FREQUENCY = np.logspace(-1, 6, 36)
 G_IN = -(0.98 * 0.36e-3 + 0.98 * 0.36e-3)
