@@ -231,118 +231,12 @@ between wells of different nets against 1.8 um.
 ## Error and noise model
 
 `model/` is a Python package that computes the gain error, offset, CMRR and
-input noise of the amplifier from the relations of the indirect current
-feedback loop. Every parameter comes from block simulations at the corner
-being judged, so the model follows the process, supply and temperature of
-each run, and no figure is typed in from an earlier one. It runs as the
-command testbench `model` of `signoff/bitshuntamp.toml`
-(`python3 -m model.bench`), which writes its own decks into the run folder
-after the corner's model header and netlist. gm_core is therefore simulated
-from its extraction, as in every other testbench.
-
-At -40, 0, 27, 85 and 125 C, each at the corner's process and supply, four
-short decks are run:
-
-| Deck | Block and conditions | Taken by the model |
-|---|---|---|
-| stage | output_stage loaded with 100 kOhm and 20 pF and the divider, REF at 1.0 V, Y swept | Y with OUT at REF, the stage's gain, beta = R4 / (R3 + R4), the divider's resistance at FBP, the Miller capacitance, VBP |
-| core_op | gm_core, XA and XB at 0.25 V | the current into XA and XB |
-| summing | summing_stage fed with that current from ideal sources, Y held, with a replica of one sink and one mirror device | the current gains a_XA and a_XB into Y, the conductance at Y, the stage's own offset current, the levels of XA and XB, the replicas' gm |
-| core | gm_core with XA and XB at the summing stage's levels, inputs through 1 kOhm, FBP through the divider's resistance | currents at -10, 0 and 10 mV on T1 and on T2, over the input common mode from -0.1 to 1.5 V, and with VBP 2 mV higher |
-
-At the corner's own temperature the stage, summing and core decks also run
-.noise from 0.1 Hz to 1 MHz, and a fifth deck runs the whole amplifier for
-its offset (inputs at 0 V), its input noise density and its loop gain by
-Tian's probe at OUT = REF. The bench prints these transistor figures beside
-the model's, with the suffix `_tr`.
-
-The core's currents reach Y through the summing stage, so the model works
-with g_in = a_XA dI_XA/dVin + a_XB dI_XB/dVin, the current into Y per volt
-of input, and with g_fb, the same per volt at FBP.
-
-| Quantity | Relation |
-|---|---|
-| Gm1 / Gm2 as the loop sees it | -g_in / g_fb |
-| loop gain T0 | beta g_fb R_Y A_out, with R_Y the resistance at Y and A_out the output stage's gain |
-| crossover | beta g_fb / (2 pi Cm) |
-| closed-loop gain G | (Gm1 / Gm2) (1 / beta) T0 / (1 + T0) |
-| offset | I_Y / g_in, with I_Y the current left at Y when the inputs are shorted |
-| CMRR | 1.6 V over the offset's peak-to-peak change across the common-mode sweep |
-| input noise | each block's noise current at Y over g_in, the divider's noise at FBP times g_fb / g_in |
-
-Each block's input noise is fitted as en^2 = white^2 + K / f^n. The kit's
-PMOS flicker noise falls faster than 1/f (n is 1.13 for the core and 1.03 for
-the summing stage), so n is fitted too, and the fit stays within 1.6 % of
-the block's .noise from 0.1 Hz to 1 MHz. The integrated noise is that of the
-fitted forms from 0.1 Hz to 10 kHz.
-
-The block runs have no mismatch, so they give the systematic terms only. The
-random terms are the kit's mismatch parameters, read from its sg13_hv MOS and
-rppd model cards, times sensitivities from the block runs (a sink's
-transconductance from a replica with its gate 1 mV higher, a tail's gm/I and
-the change of Gm1 with it from VBP 2 mV higher, the degeneration drops, the
-current gains into Y). Device sizes are read from `cells/`.
-
-| Mismatch parameter (one sigma) | sg13_hv_pmos | sg13_hv_nmos | rppd |
-|---|---|---|---|
-| threshold, over sqrt(W L) | 4.5 mV um | 7 mV um | |
-| current factor, over sqrt(W L) | 0.4 % um | 0.5 % um | |
-| W and L of each instance | 3 nm | 3 nm | 0.01 um^1.5 over the root of the other side |
-| sheet resistance, over sqrt(W L) | | | 1.5 % um |
-
-Note that the 3 nm is drawn once for each instance, whatever its size. The
-sinks are simulated from the schematic as one instance of 432 fingers, so
-each takes the whole shift of its 2.8 um length. At typical that term alone
-is 0.23 mV of the model's 0.33 mV offset sigma. The drawn core, one device a
-finger, averages it away.
-
-### Model results
-
-From `signoff sim signoff/bitshuntamp.toml model --corner CORNER --samples 0`
-at each corner. Model figures come from the block runs, transistor figures
-(`_tr`) from the bench's own run of the whole amplifier, both with gm_core
-from its extraction and the other blocks from their schematics.
-
-| Figure | tt | ss_3v0_m40 | ss_3v0_125 | ff_3v6_125 |
-|---|---|---|---|---|
-| input noise at 10 kHz, model (nV/rtHz) | 16.03 | 13.82 | 20.56 | 19.44 |
-| input noise at 10 kHz, transistors (nV/rtHz) | 16.00 | 13.81 | 20.53 | 19.41 |
-| model against transistors, 10 kHz (model_noise, at most 15 %) | 0.16 % | 0.10 % | 0.17 % | 0.19 % |
-| input noise at 100 Hz, model / transistors (nV/rtHz) | 60.8 / 60.8 | 54.2 / 54.2 | 75.3 / 75.3 | 70.8 / 70.8 |
-| noise from 0.1 Hz to 10 kHz, model / transistors (uV rms) | 2.60 / 2.61 | 2.30 / 2.30 | 3.27 / 3.27 | 3.07 / 3.08 |
-| shares at 10 kHz: core, summing stage, divider (%) | 35, 52, 13 | 36, 49, 15 | 35, 53, 12 | 34, 55, 11 |
-| Gm1 (mS) | 0.896 | 0.952 | 0.727 | 0.799 |
-| Gm1 / Gm2 | 0.9998 | 1.0002 | 0.9996 | 0.9981 |
-| T0, model / transistors (dB) | 81.3 / 80.8 | 81.9 / 81.6 | 79.6 / 78.9 | 79.0 / 77.4 |
-| crossover, model / transistors (kHz) | 458 / 445 | 442 / 430 | 338 / 328 | 454 / 438 |
-| gain error, systematic (%) | -0.030 | 0.007 | -0.047 | -0.205 |
-| gain error, one sigma (%) | 0.154 | 0.157 | 0.152 | 0.152 |
-| offset at 0 V inputs, model / transistors (mV) | -0.102 / -0.102 | -0.040 / -0.040 | -0.080 / -0.083 | -0.225 / -0.227 |
-| offset, one sigma, model (mV) | 0.327 | 0.305 | 0.393 | 0.375 |
-| CMRR, systematic (dB) | 117.4 | 129.8 | 112.7 | 95.4 |
-
-The systematic offset is almost all the summing stage's own. Y, where the
-output stage holds it, sits well below the mirror's diode node, and the
-finite resistance at Y turns that difference into current. The gain error at
-ff_3v6_125 is almost all Gm1 / Gm2, since T1 runs closer to its saturation
-voltage than T2.
-One corner takes about 2 minutes on one core, 30 s of which is the core's
-extraction.
-
-The offset sigma is checked against the transistors at typical by two rows
-and a goal: `offset_sigma` is the sigma of the offset testbench's signed
-offset over its 30 mismatch samples, `model_offset_sigma` is the model's, and
-the goal `offset_sigma_ratio` holds their ratio between 0.6 and 1.4, the
-three-sigma spread of a sigma taken from 30 samples (13 % at one sigma). A
-run of these two rows and the goal alone at tt gave 0.314 mV over the
-samples, 0.327 mV from the model and a ratio of 0.96.
-
-Each run leaves two tables in its folder (`spec/model/CORNER/`) for the
-datasheet: `model_noise.dat` (the model's input noise density and each
-block's share from 0.1 Hz to 1 MHz, with the transistors' beside it, in
-nV/rtHz) and `model_budget.dat` (gain error, offset, CMRR and the output
-error for 10 mV at the input against each temperature, systematic and one
-sigma apart).
+input noise from the relations of the indirect current feedback loop, with
+every parameter taken from block simulations at the corner being judged. It
+runs as the command testbench `model` (`python3 -m model.bench`), which also
+runs the whole amplifier's .noise and holds the model against it in the
+model_noise row. Its relations, block runs, mismatch terms and figures are
+described in the [datasheet](doc/datasheet.md#error-and-noise-model).
 
 ## Running it
 
