@@ -1,5 +1,5 @@
 * bias: IBIAS input and the mirrors that feed every block
-.subckt bias VDD VSS IBIAS VBP VBN VBNC VBPC VBO
+.subckt bias VDD VSS IBIAS VBP VBN VBNC VBPC VBO VBD
 
 * input diode, about 0.9 V at 10 uA
 XMNI IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=4u
@@ -36,4 +36,10 @@ XMPO VBO VBO VDD VDD sg13_hv_pmos w=20u l=2u
 * VBPC, a mirror-cascode diode 0.4 V below VDD through 40 kOhm
 XRBP VDD SBP VSS rppd w=1u l=154u b=0
 XMBP VBPC VBPC SBP VDD sg13_hv_pmos w=13u l=1u
+
+* VBD, two copies of the input diode stacked on a VBP leg, about 2 V above VSS
+* It must not follow VDD, since it holds the diode-side cascodes' midpoint.
+XMPE VBD VBP VDD VDD sg13_hv_pmos w=40u l=4u ng=2
+XMD1 VBD VBD SD1 VSS sg13_hv_nmos w=10u l=4u
+XMD2 SD1 SD1 VSS VSS sg13_hv_nmos w=10u l=4u
 .ends bias

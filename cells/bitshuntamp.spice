@@ -2,10 +2,10 @@
 .subckt bitshuntamp VDD VSS INP INN REF OUT SENSE G20 IBIAS
 
 XCORE VDD VSS INP INN FBP REF XA XB VBP gm_core
-XSUM VDD VSS XA XB Y VBN VBNC VBPC summing_stage
+XSUM VDD VSS XA XB Y VBN VBNC VBPC VBD summing_stage
 XOUT VDD VSS Y OUT VBO IBIAS G20 output_stage
 XDIV SENSE REF FBP G20 VDD VSS divider
-XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBO bias
+XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBO VBD bias
 
 * estimated wire loads between blocks
 * The core's own wiring comes from its extraction, so none of these lies

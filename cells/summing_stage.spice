@@ -1,5 +1,5 @@
 * summing_stage: folded-cascode sinks with a wide-swing PMOS cascode mirror
-.subckt summing_stage VDD VSS XA XB Y VBN VBNC VBPC
+.subckt summing_stage VDD VSS XA XB Y VBN VBNC VBPC VBD
 
 * sinks, 270 uA each (27x the VBN replica), 120 uA from each pair and 30 uA
 * for the cascode
@@ -13,7 +13,13 @@ XRSB SB VSS VSS rppd w=32u l=30.6u b=0
 
 * NMOS cascodes, 30 uA each at the density of the VBNC replica
 XMCA Y VBNC XA VSS sg13_hv_nmos w=80u l=1u ng=4
-XMCB D VBNC XB VSS sg13_hv_nmos w=80u l=1u ng=4
+XMCB DB VBNC XB VSS sg13_hv_nmos w=80u l=1u ng=4
+
+* second cascode on the diode side, a copy of XMCB
+* D follows VDD and Y does not. With XMCB's drain on D the supply moved the
+* two cascode currents apart, which held the supply rejection near 77 dB.
+* XMDB takes up that swing, and VBD holds DB near Y.
+XMDB D VBD DB VSS sg13_hv_nmos w=80u l=1u ng=4
 
 * mirror, diode side on XB
 * long top devices for low flicker noise, Vsd about 0.4 V set by VBPC

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, the run that showed it, the cause and the fix.
-All figures are from the schematic.
+Figures are from the schematic unless a note says otherwise.
 
 Operating point lost in mismatch samples
 ----------------------------------------
@@ -234,3 +234,97 @@ at gain 50, so at gain 50 they carry no charge and load nothing but OUT.
 The worst level is always OUT at VDD - 0.3 V with REF at 0 V. With 15 pF the
 crossover is 192 to 434 kHz over the corners and output levels, and the
 bandwidth at gain 20 is at least 260 kHz (OUT at 50 mV, ss_3v0_125).
+
+Supply rejection set by the mirror's diode side
+-----------------------------------------------
+
+The psrr testbench printed 74.0 to 77.2 dB at DC and 69.3 to 79.7 dB at
+1 kHz on the extracted core (``signoff sim signoff/bitshuntamp.toml psrr
+--corner tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125``), against the 90 dB stretch
+rows. The schematic gives the same figures within 0.1 dB. To find the path
+we ran copies of the generated schematic decks by hand with ngspice, with
+the VDD terminal of every device on a source of its own. A 1 V ripple at
+0.1 Hz was then put on one group of sources at a time, and the output ripple
+over 50 is the input-referred share of that group. The shares add up to the
+ripple of the whole supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD ripple on (uV/V at the input, schematic)
+     - tt
+     - ss_3v0_m40
+     - ss_3v0_125
+     - ff_3v6_125
+   * - the whole supply
+     - 137.8
+     - 105.2
+     - 103.5
+     - 343.5
+   * - the mirror alone (XMPA, XMPB, XMQA, XMQB)
+     - 136.9
+     - 104.4
+     - 102.7
+     - 335.7
+   * - the tails and every PMOS gated from VBP
+     - 0.27
+     - 0.08
+     - 0.59
+     - 0.00
+   * - the output-stage load and its VBO diode
+     - 0.02
+     - 0.02
+     - 0.03
+     - 0.07
+   * - the rest (follower drain, VBPC leg, divider switches)
+     - 1.24
+     - 0.91
+     - 1.45
+     - 7.84
+
+The VDD-referred biases are not the problem. Ripple on the tails' sources
+alone gives 2.8 mV/V at tt, but VBP moves with them, and the two cancel to
+under 1 uV/V. VBO and the output load cancel the same way.
+Nearly all of the figure comes from the mirror. Its diode node D sits one
+PMOS Vsg below VDD and follows the supply, while Y is held by the output
+stage. So XMCB's drain moved with VDD and XMCA's did not, and the current
+that XMCB's output conductance added was copied onto Y by the mirror. The
+loop cancels that current at the input, so the figure is about the first
+stage's gain from the input to Y, and it is worst where the output
+conductance is highest (fast and hot). The 1 kHz figure at ff_3v6_125 is
+the small-signal DC figure at 3.6 V, since the path has no pole below
+1 kHz. The DC row reads better there because it averages over 3.0 to
+3.6 V.
+
+We put a second cascode XMDB, a copy of XMCB, between D and XMCB, with its
+gate on a new bias VBD (two copies of the input diode stacked on a VBP leg,
+1.78 to 2.16 V above VSS). XMDB takes up D's swing and holds XMCB's drain
+(DB) at 0.99 to 1.14 V, near Y at 1.12 to 1.65 V. The mirror's share fell
+to 0.6 to 2.7 uV/V, and the largest one left is the VBPC leg at
+ff_3v6_125 (5.7 uV/V). Every figure below is from the extracted core,
+printed by ``signoff sim signoff/bitshuntamp.toml BENCH --corner C``, with
+30 samples for gain and CMRR at ff_3v6_125 and offset at tt. The figures in
+parentheses are those of release 0.2 from ``signoff run
+signoff/bitshuntamp.toml``, at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - PSRR DC, tt / ss_3v0_m40 / ss_3v0_125 / ff_3v6_125 (dB)
+     - PSRR 1 kHz, same order (dB)
+     - What else moved
+     - Result
+   * - none (release 0.2)
+     - 76.5 / 77.2 / 76.1 / 74.0
+     - 77.2 / 79.6 / 79.7 / 69.3
+     -
+     - stretch rows missed
+   * - XMDB on VBD, 10 uA more supply current
+     - 111.8 / 112.5 / 109.4 / 105.0
+     - 108.2 / 107.4 / 106.0 / 98.6
+     - better: CMRR 106.4 dB (91.8), gain error 0.42 % (0.71 %), offset
+       0.94 mV (0.99 mV), T1 margin 63.9 mV (53.0 mV), common-mode depth
+       169.6 mV (164.0 mV). Worse: vlin 30.7 mV (28.5 mV), sink margin
+       61.7 mV (64.9 mV), supply current 0.729 mA (0.719 mA)
+     - kept

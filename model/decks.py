@@ -39,7 +39,7 @@ def stage(temp, ref, miller, noise):
                    if noise else "")
     return f"""
 {SUPPLY}
-XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO bias
+XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO VBD bias
 
 * output stage with its load and the divider on OUT, Y swept
 VY Y 0 1.4
@@ -176,13 +176,13 @@ def summing(temp, feed, y, sink, sink_resistor, mirror, noise):
                    if noise else "")
     return f"""
 {SUPPLY}
-XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO bias
+XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO VBD bias
 
 * XA and XB fed with the core's current, Y held at its closed-loop level
 IXA 0 XA dc {feed:.6g} ac 0
 IXB 0 XB dc {feed:.6g} ac 0
 VY Y 0 dc {y:.6g} ac 0
-XSUM VDD 0 XA XB Y VBN VBNC VBPC summing_stage
+XSUM VDD 0 XA XB Y VBN VBNC VBPC VBD summing_stage
 HY NY 0 VY 1
 
 * sink replica, drain at the level of XA
