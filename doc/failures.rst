@@ -242,8 +242,9 @@ The psrr testbench printed 74.0 to 77.2 dB at DC and 69.3 to 79.7 dB at
 1 kHz on the extracted core (``signoff sim signoff/bitshuntamp.toml psrr
 --corner tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125``), against the 90 dB stretch
 rows. The schematic gives the same figures within 0.1 dB. To find the path
-we ran copies of the generated schematic decks by hand with ngspice, with
-the VDD terminal of every device on a source of its own. A 1 V ripple at
+we took the decks that ``signoff sim signoff/bitshuntamp.toml psrr --corner
+C --samples 0 --schematic`` generates and ran copies of them with ``ngspice
+-b``, with the VDD terminal of every device on a source of its own. A 1 V ripple at
 0.1 Hz was then put on one group of sources at a time, and the output ripple
 over 50 is the input-referred share of that group. The shares add up to the
 ripple of the whole supply.
@@ -285,6 +286,7 @@ ripple of the whole supply.
 The VDD-referred biases are not the problem. Ripple on the tails' sources
 alone gives 2.8 mV/V at tt, but VBP moves with them, and the two cancel to
 under 1 uV/V. VBO and the output load cancel the same way.
+
 Nearly all of the figure comes from the mirror. Its diode node D sits one
 PMOS Vsg below VDD and follows the supply, while Y is held by the output
 stage. So XMCB's drain moved with VDD and XMCA's did not, and the current
@@ -297,13 +299,15 @@ the small-signal DC figure at 3.6 V, since the path has no pole below
 3.6 V.
 
 We put a second cascode XMDB, a copy of XMCB, between D and XMCB, with its
-gate on a new bias VBD (two copies of the input diode stacked on a VBP leg,
-1.78 to 2.16 V above VSS). XMDB takes up D's swing and holds XMCB's drain
-(DB) at 0.99 to 1.14 V, near Y at 1.12 to 1.65 V. The mirror's share fell
-to 0.6 to 2.7 uV/V, and the largest one left is the VBPC leg at
-ff_3v6_125 (5.7 uV/V). Every figure below is from the extracted core,
-printed by ``signoff sim signoff/bitshuntamp.toml BENCH --corner C``, with
-30 samples for gain and CMRR at ff_3v6_125 and offset at tt. The figures in
+gate on a new bias VBD (two copies of the input diode stacked on a VBP leg).
+In the same hand runs VBD sits 1.78 to 2.16 V above VSS over the four
+corners, and XMDB takes up D's swing and holds XMCB's drain (DB) at 0.99 to
+1.14 V, near Y at 1.12 to 1.65 V. XMDB keeps at least 0.79 V above its
+saturation voltage (ss_3v0_m40). The mirror's share fell to 0.6 to
+2.7 uV/V, and the largest one left is the VBPC leg at ff_3v6_125
+(5.7 uV/V). Every figure below is from the extracted core, printed by
+``signoff sim signoff/bitshuntamp.toml BENCH --corner C``, with 30 samples
+for gain error, offset and CMRR at every corner. The figures in
 parentheses are those of release 0.2 from ``signoff run
 signoff/bitshuntamp.toml``, at the same corner.
 
@@ -328,3 +332,83 @@ signoff/bitshuntamp.toml``, at the same corner.
        169.6 mV (164.0 mV). Worse: vlin 30.7 mV (28.5 mV), sink margin
        61.7 mV (64.9 mV), supply current 0.729 mA (0.719 mA)
      - kept
+
+Every row after the change, on the extracted core. Gain error, offset and
+CMRR are the worst of 30 samples, and the supply current is stated at tt
+only. These runs were made on a copy without the gain-20 Miller capacitors
+of the output stage. The release figures, with both changes, are in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_3v0_m40
+     - ss_3v0_125
+     - ff_3v6_125
+   * - function gain (49 to 51)
+     - 49.985
+     - 50.004
+     - 49.977
+     - 49.908
+   * - gain error, worst of three cases (2 %)
+     - 0.36
+     - 0.44
+     - 0.36
+     - 0.42
+   * - offset (5 mV)
+     - 0.94
+     - 0.97
+     - 1.06
+     - 0.97
+   * - noise at 10 kHz (30 nV/rtHz)
+     - 16.0
+     - 13.8
+     - 20.5
+     - 19.4
+   * - noise at 100 Hz, stretch (80 nV/rtHz)
+     - 60.8
+     - 54.2
+     - 75.3
+     - 70.8
+   * - CMRR (70 dB, stretch 85 dB)
+     - 115.6
+     - 113.7
+     - 112.6
+     - 106.4
+   * - bandwidth, worst output level (100 kHz)
+     - 433
+     - 478
+     - 236
+     - 338
+   * - phase margin, worst output level (50 deg)
+     - 70.2
+     - 72.0
+     - 73.2
+     - 67.7
+   * - supply current (1.3 mA)
+     - 0.729
+     - not run
+     - not run
+     - not run
+   * - start-up settling (100 us) / final error (50 mV)
+     - 10.7 / 1.8
+     - 12.1 / 2.9
+     - 10.2 / 1.0
+     - 8.7 / 0.35
+   * - T1 / sink / bias-leg margin (30 mV each)
+     - 297.3 / 63.6 / 64.1
+     - 452.5 / 61.7 / 52.2
+     - 157.8 / 68.0 / 78.9
+     - 63.9 / 72.4 / 82.8
+   * - VOL (50 mV) / VDD - VOH (300 mV) / vlin, stretch (50 mV)
+     - 0.21 / 72.8 / 22.2
+     - 0.21 / 54.3 / 23.0
+     - 0.40 / 71.6 / 21.6
+     - 0.25 / 101.3 / 30.7
+   * - common-mode depth, stretch (150 mV)
+     - 400.0
+     - 553.3
+     - 262.7
+     - 169.6
