@@ -307,8 +307,13 @@ row names samples.
 Crossings of release 0.2
 ------------------------
 
-``make crossings`` on the current circuit, one run of every testbench
-without mismatch. No binding or stretch row is missed at a crossing. With
+``make crossings`` on the release 0.2 circuit, one run of every testbench
+without mismatch, with the core from its schematic. Release 0.3 added the
+gain-20 Miller capacitors and a second cascode on the mirror's diode side,
+and has not been through ``make crossings`` as a whole. Eight testbenches
+(headroom, psrr, swing, loop, ac, function, cmdepth and startup) were run at
+the three crossings on the schematic after the cascode, before the gain-20
+capacitors were merged, and missed no row. No binding or stretch row is missed at a crossing. With
 the release 0.1 circuit the same run missed noise_100hz (186 nV/rtHz at
 ff_rwcs_3v6_125) and vlin (81.2 mV), and printed 29.0 nV/rtHz at 10 kHz and
 a CMRR of 83.8 dB there.
