@@ -194,24 +194,26 @@ stretch = true
 TABLE = "# Datasheet\n\n{start}\nold\n{end}\n\nAfter the table.\n"
 
 
-def report(folder, items, figures):
+def report(folder, items, figures, notes=()):
     import json
     folder.joinpath("report.json").write_text(json.dumps({"checks": {"spec": {
         "items": [{"name": name, "status": status} for name, status in items.items()],
-        "figures": {f"spec.{name}": {"value": value} for name, value in figures.items()}}}}))
+        "figures": {f"spec.{name}": {"value": value} for name, value in figures.items()},
+        "notes": list(notes)}}}))
 
 
 def test_table_of_rows(tmp_path):
     folder = make_run(tmp_path / "run")
-    report(folder, {"offset": "pass", "model_noise": "fail"}, {"offset": 0.5})
+    report(folder, {"offset": "pass"}, {"offset": 0.5},
+           ["stretch row model_noise, missed on the schematic: 16 % (at most 15) at tt"])
     (tmp_path / "rows.toml").write_text(CONFIG)
     sheet = tmp_path / "sheet.md"
     sheet.write_text(TABLE.format(start=datasheet.TABLE_START, end=datasheet.TABLE_END))
     assert draw(folder, tmp_path / "doc", "--table", str(sheet), "--config", str(tmp_path / "rows.toml")) == 0
     text = sheet.read_text()
     assert "old" not in text and text.endswith("After the table.\n")
-    assert "| offset: input offset | at most 5 mV | 0.5 | tt sample 1 | extracted core | pass |" in text
-    assert "| model_noise:  | at most 15 % | not measured |  | model | fail, stretch |" in text
+    assert "| offset: input offset | at most 5 mV | 0.5 | tt sample 1 | extracted core | met |" in text
+    assert "| model_noise:  | at most 15 % | not measured |  | model | missed, stretch |" in text
 
 
 @pytest.mark.parametrize("damage", ["unjudged", "no_markers", "no_report"])

@@ -320,6 +320,11 @@ def report_items(folder):
         report = json.loads(path.read_text())
         spec = report["checks"]["spec"]
         items = {item["name"]: item["status"] for item in spec["items"]}
+        # a stretch row is judged in a note, "stretch row NAME, met ..." or "missed ..."
+        for note in spec.get("notes", []):
+            match = re.match(r"stretch row (\w+), (met|missed)\b", note)
+            if match:
+                items[match.group(1)] = match.group(2)
         figures = {name[len("spec."):]: entry["value"] for name, entry in spec["figures"].items()
                    if name.startswith("spec.")}
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -347,9 +352,10 @@ def row_lines(run, config, label):
         name = row["name"]
         if name not in items:
             raise DatasheetError(f"{run.folder / 'report.json'}: row {name} was not judged")
-        status = items[name] + (", stretch" if row.get("stretch") else "")
+        status = {"pass": "met", "fail": "missed"}.get(items[name], items[name])
+        status += ", stretch" if row.get("stretch") else ""
         if name in figures:
-            worst = f"{figures[name]:.4g}"
+            worst = f"{figures[name]:.5g}"
             place = where.get(name, "see the run")
         else:
             worst, place = "not measured", ""

@@ -61,116 +61,61 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 
 ## Results
 
-Every gain-50 figure below comes from `signoff run
-signoff/bitshuntamp.toml` (corners tt at 3.3 V and 27 C, ss_3v0_m40,
-ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch samples where a row
-names samples), and the worst corner is given. In the "extracted core" column, which is what CI judges, gm_core is
-simulated from its C-only extraction (one device a finger, with its own
-mismatch draw) and the other blocks from their schematics. The "schematic"
-column is the same run with gm_core still simulated from
-`cells/gm_core.spice`, before its layout key was added. The Gm ratio row comes
-from `signoff run signoff/gm_core.toml`, the core alone on its extraction.
+Every figure below comes from one `signoff run signoff/bitshuntamp.toml` in a
+fresh clone of commit 0d55eac (`bash .ci/run`), at the corners tt (3.3 V,
+27 C), ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
+samples where a row names samples. gm_core is simulated from its C-only
+extraction (one device a finger, with its own mismatch draw) and the other
+blocks from their schematics, so the figures are of the extracted core. The
+model rows come from the model testbench's own block runs. The worst corner
+is given. Every row, with its limit and the model's figures per corner, is in
+the [datasheet](doc/datasheet.md).
 
-| Row | Limit | Schematic | Extracted core | Where (extracted) |
-|---|---|---|---|---|
-| gain at typical (function_tt) | 49 to 51 | 49.98 | 49.98 | tt |
-| gain at every corner | 49 to 51 | 49.90 | 49.90 | ff_3v6_125 |
-| gain error, worst of three input and REF cases | 2 % | 0.55 % | 0.71 % | ff_3v6_125, sample 2 |
-| input offset | 5 mV | 0.85 mV | 0.99 mV | tt, sample 22 |
-| input noise at 10 kHz | 30 nV/rtHz | 20.7 nV/rtHz | 20.5 nV/rtHz | ss_3v0_125 |
-| DC CMRR, -0.1 to 1.5 V, at typical | 70 dB | 111.0 dB | 110.6 dB | tt, sample 22 |
-| DC CMRR at every corner | 70 dB | 92.9 dB | 91.8 dB | ff_3v6_125, sample 22 |
-| -3 dB bandwidth, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 235 kHz | 236 kHz | ss_3v0_125, OUT 50 mV |
-| phase margin, worst of five output levels | 50 deg | 68.0 deg | 67.7 deg | ff_3v6_125, OUT 3.3 V |
-| supply current | 1.3 mA | 0.719 mA | 0.719 mA | tt |
-| start-up settling after the 10 us ramp | 100 us | 12.0 us | 12.1 us | ss_3v0_m40 |
-| noise at 100 Hz (stretch) | 80 nV/rtHz | 75.4 nV/rtHz | 75.3 nV/rtHz | ss_3v0_125 |
-| CMRR (stretch), typical and every corner | 85 dB | 92.9 dB | 91.8 dB | ff_3v6_125, sample 22 |
-| T1 headroom margin at -0.11 V | 30 mV | 53.1 mV | 53.0 mV | ff_3v6_125 |
-| sink headroom margin at -0.11 V | 30 mV | 64.9 mV | 64.9 mV | ss_3v0_m40 |
-| bias-leg margin (XMN2, XMN3) | 30 mV | 52.2 mV | 52.2 mV | ss_3v0_m40 |
-| VOL, REF 1.5 V | 50 mV | 0.4 mV | 0.4 mV | ss_3v0_125 |
-| VDD - VOH, REF 0 V | 300 mV | 101 mV | 101 mV | ff_3v6_125 |
-| lowest linear output (stretch) | 50 mV | 28.5 mV | 28.5 mV | ff_3v6_125 |
-| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 164 mV | 164 mV | ff_3v6_125 |
-| gain 20 at typical (function_g20_tt) | 19.6 to 20.4 | 19.995 | 19.995 | tt |
-| gain 20 at every corner | 19.6 to 20.4 | 19.96 | 19.96 | ff_3v6_125 |
-| gain error at gain 20, worst of three input and REF cases | 2 % | 0.55 % | 0.43 % | ff_3v6_125, sample 4 |
-| input noise at 10 kHz, gain 20 | 30 nV/rtHz | 22.3 nV/rtHz | 22.1 nV/rtHz | ss_3v0_125 |
-| -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 260 kHz | 263 kHz | ss_3v0_125, OUT 50 mV |
-| phase margin at gain 20, worst of five output levels | 50 deg | 61.5 deg | 61.0 deg | ff_3v6_125, OUT 3.3 V |
-| VDD - VOH at gain 20, REF 0 V | 300 mV | 101 mV | 101 mV | ff_3v6_125 |
-| settling into 20 mV after G20 toggles under the proof's sine | 4.3 us | 0.96 us | 0.96 us | ss_3v0_125, G20 falling |
-| Gm1 against Gm2, core alone | 1 % | not run | 0.38 % | ff_3v6_125, sample 1 |
-
-The gain-20 rows have not been through `signoff run` yet. Their figures
-come from `signoff sim signoff/bitshuntamp.toml BENCH --corner
-tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125 --samples 0`, on the extracted core and,
-with `--schematic`, on the schematic. The gain error at gain 20 is the worst
-of 30 samples (`--samples 30`), at every corner on the extracted core
-(0.33 % at tt, 0.39 % at ss_3v0_m40, 0.34 % at ss_3v0_125) and at
-ff_3v6_125 alone on the schematic. Without mismatch it is at most 0.19 %
-(ff_3v6_125) on both netlists. With G20
-toggling, OUT overshoots the jump by about 90 mV (ss_3v0_m40, G20 rising,
-step_mv of 391 mV against a 300 mV jump).
-
-The gain-50 figures in the table were made before the output stage got its
-gain-20 capacitors. After that change, `signoff sim` on the extracted core
-(function, ac, loop, swing, startup and noise at the four corners, supply
-at tt) gave the same figures to the digits shown, except the start-up
-settling, which is now 12.0 us at ss_3v0_m40. The new devices also shift the
-mismatch draws of the blocks listed after the output stage, so the 30
-samples are a new set. The gain testbench at ff_3v6_125 now gives 0.51 %
-worst of 30 on the extracted core (sample 4) and 0.62 % on the schematic,
-and the other corners with samples have not been rerun.
-
-The signoff log calls every row "met on the schematic", because four of the
-five blocks are schematics. Its note lists those four, and gm_core is not
-among them.
-
-The bias block now also gives VBD, which holds a second cascode on the
-mirror's diode side (see the failure notes). That came after the run in the
-table above. It moves no row past its limit, and the failure notes give
-every row after it, from `signoff sim` on the extracted core.
-
-Three rows came in after that run, so their figures are from `signoff sim`
-of their own testbench on the extracted core. The psrr testbench holds the
-inputs at -0.1 V and REF at 1.0 V and refers the supply's effect to the input
-through the gain of 50. The DC figure is the shift of (OUT - REF) / 50 as VDD
-goes from 3.0 to 3.6 V, and the 1 kHz figure is a small-signal ripple on VDD
-against the ripple at OUT over 50. Both are stretch rows at 90 dB. Before the
-second cascode they were missed at every corner, because the diode node of
-the mirror follows VDD while Y does not. Both are now met at every corner
-(`signoff sim signoff/bitshuntamp.toml psrr --corner
-tt,ss_3v0_m40,ss_3v0_125,ff_3v6_125`):
-
-| Corner | PSRR, DC over 3.0 to 3.6 V | PSRR at 1 kHz | Before, DC and 1 kHz |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| tt | 111.8 dB | 108.2 dB | 76.5 dB, 77.2 dB |
-| ss_3v0_m40 | 112.5 dB | 107.4 dB | 77.2 dB, 79.6 dB |
-| ss_3v0_125 | 109.4 dB | 106.0 dB | 76.1 dB, 79.7 dB |
-| ff_3v6_125 | 105.0 dB | 98.6 dB | 74.0 dB, 69.3 dB |
+| gain at typical, at every corner (function_tt, function) | 49 to 51 | 49.985, 49.908 | tt, ff_3v6_125 |
+| gain 20 at typical, at every corner (function_g20_tt, function_g20) | 19.6 to 20.4 | 19.995, 19.965 | tt, ff_3v6_125 |
+| gain error at gain 50, worst of three input and REF cases | 2 % | 0.46 % | ff_3v6_125, sample 2 |
+| gain error at gain 20, the same cases | 2 % | 0.39 % | ss_3v0_m40, sample 29 |
+| input offset, at typical and at every corner | 5 mV | 0.94 mV, 1.05 mV | tt sample 10, ss_3v0_125 sample 22 |
+| input noise at 10 kHz, gain 50 and gain 20 | 30 nV/rtHz | 20.5, 22.1 nV/rtHz | ss_3v0_125 |
+| model against transistors, noise at 10 kHz (model_noise) | 15 % | 0.17 % | ss_3v0_125 |
+| DC CMRR, -0.1 to 1.5 V, every corner | 70 dB | 106.1 dB | ff_3v6_125, sample 6 |
+| -3 dB bandwidth, gain 50 and gain 20, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 236, 263 kHz | ss_3v0_125 |
+| phase margin, gain 50 and gain 20, worst of five output levels | 50 deg | 67.7, 61.0 deg | ff_3v6_125, OUT 3.3 V |
+| supply current | 1.3 mA | 0.729 mA | tt |
+| start-up settling after the 10 us ramp | 100 us | 12.0 us | ss_3v0_m40 |
+| settling after G20 toggles under the proof's sine | 4.3 us | 1.03 us | ss_3v0_125 |
+| VDD - VOH, gain 50 and gain 20 | 300 mV | 101 mV | ff_3v6_125 |
+| VOL, REF 1.5 V | 50 mV | 0.4 mV | ss_3v0_125 |
+| T1, sink and bias-leg headroom margins | 30 mV | 63.9, 61.7, 52.2 mV | ff_3v6_125, ss_3v0_m40 |
+| noise at 100 Hz (stretch) | 80 nV/rtHz | 75.3 nV/rtHz | ss_3v0_125 |
+| CMRR (stretch) | 85 dB | 106.1 dB | ff_3v6_125, sample 6 |
+| PSRR at DC over 3.0 to 3.6 V and at 1 kHz (stretch) | 90 dB | 105.0, 98.6 dB | ff_3v6_125 |
+| lowest linear output (stretch) | 50 mV | 30.7 mV | ff_3v6_125 |
+| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 170 mV | ff_3v6_125 |
+| Gm1 against Gm2, core alone (`signoff/gm_core.toml`) | 1 % | 0.38 % | ff_3v6_125, sample 1 |
 
-OFFSET_PLACEHOLDER
+Both configurations end in SIGNOFF PASS. The signoff log calls every row
+"met on the schematic", because four of the five blocks are schematics. Its
+note lists those four, and gm_core is not among them.
 
 Three planted faults, each a patch in `tests/faults/` that signoff applies to
-a copy, show that the checks catch a designer's slip:
+a copy, show that the checks catch a designer's slip (same run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, which falls to -74 deg |
-| `t2_well_on_vdd` | T2's well is tied to VDD in the layout script | LVS |
-| `sink_length_swapped` | the sink resistor XRSA is entered with l=36.0u instead of 30.6u | offset, 20.0 mV in every sample at tt against 0.99 mV |
+| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, -74.2 deg at ss_3v0_m40 |
+| `sink_length_swapped` | the sink resistor XRSA is entered with l=36.0u instead of 30.6u, which moves the offset that the model computes | offset, 20.0 mV in every sample at tt |
+| `t2_well_on_vdd` | T2's well is tied to VDD in the layout script | LVS of gm_core |
 
 With `sink_length_swapped` one sink carries less current than the other, and
 the output goes to its low rail, so 20.0 mV is the clipped reading of
-(OUT - REF) / 50 rather than the true offset. That figure is from `signoff
-sim signoff/bitshuntamp.toml offset --corner tt` on a patched copy. The
-faults group of `signoff run` has not yet been run with this entry.
+(OUT - REF) / 50 rather than the true offset.
 
-The rows that stay open, with their reasons, are listed in `signoff/pending`.
-The design review and its runs are in `doc/design_review.rst`, and the
-failures met on the way in `doc/failures.rst`.
+The open items are listed in `signoff/pending`. The design review and its
+runs are in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
 
 ## Layout
 
@@ -263,25 +208,26 @@ and the tests (pytest, then `signoff run` on each configuration in
 saves `build/gm_core.png` from it (`doc/gm_core.png` is a copy). `make test`
 draws and measures the core first.
 
-`make datasheet` draws the datasheet plots into `doc/` from the tables of a
-finished `signoff run signoff/bitshuntamp.toml`, found in
-`build/signoff/bitshuntamp` (set `DATASHEET_RUN` for another folder). Each
-plot names the netlist behind it (schematic, extracted core or model) and the
-command that made the run, and a table that a plot needs but the run lacks
-stops the script with its path.
+`make datasheet` draws the plots of `doc/datasheet.md` into `doc/` and writes
+its row table and the model's figures per corner, from the tables of a
+finished `signoff run signoff/bitshuntamp.toml` in `build/signoff/bitshuntamp`
+(set `DATASHEET_RUN` for another folder). Each plot names the netlist behind
+it (schematic, extracted core or model) and the command that made the run,
+and a table that the datasheet needs but the run lacks stops the script with
+its path.
 
 | File | Plot | Tables read |
 |---|---|---|
-| `noise_density.png` | input noise density, 0.1 Hz to 1 MHz, each corner, with the model's line when the run has one | `spec/noise/CORNER/noise_density.dat`, `spec/model/CORNER/model_noise.dat` |
-| `loop_gain_CORNER.png` | loop gain and phase at each output level of the loop testbench | `spec/loop/CORNER/loop_*.dat` |
-| `closed_loop_CORNER.png` | closed-loop response at gain 50, and at gain 20 when the run has it | `spec/ac/CORNER/ac_*.dat`, `spec/ac_g20/CORNER/ac_*.dat` |
+| `noise_density.png` | input noise density, 0.1 Hz to 1 MHz, each corner, with the model's line | `spec/noise/CORNER/noise_density.dat`, `spec/model/CORNER/model_noise.dat` |
+| `loop_gain.png` | loop gain and phase at each output level of the loop testbench, at the corner of the lowest phase margin | `spec/loop/CORNER/loop_*.dat`, `spec/values.csv` |
+| `closed_loop.png` | closed-loop response at gain 50 and 20, at the corner of the lowest bandwidth | `spec/ac/CORNER/ac_*.dat`, `spec/ac_g20/CORNER/ac_*.dat`, `spec/values.csv` |
 | `gain_error.png` | gain error of every mismatch sample | the gain_error row in `spec/values.csv` |
 | `linearity.png` | incremental gain against OUT near ground, REF 0 V | `spec/swing/CORNER/swing.dat` |
 | `error_budget.png` | the model's error budget over temperature | `spec/model/CORNER/model_budget.dat` |
 
-`--model` and `--g20` (yes, no or auto, the default) say whether the model's
-plots and the gain-20 response are drawn. With auto they are drawn when the
-run holds `spec/model` or `spec/ac_g20`, and yes makes their absence an error.
+The row table reads `report.json` and `spec/values.csv`, and the model's
+figures the model testbench's `command.log` at each corner. The committed
+plots and tables come from the run named in the Results section.
 
 `make crossings` runs every testbench of `signoff/bitshuntamp.toml` once,
 without mismatch, at three crossings of the supply, temperature and process
