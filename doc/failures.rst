@@ -300,7 +300,7 @@ the small-signal DC figure at 3.6 V, since the path has no pole below
 
 We put a second cascode XMDB, a copy of XMCB, between D and XMCB, with its
 gate on a new bias VBD (two copies of the input diode stacked on a VBP leg).
-In the same hand runs VBD sits 1.78 to 2.16 V above VSS over the four
+In the same ngspice runs VBD sits 1.78 to 2.16 V above VSS over the four
 corners, and XMDB takes up D's swing and holds XMCB's drain (DB) at 0.99 to
 1.14 V, near Y at 1.12 to 1.65 V. XMDB keeps at least 0.79 V above its
 saturation voltage (ss_3v0_m40). The mirror's share fell to 0.6 to
