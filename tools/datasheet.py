@@ -133,29 +133,16 @@ class Run:
         return where.split()[0]
 
     def values(self, row):
-        path = self.spec / "values.csv"
-        if not path.is_file():
-            raise DatasheetError(f"{path}: missing")
         samples = {}
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise DatasheetError(f"{path}: header is not row,where,value,...")
-            for entry in reader:
-                if entry["row"] != row:
-                    continue
-                match = re.fullmatch(r"(\S+) sample (\d+)", entry["where"] or "")
-                if not match:
-                    raise DatasheetError(f"{path}: row {row} at {entry['where']!r}, not a mismatch sample")
-                try:
-                    value = float(entry["value"])
-                except (TypeError, ValueError):
-                    raise DatasheetError(f"{path}: row {row} has {entry['value']!r}, not a number") from None
-                if not np.isfinite(value):
-                    raise DatasheetError(f"{path}: row {row} has {value}")
-                samples.setdefault(match.group(1), []).append((int(match.group(2)), value))
+        for name, where, value, _ in self.rows():
+            if name != row:
+                continue
+            match = re.fullmatch(r"(\S+) sample (\d+)", where or "")
+            if not match:
+                raise DatasheetError(f"{self.spec / 'values.csv'}: row {row} at {where!r}, not a mismatch sample")
+            samples.setdefault(match.group(1), []).append((int(match.group(2)), value))
         if not samples:
-            raise DatasheetError(f"{path}: no mismatch samples of row {row}")
+            raise DatasheetError(f"{self.spec / 'values.csv'}: no mismatch samples of row {row}")
         return {corner: sorted(samples[corner]) for corner in sorted(samples, key=corner_key)}
 
 
