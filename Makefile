@@ -11,10 +11,13 @@ all: test
 deps:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
-# generated netlists, written again on every run and compared with the committed copy
+# generated netlists and the operating-point guess, written again on every run
+# and compared with the committed copies
 netlists:
 	$(PYTHON) tools/divider.py cells/divider.spice
 	@git diff --quiet -- cells/divider.spice || { echo "cells/divider.spice differs from tools/divider.py" >&2; exit 1; }
+	$(PYTHON) tools/nodeset.py benches/nodeset.inc
+	@git diff --quiet -- benches/nodeset.inc || { echo "benches/nodeset.inc differs from tools/nodeset.py" >&2; exit 1; }
 
 # drawn core, build/gds/gm_core.gds, with its centroid check
 layout:
@@ -23,8 +26,8 @@ layout:
 picture: layout
 	$(KLAYOUT) -zz -r layout/gm_core_png.py
 
-# release proof: the function testbench at typical
-proof: deps netlists
+# release proof: the function testbench at typical, on the drawn core
+proof: deps netlists layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/bitshuntamp.toml function --corner tt | tee build/proof.log
 	@grep -o 'gain=[-0-9.e+]*' build/proof.log | sed 's/^/bitshuntamp typical /'

@@ -22,5 +22,9 @@ EN INNS CM D 0 -0.5
 RP INPS INP 1k noisy=0
 RN INNS INN 1k noisy=0
 
+* output level that the operating-point guess of nodeset.inc aims at
+* A deck that holds OUT away from REF sets vout after including this file.
+.param vout={ref}
+
 RL OUT 0 100k
 CL OUT 0 20p

@@ -3,6 +3,7 @@
 .include fixture.inc
 .include nodeset.inc
 .include ../cells/bitshuntamp.spice
+.param vout=0.5
 .param g20=1
 
 VD D 0 0
@@ -24,16 +25,19 @@ wrdata gain_cm_low.dat vin vout
 
 * inputs at 1.4625 V, REF 0 V, OUT from 0.5 to 1.5 V
 * INP ends at 1.5 V and INN at 1.425 V.
-alter VCM dc=1.4625
-alter VREF dc=0
+alterparam cm=1.4625
+alterparam ref=0
+reset
 dc VD 25m 75m 2.5m
 let vin = v(inp) - v(inn)
 let vout = v(out) - v(ref)
 wrdata gain_cm_high.dat vin vout
 
 * inputs at -0.0975 V, REF 1.5 V, OUT from 1.0 to 2.0 V
-alter VCM dc=-0.0975
-alter VREF dc=1.5
+alterparam cm=-0.0975
+alterparam ref=1.5
+alterparam vout=1.0
+reset
 dc VD -25m 25m 2.5m
 let vin = v(inp) - v(inn)
 let vout = v(out) - v(ref)

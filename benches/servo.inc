@@ -7,3 +7,4 @@ VSET TARGET 0 {vset}
 BSV SVX 0 V = {(vset - ref) / gain} + 10m * tanh(1e4 * (v(target) - v(out)))
 RSV SVX SV 1meg
 CSV SV 0 1
+.param vout={vset}

@@ -53,3 +53,19 @@ def test_gain20_deck_sets_g20_last(deck):
 def test_fixture_defaults_to_gain50():
     lines = statements(ROOT / "benches" / "fixture.inc")
     assert [".param", "g20=0"] in lines
+
+
+# decks that hold OUT away from REF
+# The operating-point guess follows vout, which the fixture sets to REF, so a
+# deck's own value must come after the fixture's.
+
+VOUT_DECKS = ["gain", "gain_g20"]
+
+
+@pytest.mark.parametrize("deck", VOUT_DECKS)
+def test_deck_sets_vout_after_the_fixture(deck):
+    lines = statements(ROOT / "benches" / f"{deck}.sp")
+    includes = [index for index, words in enumerate(lines) if words[0].lower() == ".include"]
+    levels = [index for index, words in enumerate(lines) if words[:2] == [".param", "vout=0.5"]]
+    assert includes and levels
+    assert levels[-1] > includes[-1]

@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 
-def bench_names(path):
+def configurations(path):
+    """A configuration and every file it includes, included files first."""
     with open(path, "rb") as file:
         config = tomllib.load(file)
     included = config.get("include", [])
@@ -13,10 +14,14 @@ def bench_names(path):
         included = [included]
 
     # Include paths are relative to the project's root, as every path in a configuration is.
-    names = []
+    found = []
     for other in included:
-        names += bench_names(Path(other))
-    return names + [bench["name"] for bench in config.get("bench", [])]
+        found += configurations(Path(other))
+    return found + [config]
+
+
+def bench_names(path):
+    return [bench["name"] for config in configurations(path) for bench in config.get("bench", [])]
 
 
 def main(argv=None):

@@ -1,0 +1,59 @@
+* bitshuntamp operating points for tools/nodeset.py: the fixture's levels, then one step along each of cm, ref, OUT and G20
+.param ref=1.0 cm=-0.1 vd=0
+.include ../benches/fixture.inc
+.include ../cells/bitshuntamp.spice
+
+VD D 0 {vd}
+XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+
+* Each point after the first moves one of them and keeps OUT at 1.0 V
+* where it can, both pins inside -0.11 to 1.5 V.
+.control
+set filetype=ascii
+op
+write base.raw
+
+alterparam cm=1.48
+reset
+op
+write cm.raw
+
+alterparam cm=-0.09
+alterparam ref=0
+alterparam vd=20m
+reset
+op
+write ref_low.raw
+
+alterparam ref=1.5
+alterparam vd=-10m
+reset
+op
+write ref_high.raw
+
+alterparam cm=-0.08
+alterparam ref=1.0
+alterparam vd=20m
+reset
+op
+write out_high.raw
+
+alterparam cm=-0.1
+alterparam vd=-16m
+reset
+op
+write out_low.raw
+
+alterparam g20=1
+alterparam vd=0
+reset
+op
+write g20.raw
+
+alterparam cm=-0.075
+alterparam vd=50m
+reset
+op
+write g20_out.raw
+.endc
+.end
