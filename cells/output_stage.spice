@@ -21,24 +21,66 @@ XMP OUT VBO VDD VDD sg13_hv_pmos w=220u l=2u ng=11
 XC1 Y OUT cap_cmim w=45u l=45u
 XC2 Y OUT cap_cmim w=45u l=45u
 
-* gain-20 Miller capacitors, 3 x 3 pF
+* gain-20 Miller capacitors, 4 x 3 pF
 * The feedback factor at gain 20 is 2.5 times that at gain 50, so Cm grows by
-* the same factor with G20 high and the crossover stays where gain 50 has it.
+* 3 times with G20 high and the crossover sits a little below gain 50's. With
+* 2.5 times (15 pF) a 1 V step overshot by 67 to 79 mV.
 XC3 YC OUT cap_cmim w=45u l=45u
 XC4 YC OUT cap_cmim w=45u l=45u
 XC5 YC OUT cap_cmim w=45u l=45u
+XC6 YC OUT cap_cmim w=45u l=45u
 
 * G20 inverter
 XMIN G20B G20 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMIP G20B G20 VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * YC onto Y with G20 high
-* Y sits 1.1 to 1.7 V above VSS, so one NMOS passes it, under 1 kOhm in
-* series with 9 pF (zero above 17 MHz).
+* Y sits 1.0 to 1.7 V above VSS, so one NMOS passes it, under 1 kOhm in
+* series with 12 pF (zero above 13 MHz).
 XMSY Y G20 YC VSS sg13_hv_nmos w=20u l=0.45u
 
-* YC onto OUT with G20 low, so the gain-20 capacitors hold no charge
-* OUT spans the supply, so this is a transmission gate.
-XMSN YC G20B OUT VSS sg13_hv_nmos w=10u l=0.45u
-XMSP YC G20 OUT VDD sg13_hv_pmos w=20u l=0.4u
+* YC parked at YP with G20 low
+* YP is a replica of Y's level, so closing XMSY finds the bank already charged
+* to Y - OUT and moves no charge onto Y.
+XMSN YC G20B YP VSS sg13_hv_nmos w=10u l=0.45u
+XMSP YC G20 YP VDD sg13_hv_pmos w=20u l=0.4u
+
+* replicas of the follower and driver, 2 uA each (1/5 of the VBO diode)
+* Each chain stacks a follower copy at XMF's density on a driver copy, so it
+* sits where Y would for the driver current of its density, at every corner.
+* YH: 430 uA in the driver, 34 to 73 mV above Y at OUT 50 mV with REF 1.5 V,
+*     where the driver carries its largest current in triode
+* YP: mid-range current, within 28 mV of Y at OUT 0.1 V and 82 mV at VDD - 0.3 V
+* YL: 10 uA in the driver, 45 to 84 mV below Y at VDD - 0.3 V with REF 0 V,
+*     where it carries its smallest current
+XMPH YH VBO VDD VDD sg13_hv_pmos w=4u l=2u
+XMFH YH YH GH VSS sg13_hv_nmos w=2u l=1u
+XMNH GH GH VSS VSS sg13_hv_nmos w=12u l=1u
+XMPP YP VBO VDD VDD sg13_hv_pmos w=4u l=2u
+XMFP YP YP GP VSS sg13_hv_nmos w=2u l=1u
+XMNP GP GP VSS VSS sg13_hv_nmos w=64u l=1u ng=4
+XMPL YL VBO VDD VDD sg13_hv_pmos w=4u l=2u
+XMFL YL YL GL VSS sg13_hv_nmos w=2u l=1u
+XMNL GL GL VSS VSS sg13_hv_nmos w=512u l=1u ng=26
+
+* upper Y clamp
+* The PMOS pair holds CH at VSS while Y is below YH and lifts it above YH, so
+* XMCH sinks nothing inside the output range and up to the whole mirror
+* current at the floor.
+XMH1 MH Y TH TH sg13_hv_pmos w=4u l=2u
+XMH2 CH YH TH TH sg13_hv_pmos w=4u l=2u
+XMH3 MH MH VSS VSS sg13_hv_nmos w=2u l=2u
+XMH4 CH MH VSS VSS sg13_hv_nmos w=2u l=2u
+XMHT TH VBO VDD VDD sg13_hv_pmos w=4u l=2u
+XMCH Y CH VSS VSS sg13_hv_nmos w=20u l=0.45u
+
+* lower Y clamp
+* The NMOS pair holds CL a Vgs below Y while Y is above YL and lifts it to
+* VDD below YL, so that XMCL sources the whole mirror current at the top.
+XML1 CL Y TL VSS sg13_hv_nmos w=4u l=2u
+XML2 ML YL TL VSS sg13_hv_nmos w=4u l=2u
+XML3 ML ML VDD VDD sg13_hv_pmos w=4u l=2u
+XML4 CL ML VDD VDD sg13_hv_pmos w=4u l=2u
+XMLT TL IBIAS VSS VSS sg13_hv_nmos w=2u l=4u
+XMCL VDD CL Y VSS sg13_hv_nmos w=20u l=0.45u
 .ends output_stage
