@@ -23,8 +23,9 @@ RP INPS INP 1k noisy=0
 RN INNS INN 1k noisy=0
 
 * output level that the operating-point guess of nodeset.inc aims at
-* A deck that holds OUT away from REF sets vout after including this file.
-.param vout={ref}
+* A deck that holds OUT away from REF sets vout after including this file,
+* and rail to -1 or 1 where OUT rests at its floor or its top.
+.param vout={ref} rail=0
 
 RL OUT 0 100k
 CL OUT 0 20p

@@ -10,7 +10,7 @@ XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 
 .control
 save v(out) v(ref) v(inp) v(inn)
-tran 2u 5m
+tran 5u 5m
 let vout = v(out) - v(ref)
 let vin = v(inp) - v(inn)
 set wr_singlescale

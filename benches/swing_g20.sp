@@ -5,6 +5,7 @@
 .include nodeset.inc
 .include ../cells/bitshuntamp.spice
 .param g20=1
+.param vout={vdd} rail=1
 
 VD D 0 {vd}
 XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp

@@ -52,25 +52,29 @@ def points(value, slopes):
         "out_low": dict(cm=-0.1, ref=1.0, out=0.2, g20=0),
         "g20": dict(cm=-0.1, ref=1.0, out=1.0, g20=1),
         "g20_out": dict(cm=-0.075, ref=1.0, out=2.0, g20=1),
+        "floor": dict(cm=0.0, ref=0.0, out=0.01, g20=0),
+        "top": dict(cm=0.0, ref=1.5, out=3.2, g20=0),
     }
     raws = {}
     for name, at in steps.items():
         raw = {"cm": at["cm"], "ref": at["ref"], "out": at["out"], "vdd": 3.3, "g20s": 3.3 * at["g20"]}
-        terms = nodeset.axes(raw)
+        terms = nodeset.axes(name, raw)
         raw["xdut.y"] = value + sum(slopes[term] * terms[term] for term in terms)
         raws[name] = raw
     return raws
 
 
 def test_fit_recovers_a_plane():
-    slopes = {"(cm + 0.1)": 0.01, "(ref - 1)": -0.2, "(vout - 1)": 0.3, "g20": 0.05, "g20 * (vout - 1)": -1.0}
+    slopes = {"(cm + 0.1)": 0.01, "(ref - 1)": -0.2, "(vout - 1)": 0.3, "g20": 0.05, "g20 * (vout - 1)": -1.0,
+              "(rail < 0)": 0.4, "(rail > 0)": -0.3}
     value, fitted = nodeset.fit(points(1.4, slopes))["xdut.y"]
     assert value == pytest.approx(1.4, abs=1e-9)
     assert fitted == pytest.approx(slopes, abs=1e-9)
 
 
 def test_fit_refuses_points_that_miss_a_term():
-    raws = points(1.4, dict.fromkeys(["(cm + 0.1)", "(ref - 1)", "(vout - 1)", "g20", "g20 * (vout - 1)"], 0.0))
+    terms = ["(cm + 0.1)", "(ref - 1)", "(vout - 1)", "g20", "g20 * (vout - 1)", "(rail < 0)", "(rail > 0)"]
+    raws = points(1.4, dict.fromkeys(terms, 0.0))
     for name in ("g20", "g20_out"):
         raws[name]["g20s"] = 0.0
     with pytest.raises(nodeset.NodesetError, match="do not span"):

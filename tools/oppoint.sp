@@ -7,7 +7,8 @@ VD D 0 {vd}
 XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 
 * Each point after the first moves one of them and keeps OUT at 1.0 V
-* where it can, both pins inside -0.11 to 1.5 V.
+* where it can, both pins inside -0.11 to 1.5 V. The last two overdrive the
+* input so that OUT rests at either end.
 .control
 set filetype=ascii
 op
@@ -55,5 +56,20 @@ alterparam vd=50m
 reset
 op
 write g20_out.raw
+
+* OUT held at its floor and at its top by the Y clamps
+alterparam g20=0
+alterparam cm=0
+alterparam ref=0
+alterparam vd=-1m
+reset
+op
+write floor.raw
+
+alterparam ref=1.5
+alterparam vd=40m
+reset
+op
+write top.raw
 .endc
 .end
