@@ -437,8 +437,17 @@ def switch_settle(time, vout, vin, g20, gain_low, gain_high, band):
     _nominal(gain_high)
     _positive("band", band)
     edges = pin_edges(time, g20)
-    if len({rising for _, rising in edges}) != 2:
-        raise MeasureError("g20 must rise and fall at least once each")
+    if not edges:
+        raise MeasureError("g20 has no edge")
+
+    # OUT at its level before the first edge
+    first, first_rising = edges[0]
+    ahead = np.flatnonzero(time < first)
+    if ahead.size < 2:
+        raise MeasureError(f"fewer than 2 samples before the edge at {first:.4g} s")
+    error = np.abs(vout[ahead] - (gain_low if first_rising else gain_high) * vin[ahead]).max()
+    if error > band:
+        raise MeasureError(f"vout is {error:.3g} V away from its level before the edge at {first:.4g} s")
 
     # One segment from each edge to the next, judged at the gain that G20 now selects
     ends = [start for start, _ in edges[1:]] + [time[-1]]
@@ -447,14 +456,21 @@ def switch_settle(time, vout, vin, g20, gain_low, gain_high, band):
         inside = np.flatnonzero((time >= start) & (time < end))
         if inside.size < 2:
             raise MeasureError(f"fewer than 2 samples between the edges at {start:.4g} s and {end:.4g} s")
-        error = vout[inside] - (gain_high if rising else gain_low) * vin[inside]
+        new, old = (gain_high, gain_low) if rising else (gain_low, gain_high)
+        new_level = new * vin[inside]
+        old_level = old * vin[inside]
+        error = vout[inside] - new_level
         step = np.abs(error).max()
+
+        # how far OUT leaves the span between its old and new levels
+        excursion = max(0.0, float(np.max(np.maximum(np.minimum(old_level, new_level) - vout[inside],
+                                                      vout[inside] - np.maximum(old_level, new_level)))))
 
         # Last exit from the band
         excess = np.abs(error) - band
         outside = np.flatnonzero(excess > 0)
         if outside.size == 0:
-            segments.append((rising, 0.0, step))
+            segments.append((rising, 0.0, step, excursion))
             continue
         last = outside[-1]
         if last == inside.size - 1:
@@ -465,7 +481,7 @@ def switch_settle(time, vout, vin, g20, gain_low, gain_high, band):
         if leaves > start + 0.8 * (end - start):
             raise MeasureError(f"vout still leaves the band at {leaves:.4g} s, in the last 20 % "
                                f"of the segment after the edge at {start:.4g} s")
-        segments.append((rising, leaves - start, step))
+        segments.append((rising, leaves - start, step, excursion))
     return segments
 
 
@@ -578,18 +594,25 @@ def run_cmdepth(directory, options):
 
 
 def run_switch(directory, options):
-    path = directory / "switch.dat"
-    time, vout, vin, g20 = load(path, "vout", "vin", "g20")
-    with blame(path):
-        segments = switch_settle(time, vout, vin, g20, options.gain_low, options.gain_high, options.band)
+    figures = []
+    segments = []
+    for name, path in _named_files(directory, "switch"):
+        time, vout, vin, g20 = load(path, "vout", "vin", "g20")
+        with blame(path):
+            found = switch_settle(time, vout, vin, g20, options.gain_low, options.gain_high, options.band)
+        figures += [(f"settle_{name}_us", 1e6 * max(settle for _, settle, _, _ in found)),
+                    (f"excursion_{name}_mv", 1e3 * max(excursion for _, _, _, excursion in found))]
+        segments += found
+    if len({rising for rising, _, _, _ in segments}) != 2:
+        raise MeasureError(f"g20 must rise and fall at least once each in {directory}")
 
     # worst of each direction, then of both
-    figures = []
     for rising, name in ((True, "rise"), (False, "fall")):
-        figures += [(f"settle_{name}_us", 1e6 * max(settle for up, settle, _ in segments if up == rising)),
-                    (f"step_{name}_mv", 1e3 * max(step for up, _, step in segments if up == rising))]
-    return figures + [("settle_us", 1e6 * max(settle for _, settle, _ in segments)),
-                      ("step_mv", 1e3 * max(step for _, _, step in segments))]
+        figures += [(f"settle_{name}_us", 1e6 * max(settle for up, settle, _, _ in segments if up == rising)),
+                    (f"step_{name}_mv", 1e3 * max(step for up, _, step, _ in segments if up == rising))]
+    return figures + [("settle_us", 1e6 * max(settle for _, settle, _, _ in segments)),
+                      ("step_mv", 1e3 * max(step for _, _, step, _ in segments)),
+                      ("excursion_mv", 1e3 * max(excursion for _, _, _, excursion in segments))]
 
 
 KINDS = {
@@ -646,7 +669,7 @@ def build_parser():
     cmdepth.add_argument("--within", type=float, default=2.0, help="allowed gain deviation in percent")
     cmdepth.add_argument("--level", type=float, default=-0.1, help="common mode at which the gain is printed, in V")
 
-    switch = kinds.add_parser("switch", parents=[common], help="settling after a gain change from switch.dat")
+    switch = kinds.add_parser("switch", parents=[common], help="settling after a gain change from switch_*.dat")
     switch.add_argument("--gain-low", type=float, default=50.0, help="gain with G20 low")
     switch.add_argument("--gain-high", type=float, default=20.0, help="gain with G20 high")
     switch.add_argument("--band", type=float, default=0.01, help="settling band about the ideal output in V")

@@ -59,13 +59,14 @@ def test_fixture_defaults_to_gain50():
 # The operating-point guess follows vout, which the fixture sets to REF, so a
 # deck's own value must come after the fixture's.
 
-VOUT_DECKS = ["gain", "gain_g20"]
+VOUT_DECKS = ["gain", "gain_g20", "switch"]
 
 
 @pytest.mark.parametrize("deck", VOUT_DECKS)
 def test_deck_sets_vout_after_the_fixture(deck):
     lines = statements(ROOT / "benches" / f"{deck}.sp")
     includes = [index for index, words in enumerate(lines) if words[0].lower() == ".include"]
-    levels = [index for index, words in enumerate(lines) if words[:2] == [".param", "vout=0.5"]]
+    levels = [index for index, words in enumerate(lines)
+              if words[0] == ".param" and words[1].startswith("vout=")]
     assert includes and levels
     assert levels[-1] > includes[-1]

@@ -156,16 +156,21 @@ SWITCH_RAMP = 20e-9
 
 
 def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=False,
-                 gains=(50.0, 20.0), supply=3.3, edges=SWITCH_EDGES):
+                 gains=(50.0, 20.0), supply=3.3, edges=SWITCH_EDGES, name="sine", dc=None):
     # 1 us steps, 10 ns steps for 20 us after each edge, and each edge's middle
     time = [np.arange(0, 1.25e-3, 1e-6)]
     for edge in edges:
         time += [np.arange(edge, edge + 20e-6, 10e-9), [edge + SWITCH_RAMP / 2]]
     time = np.unique(np.concatenate(time))
 
-    # G20 toggles twice through linear edges; the gain follows it with an exponential
-    # tail that starts at the edge's middle
-    vin = 0.01 * np.sin(2 * np.pi * 1000 * time)
+    # G20 toggles through linear edges; the gain follows it with an exponential
+    # tail that starts at the edge's middle. The tail starts kick times the jump
+    # away from the new level, so a kick above 1 goes past the old level and a
+    # negative one past the new level.
+    if dc is None:
+        vin = 0.01 * np.sin(2 * np.pi * 1000 * time)
+    else:
+        vin = np.full_like(time, dc)
     gain_low, gain_high = gains
     high = start_high
     g20 = np.full_like(time, supply if high else 0.0)
@@ -175,12 +180,12 @@ def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=Fal
         g20 = np.where(time >= edge, supply * (1 - ramp if high else ramp), g20)
         middle = edge + SWITCH_RAMP / 2
         old, new = (gain_high, gain_low) if high else (gain_low, gain_high)
-        jump = kick * (old - new) * 0.01 * np.sin(2 * np.pi * 1000 * middle)
+        jump = kick * (old - new) * np.interp(middle, time, vin)
         after = time >= middle
         tail = np.exp(-np.clip(time - middle, 0, None) / tau)
         vout = np.where(after, new * vin + jump * tail, vout)
         high = not high
-    write_table(folder / "switch.dat", ["time", "vout", "vin", "g20"], [time, vout, vin, g20])
+    write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g20"], [time, vout, vin, g20])
 
 
 # Simulator output
@@ -602,9 +607,91 @@ def test_switch_without_both_edges_fails(tmp_path, capsys, change):
     switch_table(tmp_path, supply=0.5 if change == "small" else 3.3,
                  edges=SWITCH_EDGES[:1] if change == "one_edge" else SWITCH_EDGES)
     if change == "flat":
-        path = tmp_path / "switch.dat"
+        path = tmp_path / "switch_sine.dat"
         names, (time, vout, vin, _) = measure.read_table(path)
         write_table(path, names, [time, vout, vin, np.zeros_like(time)])
+    expect_failure("switch", tmp_path, capsys=capsys)
+
+
+# kick 1.3 leaves 30 % of the 0.3 V jump past the old level, -0.2 goes 20 %
+# past the new one
+@pytest.mark.parametrize("kicks, expected", [((1.3, 1.0), 90.0), ((1.0, -0.2), 60.0), ((1.0, 1.0), 0.0)])
+def test_switch_excursion(tmp_path, capsys, kicks, expected):
+    switch_table(tmp_path, kicks=kicks)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures["excursion_sine_mv"] == pytest.approx(expected, abs=0.05)
+    assert figures["excursion_mv"] == figures["excursion_sine_mv"]
+
+
+def switch_cases(folder, kicks):
+    # the four edges at REF 0 V, each alone in its file from DC inputs
+    low_rise, low_fall, top_rise, top_fall = kicks
+    one = SWITCH_EDGES[:1]
+    switch_table(folder, name="low_rise", dc=0.1 / 50, edges=one, kicks=(low_rise,))
+    switch_table(folder, name="low_fall", dc=0.1 / 20, edges=one, kicks=(low_fall,), start_high=True)
+    switch_table(folder, name="top_rise", dc=3.0 / 50, edges=one, kicks=(top_rise,))
+    switch_table(folder, name="top_fall", dc=3.0 / 50, edges=one, kicks=(top_fall,), start_high=True)
+
+
+@pytest.mark.parametrize("kicks", [(16.0, 1.0, 1.0, -0.1), (1.0, 1.0, 1.0, 1.0), (1.0, -0.5, 1.2, 1.0)])
+def test_switch_cases_at_ref_zero(tmp_path, capsys, kicks):
+    switch_cases(tmp_path, kicks)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+
+    # jumps of 60 mV, 150 mV, 1.8 V and 1.8 V
+    jumps = {"low_rise": 0.06, "low_fall": 0.15, "top_rise": 1.8, "top_fall": 1.8}
+    expected = {}
+    for (name, jump), kick in zip(jumps.items(), kicks):
+        expected[name] = 1e3 * jump * max(kick - 1.0, -kick, 0.0)
+        assert figures[f"excursion_{name}_mv"] == pytest.approx(expected[name], abs=0.05)
+    assert figures["excursion_mv"] == pytest.approx(max(expected.values()), abs=0.05)
+    assert figures["settle_us"] == pytest.approx(
+        max(figures[f"settle_{name}_us"] for name in jumps), rel=1e-9)
+    assert figures["settle_top_fall_us"] == pytest.approx(switch_settle_us(0.4e-6, kick=6.0 * abs(kicks[3])),
+                                                          rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_switch_worst_of_files(tmp_path, capsys, order):
+    # the slower file has the smaller excursion
+    slow, fast = order
+    switch_table(tmp_path, name=slow, taus=(0.4e-6, 1.6e-6), kicks=(1.0, 1.1))
+    switch_table(tmp_path, name=fast, taus=(0.4e-6, 0.4e-6), kicks=(1.0, 1.4))
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures[f"excursion_{slow}_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures[f"excursion_{fast}_mv"] == pytest.approx(120.0, abs=0.05)
+    assert figures["excursion_mv"] == pytest.approx(120.0, abs=0.05)
+    assert figures["settle_us"] == pytest.approx(switch_settle_us(1.6e-6, kick=1.1), rel=1e-3)
+    assert figures["settle_fall_us"] == figures["settle_us"]
+
+
+def test_switch_needs_both_directions_over_the_files(tmp_path, capsys):
+    one = SWITCH_EDGES[:1]
+    switch_table(tmp_path, name="low_rise", dc=0.002, edges=one)
+    switch_table(tmp_path, name="top_rise", dc=0.06, edges=one)
+    expect_failure("switch", tmp_path, capsys=capsys)
+    switch_table(tmp_path, name="low_fall", dc=0.005, edges=one, start_high=True)
+    code, _, _ = run("switch", tmp_path, capsys=capsys)
+    assert code == 0
+
+
+def test_switch_file_without_an_edge_fails(tmp_path, capsys):
+    switch_table(tmp_path)
+    switch_table(tmp_path, name="held", dc=0.002, edges=())
+    expect_failure("switch", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_switch_start_off_its_level_fails(tmp_path, capsys, start_high):
+    # OUT 50 mV off before the first edge, a start that did not settle
+    switch_table(tmp_path, name="low_fall", dc=0.005, edges=SWITCH_EDGES[:1], start_high=start_high)
+    switch_table(tmp_path, name="low_rise", dc=0.002, edges=SWITCH_EDGES[:1], start_high=not start_high)
+    path = tmp_path / "switch_low_fall.dat"
+    names, (time, vout, vin, g20) = measure.read_table(path)
+    write_table(path, names, [time, vout + np.where(time < SWITCH_EDGES[0], 0.05, 0.0), vin, g20])
     expect_failure("switch", tmp_path, capsys=capsys)
 
 
