@@ -485,6 +485,102 @@ def switch_settle(time, vout, vin, g20, gain_low, gain_high, band):
     return segments
 
 
+# step: delay and overshoot of a step from a rail
+
+# G20 is low below 0.3 V and high above 2.7 V, 10 % of the lowest VDD from
+# either rail
+PIN_LOW = 0.3
+PIN_HIGH = 2.7
+
+# the asked step must be this many bands wide
+MIN_STEP_BANDS = 4
+
+
+def steady_gain(g20, gain_low, gain_high):
+    if g20.max() < PIN_LOW:
+        return gain_low
+    if g20.min() > PIN_HIGH:
+        return gain_high
+    raise MeasureError(f"g20 spans {g20.min():.3g} to {g20.max():.3g} V, "
+                       f"not steady below {PIN_LOW:g} V or above {PIN_HIGH:g} V")
+
+
+def input_edge(time, vin, least):
+    before, after = vin[0], vin[-1]
+    if abs(after - before) < least:
+        raise MeasureError(f"vin moves {abs(after - before):.3g} V from the start to the end of the record, "
+                           f"at least {least:.3g} V is needed")
+
+    # one crossing of the middle level, by linear interpolation
+    middle = (before + after) / 2
+    above = vin > middle
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    if crossings.size != 1:
+        raise MeasureError(f"vin crosses its middle level {crossings.size} times, once is expected")
+    index = crossings[0]
+    fraction = (middle - vin[index]) / (vin[index + 1] - vin[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _first_reach(time, values, level):
+    # first time values reach level from below, by linear interpolation
+    reached = np.flatnonzero(values >= level)
+    if reached.size == 0:
+        return None
+    index = reached[0]
+    if index == 0:
+        return time[0]
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def step_response(time, vout, vin, vref, gain, band):
+    time, vout, vin, vref = _record(time, vout=vout, vin=vin, vref=vref)
+    _nominal(gain)
+    _positive("band", band)
+
+    asked_before = vref[0] + gain * vin[0]
+    asked_after = vref[-1] + gain * vin[-1]
+    edge = input_edge(time, vin, MIN_STEP_BANDS * band / abs(gain))
+
+    # settled start
+    ahead = time < edge
+    if np.count_nonzero(ahead) < 2:
+        raise MeasureError(f"fewer than 2 samples before the input edge at {edge:.4g} s")
+    if np.ptp(vout[ahead]) > band:
+        raise MeasureError(f"vout moves {np.ptp(vout[ahead]):.3g} V before the input edge, "
+                           f"the start is not settled")
+    # A start at the rail lies between the levels asked before and after the
+    # edge, nearer the first.
+    start = float(np.interp(edge, time, vout))
+    low, high = sorted((asked_before, asked_after))
+    if not low - band <= start <= high + band:
+        raise MeasureError(f"vout starts at {start:.4g} V, outside the {low:.4g} to {high:.4g} V "
+                           f"that the input asks for before and after the edge")
+    if abs(start - asked_after) < abs(start - asked_before):
+        raise MeasureError(f"vout starts at {start:.4g} V, nearer the {asked_after:.4g} V asked after "
+                           f"the edge than the {asked_before:.4g} V asked before it")
+
+    # settled end, inside the band about the asked level
+    after = time >= edge
+    outside = np.flatnonzero(after & (np.abs(vout - asked_after) > band))
+    window = time[-1] - edge
+    if outside.size and outside[-1] == time.size - 1:
+        raise MeasureError(f"vout ends at {vout[-1]:.4g} V, {asked_after:.4g} V within {band:.3g} V "
+                           f"is asked")
+    if outside.size and time[outside[-1] + 1] > edge + 0.8 * window:
+        raise MeasureError(f"vout is outside {asked_after:.4g} V +- {band:.3g} V at "
+                           f"{time[outside[-1]]:.4g} s, in the last 20 % of the record")
+
+    sign = 1.0 if asked_after > start else -1.0
+    moved = sign * (vout[after] - start)
+    reaches = _first_reach(time[after], moved, 0.1 * abs(asked_after - start))
+    if reaches is None:
+        raise MeasureError("vout never moves 10 % of the way to the asked level")
+    overshoot = max(0.0, float(np.max(sign * (vout[after] - asked_after))))
+    return reaches - edge, overshoot, start, asked_after
+
+
 # Kinds
 
 @contextlib.contextmanager
@@ -615,6 +711,24 @@ def run_switch(directory, options):
                       ("excursion_mv", 1e3 * max(excursion for _, _, _, excursion in segments))]
 
 
+def run_step(directory, options):
+    figures = []
+    delays = []
+    overshoots = []
+    for name, path in _named_files(directory, "step"):
+        time, vout, vin, vref, g20 = load(path, "vout", "vin", "vref", "g20")
+        with blame(path):
+            gain = steady_gain(_real("g20", g20), options.gain_low, options.gain_high)
+            delay, overshoot, start, target = step_response(time, vout, vin, vref, gain, options.band)
+        figures += [(f"start_{name}_v", start),
+                    (f"target_{name}_v", target),
+                    (f"delay_{name}_us", 1e6 * delay),
+                    (f"overshoot_{name}_mv", 1e3 * overshoot)]
+        delays.append(1e6 * delay)
+        overshoots.append(1e3 * overshoot)
+    return figures + [("delay_us", max(delays)), ("overshoot_mv", max(overshoots))]
+
+
 KINDS = {
     "function": run_function,
     "gain": run_gain,
@@ -625,6 +739,7 @@ KINDS = {
     "swing": run_swing,
     "cmdepth": run_cmdepth,
     "switch": run_switch,
+    "step": run_step,
 }
 
 
@@ -673,6 +788,12 @@ def build_parser():
     switch.add_argument("--gain-low", type=float, default=50.0, help="gain with G20 low")
     switch.add_argument("--gain-high", type=float, default=20.0, help="gain with G20 high")
     switch.add_argument("--band", type=float, default=0.01, help="settling band about the ideal output in V")
+
+    step = kinds.add_parser("step", parents=[common], help="delay and overshoot of a step from step_*.dat")
+    step.add_argument("--gain-low", type=float, default=50.0, help="gain with G20 low")
+    step.add_argument("--gain-high", type=float, default=20.0, help="gain with G20 high")
+    step.add_argument("--band", type=float, default=0.02,
+                      help="band about the asked output in which OUT must end, in V")
     return parser
 
 

@@ -59,7 +59,7 @@ def test_fixture_defaults_to_gain50():
 # The operating-point guess follows vout, which the fixture sets to REF, so a
 # deck's own value must come after the fixture's.
 
-VOUT_DECKS = ["gain", "gain_g20", "switch"]
+VOUT_DECKS = ["gain", "gain_g20", "step", "switch"]
 
 
 @pytest.mark.parametrize("deck", VOUT_DECKS)

@@ -188,6 +188,39 @@ def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=Fal
     write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g20"], [time, vout, vin, g20])
 
 
+STEP_EDGE = 0.1e-6
+STEP_RAMP = 5e-9
+STEP_BUMP = 0.4e-6
+
+
+def step_table(folder, name="floor_g50", ref=0.0, before=-1e-3, after=0.02, gain=50.0, pin=0.0,
+               start=2e-4, dead=0.8e-6, rise=0.5e-6, overshoot=0.0, kick=0.0, settle_at=None,
+               end=4.1e-6, drift=0.0):
+    # 10 ns steps with both ends of the input edge on the grid
+    time = np.unique(np.concatenate((np.arange(0, end, 10e-9), [STEP_EDGE, STEP_EDGE + STEP_RAMP, end])))
+    vin = before + (after - before) * np.clip((time - STEP_EDGE) / STEP_RAMP, 0, 1)
+    target = ref + gain * after if settle_at is None else settle_at
+    sign = 1.0 if target > start else -1.0
+
+    # OUT holds for the dead time, with an optional kick the wrong way in it,
+    # ramps linearly to the target, then goes past it in one half-sine bump
+    since = time - (STEP_EDGE + dead)
+    vout = start + (target - start) * np.clip(since / rise, 0, 1)
+    moved = time - (STEP_EDGE + STEP_RAMP)
+    waiting = (moved > 0) & (since < 0)
+    vout -= np.where(waiting, sign * kick * np.sin(np.pi * moved / (dead - STEP_RAMP)), 0.0)
+    bump = (since >= rise) & (since <= rise + STEP_BUMP)
+    vout += np.where(bump, sign * overshoot * np.sin(np.pi * (since - rise) / STEP_BUMP), 0.0)
+    vout += drift * (np.clip(time / STEP_EDGE, 0, 1) - 1)
+    columns = [time, vout, vin, np.full_like(time, ref), np.full_like(time, pin)]
+    write_table(folder / f"step_{name}.dat", ["time", "vout", "vin", "vref", "g20"], columns)
+
+
+def step_delay_us(dead=0.8e-6, rise=0.5e-6):
+    # 10 % of the ramp after the dead time, from the middle of the input edge
+    return 1e6 * (dead + 0.1 * rise - STEP_RAMP / 2)
+
+
 # Simulator output
 
 def test_read_table_ac_from_ngspice():
@@ -695,6 +728,114 @@ def test_switch_start_off_its_level_fails(tmp_path, capsys, start_high):
     expect_failure("switch", tmp_path, capsys=capsys)
 
 
+# step
+
+def test_step_from_the_floor(tmp_path, capsys):
+    step_table(tmp_path, overshoot=0.2)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["delay_floor_g50_us"] == pytest.approx(step_delay_us(), rel=1e-3)
+    assert figures["overshoot_floor_g50_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["start_floor_g50_v"] == pytest.approx(2e-4, abs=1e-9)
+    assert figures["target_floor_g50_v"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["delay_us"] == figures["delay_floor_g50_us"]
+    assert figures["overshoot_mv"] == figures["overshoot_floor_g50_mv"]
+
+
+def test_step_from_the_top(tmp_path, capsys):
+    # down from 3.25 V to 2.0 V, past it by 70 mV, with a 60 mV kick upwards first
+    step_table(tmp_path, name="top_g50", ref=1.5, before=0.038, after=0.01, start=3.25,
+               dead=0.3e-6, overshoot=0.07, kick=0.06)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["delay_us"] == pytest.approx(step_delay_us(dead=0.3e-6), rel=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(70.0, rel=1e-3)
+    assert figures["target_top_g50_v"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_step_without_overshoot(tmp_path, capsys):
+    step_table(tmp_path, kick=0.1)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["overshoot_mv"] == 0.0
+    assert figures["delay_us"] == pytest.approx(step_delay_us(), rel=1e-3)
+
+
+def test_step_gain_from_the_pin(tmp_path, capsys):
+    # 50 mV at gain 20 asks for 1.0 V; read at gain 50 it would ask for 2.5 V
+    step_table(tmp_path, name="floor_g20", after=0.05, gain=20.0, pin=3.3, overshoot=0.1)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["overshoot_mv"] == pytest.approx(100.0, rel=1e-3)
+    expect_failure("step", tmp_path, "--gain-high", "50", capsys=capsys)
+    step_table(tmp_path, name="floor_g20", after=0.05, gain=20.0, pin=0.0)
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_step_worst_of_cases(tmp_path, capsys, order):
+    # the later case has the smaller overshoot
+    late, early = order
+    step_table(tmp_path, name=late, dead=1.2e-6, overshoot=0.03)
+    step_table(tmp_path, name=early, dead=0.2e-6, overshoot=0.3)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures[f"delay_{late}_us"] == pytest.approx(step_delay_us(dead=1.2e-6), rel=1e-3)
+    assert figures[f"delay_{early}_us"] == pytest.approx(step_delay_us(dead=0.2e-6), rel=1e-3)
+    assert figures["delay_us"] == figures[f"delay_{late}_us"]
+    assert figures["overshoot_mv"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_step_band(tmp_path, capsys):
+    # settles 10 mV above the asked level
+    step_table(tmp_path, settle_at=1.01)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["overshoot_mv"] == pytest.approx(10.0, rel=1e-3)
+    expect_failure("step", tmp_path, "--band", "0.005", capsys=capsys)
+
+
+@pytest.mark.parametrize("change", [
+    dict(settle_at=0.9),
+    dict(settle_at=1.5, start=1.6),
+    dict(dead=2.9e-6),
+    dict(dead=3.8e-6),
+    dict(overshoot=0.1, dead=2.9e-6, rise=0.1e-6),
+    dict(after=-1e-3),
+    dict(start=0.6),
+    dict(drift=0.03),
+    dict(pin=1.6),
+    dict(after=-0.5e-3, settle_at=0.0002),
+], ids=["short_of_target", "starts_past_target", "ends_in_last_fifth", "not_there_at_end",
+        "rings_in_last_fifth", "no_edge", "starts_near_target", "drifts_before_edge",
+        "pin_between", "small_step"])
+def test_step_bad_record_fails(tmp_path, capsys, change):
+    step_table(tmp_path, **change)
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("keep", ["before_edge", "after_edge", "one_sample_before"])
+def test_step_record_must_hold_the_edge(tmp_path, capsys, keep):
+    step_table(tmp_path)
+    path = tmp_path / "step_floor_g50.dat"
+    names, columns = measure.read_table(path)
+    time = columns[0]
+    kept = {"before_edge": time < STEP_EDGE,
+            "after_edge": time > STEP_EDGE + STEP_RAMP,
+            "one_sample_before": time > STEP_EDGE - 5e-9}[keep]
+    write_table(path, names, [column[kept] for column in columns])
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
+def test_step_input_that_returns_fails(tmp_path, capsys):
+    step_table(tmp_path)
+    path = tmp_path / "step_floor_g50.dat"
+    names, (time, vout, vin, vref, g20) = measure.read_table(path)
+    vin = np.where((time > 2e-6) & (time < 2.5e-6), -1e-3, vin)
+    write_table(path, names, [time, vout, vin, vref, g20])
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
 # Bad input for every kind
 
 def write_good(kind, folder):
@@ -716,11 +857,13 @@ def write_good(kind, folder):
         cmdepth_table(folder, *DROOP)
     elif kind == "switch":
         switch_table(folder)
+    elif kind == "step":
+        step_table(folder)
     return next(folder.glob("*.dat"))
 
 
 KIND_OPTIONS = {"startup": ["--ramp-end", "50e-6"]}
-KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch"]
+KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch", "step"]
 
 
 def drop_last_column(lines):
