@@ -156,16 +156,21 @@ SWITCH_RAMP = 20e-9
 
 
 def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=False,
-                 gains=(50.0, 20.0), supply=3.3, edges=SWITCH_EDGES):
+                 gains=(50.0, 20.0), supply=3.3, edges=SWITCH_EDGES, name="sine", dc=None):
     # 1 us steps, 10 ns steps for 20 us after each edge, and each edge's middle
     time = [np.arange(0, 1.25e-3, 1e-6)]
     for edge in edges:
         time += [np.arange(edge, edge + 20e-6, 10e-9), [edge + SWITCH_RAMP / 2]]
     time = np.unique(np.concatenate(time))
 
-    # G20 toggles twice through linear edges; the gain follows it with an exponential
-    # tail that starts at the edge's middle
-    vin = 0.01 * np.sin(2 * np.pi * 1000 * time)
+    # G20 toggles through linear edges; the gain follows it with an exponential
+    # tail that starts at the edge's middle. The tail starts kick times the jump
+    # away from the new level, so a kick above 1 goes past the old level and a
+    # negative one past the new level.
+    if dc is None:
+        vin = 0.01 * np.sin(2 * np.pi * 1000 * time)
+    else:
+        vin = np.full_like(time, dc)
     gain_low, gain_high = gains
     high = start_high
     g20 = np.full_like(time, supply if high else 0.0)
@@ -175,12 +180,45 @@ def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=Fal
         g20 = np.where(time >= edge, supply * (1 - ramp if high else ramp), g20)
         middle = edge + SWITCH_RAMP / 2
         old, new = (gain_high, gain_low) if high else (gain_low, gain_high)
-        jump = kick * (old - new) * 0.01 * np.sin(2 * np.pi * 1000 * middle)
+        jump = kick * (old - new) * np.interp(middle, time, vin)
         after = time >= middle
         tail = np.exp(-np.clip(time - middle, 0, None) / tau)
         vout = np.where(after, new * vin + jump * tail, vout)
         high = not high
-    write_table(folder / "switch.dat", ["time", "vout", "vin", "g20"], [time, vout, vin, g20])
+    write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g20"], [time, vout, vin, g20])
+
+
+STEP_EDGE = 0.1e-6
+STEP_RAMP = 5e-9
+STEP_BUMP = 0.4e-6
+
+
+def step_table(folder, name="floor_g50", ref=0.0, before=-1e-3, after=0.02, gain=50.0, pin=0.0,
+               start=2e-4, dead=0.8e-6, rise=0.5e-6, overshoot=0.0, kick=0.0, settle_at=None,
+               end=4.1e-6, drift=0.0):
+    # 10 ns steps with both ends of the input edge on the grid
+    time = np.unique(np.concatenate((np.arange(0, end, 10e-9), [STEP_EDGE, STEP_EDGE + STEP_RAMP, end])))
+    vin = before + (after - before) * np.clip((time - STEP_EDGE) / STEP_RAMP, 0, 1)
+    target = ref + gain * after if settle_at is None else settle_at
+    sign = 1.0 if target > start else -1.0
+
+    # OUT holds for the dead time, with an optional kick the wrong way in it,
+    # ramps linearly to the target, then goes past it in one half-sine bump
+    since = time - (STEP_EDGE + dead)
+    vout = start + (target - start) * np.clip(since / rise, 0, 1)
+    moved = time - (STEP_EDGE + STEP_RAMP)
+    waiting = (moved > 0) & (since < 0)
+    vout -= np.where(waiting, sign * kick * np.sin(np.pi * moved / (dead - STEP_RAMP)), 0.0)
+    bump = (since >= rise) & (since <= rise + STEP_BUMP)
+    vout += np.where(bump, sign * overshoot * np.sin(np.pi * (since - rise) / STEP_BUMP), 0.0)
+    vout += drift * (np.clip(time / STEP_EDGE, 0, 1) - 1)
+    columns = [time, vout, vin, np.full_like(time, ref), np.full_like(time, pin)]
+    write_table(folder / f"step_{name}.dat", ["time", "vout", "vin", "vref", "g20"], columns)
+
+
+def step_delay_us(dead=0.8e-6, rise=0.5e-6):
+    # 10 % of the ramp after the dead time, from the middle of the input edge
+    return 1e6 * (dead + 0.1 * rise - STEP_RAMP / 2)
 
 
 # Simulator output
@@ -602,10 +640,200 @@ def test_switch_without_both_edges_fails(tmp_path, capsys, change):
     switch_table(tmp_path, supply=0.5 if change == "small" else 3.3,
                  edges=SWITCH_EDGES[:1] if change == "one_edge" else SWITCH_EDGES)
     if change == "flat":
-        path = tmp_path / "switch.dat"
+        path = tmp_path / "switch_sine.dat"
         names, (time, vout, vin, _) = measure.read_table(path)
         write_table(path, names, [time, vout, vin, np.zeros_like(time)])
     expect_failure("switch", tmp_path, capsys=capsys)
+
+
+# kick 1.3 leaves 30 % of the 0.3 V jump past the old level, -0.2 goes 20 %
+# past the new one
+@pytest.mark.parametrize("kicks, expected", [((1.3, 1.0), 90.0), ((1.0, -0.2), 60.0), ((1.0, 1.0), 0.0)])
+def test_switch_excursion(tmp_path, capsys, kicks, expected):
+    switch_table(tmp_path, kicks=kicks)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures["excursion_sine_mv"] == pytest.approx(expected, abs=0.05)
+    assert figures["excursion_mv"] == figures["excursion_sine_mv"]
+
+
+def switch_cases(folder, kicks):
+    # the four edges at REF 0 V, each alone in its file from DC inputs
+    low_rise, low_fall, top_rise, top_fall = kicks
+    one = SWITCH_EDGES[:1]
+    switch_table(folder, name="low_rise", dc=0.1 / 50, edges=one, kicks=(low_rise,))
+    switch_table(folder, name="low_fall", dc=0.1 / 20, edges=one, kicks=(low_fall,), start_high=True)
+    switch_table(folder, name="top_rise", dc=3.0 / 50, edges=one, kicks=(top_rise,))
+    switch_table(folder, name="top_fall", dc=3.0 / 50, edges=one, kicks=(top_fall,), start_high=True)
+
+
+@pytest.mark.parametrize("kicks", [(16.0, 1.0, 1.0, -0.1), (1.0, 1.0, 1.0, 1.0), (1.0, -0.5, 1.2, 1.0)])
+def test_switch_cases_at_ref_zero(tmp_path, capsys, kicks):
+    switch_cases(tmp_path, kicks)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+
+    # jumps of 60 mV, 150 mV, 1.8 V and 1.8 V
+    jumps = {"low_rise": 0.06, "low_fall": 0.15, "top_rise": 1.8, "top_fall": 1.8}
+    expected = {}
+    for (name, jump), kick in zip(jumps.items(), kicks):
+        expected[name] = 1e3 * jump * max(kick - 1.0, -kick, 0.0)
+        assert figures[f"excursion_{name}_mv"] == pytest.approx(expected[name], abs=0.05)
+    assert figures["excursion_mv"] == pytest.approx(max(expected.values()), abs=0.05)
+    assert figures["settle_us"] == pytest.approx(
+        max(figures[f"settle_{name}_us"] for name in jumps), rel=1e-9)
+    assert figures["settle_top_fall_us"] == pytest.approx(switch_settle_us(0.4e-6, kick=6.0 * abs(kicks[3])),
+                                                          rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_switch_worst_of_files(tmp_path, capsys, order):
+    # the slower file has the smaller excursion
+    slow, fast = order
+    switch_table(tmp_path, name=slow, taus=(0.4e-6, 1.6e-6), kicks=(1.0, 1.1))
+    switch_table(tmp_path, name=fast, taus=(0.4e-6, 0.4e-6), kicks=(1.0, 1.4))
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures[f"excursion_{slow}_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures[f"excursion_{fast}_mv"] == pytest.approx(120.0, abs=0.05)
+    assert figures["excursion_mv"] == pytest.approx(120.0, abs=0.05)
+    assert figures["settle_us"] == pytest.approx(switch_settle_us(1.6e-6, kick=1.1), rel=1e-3)
+    assert figures["settle_fall_us"] == figures["settle_us"]
+
+
+def test_switch_needs_both_directions_over_the_files(tmp_path, capsys):
+    one = SWITCH_EDGES[:1]
+    switch_table(tmp_path, name="low_rise", dc=0.002, edges=one)
+    switch_table(tmp_path, name="top_rise", dc=0.06, edges=one)
+    expect_failure("switch", tmp_path, capsys=capsys)
+    switch_table(tmp_path, name="low_fall", dc=0.005, edges=one, start_high=True)
+    code, _, _ = run("switch", tmp_path, capsys=capsys)
+    assert code == 0
+
+
+def test_switch_file_without_an_edge_fails(tmp_path, capsys):
+    switch_table(tmp_path)
+    switch_table(tmp_path, name="held", dc=0.002, edges=())
+    expect_failure("switch", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_switch_start_off_its_level_fails(tmp_path, capsys, start_high):
+    # OUT 50 mV off before the first edge, a start that did not settle
+    switch_table(tmp_path, name="low_fall", dc=0.005, edges=SWITCH_EDGES[:1], start_high=start_high)
+    switch_table(tmp_path, name="low_rise", dc=0.002, edges=SWITCH_EDGES[:1], start_high=not start_high)
+    path = tmp_path / "switch_low_fall.dat"
+    names, (time, vout, vin, g20) = measure.read_table(path)
+    write_table(path, names, [time, vout + np.where(time < SWITCH_EDGES[0], 0.05, 0.0), vin, g20])
+    expect_failure("switch", tmp_path, capsys=capsys)
+
+
+# step
+
+def test_step_from_the_floor(tmp_path, capsys):
+    step_table(tmp_path, overshoot=0.2)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["delay_floor_g50_us"] == pytest.approx(step_delay_us(), rel=1e-3)
+    assert figures["overshoot_floor_g50_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["start_floor_g50_v"] == pytest.approx(2e-4, abs=1e-9)
+    assert figures["target_floor_g50_v"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["delay_us"] == figures["delay_floor_g50_us"]
+    assert figures["overshoot_mv"] == figures["overshoot_floor_g50_mv"]
+
+
+def test_step_from_the_top(tmp_path, capsys):
+    # down from 3.25 V to 2.0 V, past it by 70 mV, with a 60 mV kick upwards first
+    step_table(tmp_path, name="top_g50", ref=1.5, before=0.038, after=0.01, start=3.25,
+               dead=0.3e-6, overshoot=0.07, kick=0.06)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["delay_us"] == pytest.approx(step_delay_us(dead=0.3e-6), rel=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(70.0, rel=1e-3)
+    assert figures["target_top_g50_v"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_step_without_overshoot(tmp_path, capsys):
+    step_table(tmp_path, kick=0.1)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["overshoot_mv"] == 0.0
+    assert figures["delay_us"] == pytest.approx(step_delay_us(), rel=1e-3)
+
+
+def test_step_gain_from_the_pin(tmp_path, capsys):
+    # 50 mV at gain 20 asks for 1.0 V; read at gain 50 it would ask for 2.5 V
+    step_table(tmp_path, name="floor_g20", after=0.05, gain=20.0, pin=3.3, overshoot=0.1)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["overshoot_mv"] == pytest.approx(100.0, rel=1e-3)
+    expect_failure("step", tmp_path, "--gain-high", "50", capsys=capsys)
+    step_table(tmp_path, name="floor_g20", after=0.05, gain=20.0, pin=0.0)
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_step_worst_of_cases(tmp_path, capsys, order):
+    # the later case has the smaller overshoot
+    late, early = order
+    step_table(tmp_path, name=late, dead=1.2e-6, overshoot=0.03)
+    step_table(tmp_path, name=early, dead=0.2e-6, overshoot=0.3)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures[f"delay_{late}_us"] == pytest.approx(step_delay_us(dead=1.2e-6), rel=1e-3)
+    assert figures[f"delay_{early}_us"] == pytest.approx(step_delay_us(dead=0.2e-6), rel=1e-3)
+    assert figures["delay_us"] == figures[f"delay_{late}_us"]
+    assert figures["overshoot_mv"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_step_band(tmp_path, capsys):
+    # settles 10 mV above the asked level
+    step_table(tmp_path, settle_at=1.01)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["overshoot_mv"] == pytest.approx(10.0, rel=1e-3)
+    expect_failure("step", tmp_path, "--band", "0.005", capsys=capsys)
+
+
+@pytest.mark.parametrize("change", [
+    dict(settle_at=0.9),
+    dict(settle_at=1.5, start=1.6),
+    dict(dead=2.9e-6),
+    dict(dead=3.8e-6),
+    dict(overshoot=0.1, dead=2.9e-6, rise=0.1e-6),
+    dict(after=-1e-3),
+    dict(start=0.6),
+    dict(drift=0.03),
+    dict(pin=1.6),
+    dict(after=-0.5e-3, settle_at=0.0002),
+], ids=["short_of_target", "starts_past_target", "ends_in_last_fifth", "not_there_at_end",
+        "rings_in_last_fifth", "no_edge", "starts_near_target", "drifts_before_edge",
+        "pin_between", "small_step"])
+def test_step_bad_record_fails(tmp_path, capsys, change):
+    step_table(tmp_path, **change)
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("keep", ["before_edge", "after_edge", "one_sample_before"])
+def test_step_record_must_hold_the_edge(tmp_path, capsys, keep):
+    step_table(tmp_path)
+    path = tmp_path / "step_floor_g50.dat"
+    names, columns = measure.read_table(path)
+    time = columns[0]
+    kept = {"before_edge": time < STEP_EDGE,
+            "after_edge": time > STEP_EDGE + STEP_RAMP,
+            "one_sample_before": time > STEP_EDGE - 5e-9}[keep]
+    write_table(path, names, [column[kept] for column in columns])
+    expect_failure("step", tmp_path, capsys=capsys)
+
+
+def test_step_input_that_returns_fails(tmp_path, capsys):
+    step_table(tmp_path)
+    path = tmp_path / "step_floor_g50.dat"
+    names, (time, vout, vin, vref, g20) = measure.read_table(path)
+    vin = np.where((time > 2e-6) & (time < 2.5e-6), -1e-3, vin)
+    write_table(path, names, [time, vout, vin, vref, g20])
+    expect_failure("step", tmp_path, capsys=capsys)
 
 
 # Bad input for every kind
@@ -629,11 +857,13 @@ def write_good(kind, folder):
         cmdepth_table(folder, *DROOP)
     elif kind == "switch":
         switch_table(folder)
+    elif kind == "step":
+        step_table(folder)
     return next(folder.glob("*.dat"))
 
 
 KIND_OPTIONS = {"startup": ["--ramp-end", "50e-6"]}
-KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch"]
+KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch", "step"]
 
 
 def drop_last_column(lines):
