@@ -4,32 +4,26 @@
 * top (REF 1.5 V, an input asking for VDD + 0.1 V) steps to 2.0 V. The input
 * before the step is DC, so the operating point is the settled overload. The
 * pins stay within 55 mV of ground.
-.param rail=0
-.param ref={rail == 1 ? 1.5 : 0}
+.param top=0
+.param ref={top == 1 ? 1.5 : 0}
 .param cm=0
 .include fixture.inc
 .include nodeset.inc
 .include ../cells/bitshuntamp.spice
-.param vout={rail == 1 ? vdd - 0.1 : 0}
-.param vd_before={rail == 1 ? (vdd + 0.1 - ref) / gain : -1m}
-.param vd_after={((rail == 1 ? 2.0 : 1.0) - ref) / gain}
+.param vout={top == 1 ? vdd - 0.1 : 0} rail={top == 1 ? 1 : -1}
+.param vd_before={top == 1 ? (vdd + 0.1 - ref) / gain : -1m}
+.param vd_after={((top == 1 ? 2.0 : 1.0) - ref) / gain}
 
 * 5 ns edge at 0.1 us
 VD D 0 pwl(0 {vd_before} 0.1u {vd_before} 0.105u {vd_after})
 XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 
-* At the floor with G20 high, Y sits near VDD, so XMSY is all but off and
-* only leakage holds YC. At -40 C that leaves the operating point singular,
-* and ngspice falls back to a transient start that latches the output at
-* 1.7 V. The 10 TOhm shunt on every node lets it converge.
-.option rshunt=1e13
-
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ref) v(inp) v(inn) v(g20)
-foreach rail 0 1
-  if $rail = 0
+foreach top 0 1
+  if $top = 0
     set level = floor
   else
     set level = top
@@ -40,7 +34,7 @@ foreach rail 0 1
     else
       set name = {$level}_g20
     end
-    alterparam rail = $rail
+    alterparam top = $top
     alterparam g20 = $g20
     reset
     tran 10n 4.1u 0 10n
