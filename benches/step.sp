@@ -18,6 +18,13 @@
 VD D 0 pwl(0 {vd_before} 0.1u {vd_before} 0.105u {vd_after})
 XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 
+* If Y ever rails to VDD at the floor with G20 high, XMSY is all but off and
+* only leakage holds YC. At -40 C that leaves the operating point singular,
+* and ngspice falls back to a transient start that latches OUT at 1.7 V
+* without an error. A 10 TOhm shunt on every node keeps the operating point
+* a true one.
+.option rshunt=1e13
+
 .control
 set wr_singlescale
 set wr_vecnames
