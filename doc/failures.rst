@@ -192,8 +192,121 @@ headroom deck showed why. Direct Newton fails at every operating point, on
 the schematic too, and dynamic gmin stepping then takes about 1100
 iterations, which cost 0.5 ms each on the schematic and about 7 ms on the
 extraction. A longer nodeset or ``itl1=400`` did not let Newton converge,
-and ``gminsteps=0`` only halved the count. We kept the default solver, since
-the run fits CI's time, and the cause stays open for the next release.
+and ``gminsteps=0`` only halved the count.
+
+The cause was the guess. The figures below are from the decks that
+``signoff sim signoff/bitshuntamp.toml gain offset --corner tt --samples 2``
+wrote for sample 2, run again by hand with ``rusage`` after each analysis.
+With the six-net guess the gain deck took 2388 Newton iterations and 17.9 s
+on the extracted core, and the offset deck 904 iterations and 8.7 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Guess
+     - Result
+   * - every net of the amplifier (132) from a schematic operating point at
+       the same corner, IBIAS left out
+     - failed, the offset deck still took 1011 iterations on the schematic.
+       IBIAS is fed from a current source, so it started at 0 V and the
+       whole bias chain with it. The kit's inner device nodes added to the
+       guess changed nothing.
+   * - the same with IBIAS
+     - 13 iterations for the offset deck on the schematic, but only the
+       first sweep of the gain deck converged directly. The sweeps at REF
+       0 V and 1.5 V start far from the fixture's levels and still took
+       gmin stepping, 1614 iterations and 25.7 s of analysis in all.
+   * - the guess a plane in the deck's cm and ref, cases taken through
+       ``alterparam`` and ``reset``
+     - failed, the REF 0 V sweep starts with OUT at 0.5 V while the guess
+       put OUT at REF. Dynamic and true gmin stepping both failed there, and
+       source stepping took 2626 iterations and 58 s.
+   * - a plane in cm, ref, vout (the OUT level the deck expects) and g20,
+       with a cross term for the gain-20 tap
+     - kept. 50, 50 and 52 iterations for the gain deck's three sweeps of
+       21 points, 10.0 s for the deck with three netlist loads of about
+       2 s each, and 12 iterations and 2.3 s for the offset deck. The error
+       was 0.345316 % before and after.
+
+``tools/nodeset.py`` fits the plane per corner through ten schematic
+operating points of ``tools/oppoint.sp`` and writes ``benches/nodeset.inc``.
+Two more terms, set by a deck's rail parameter, carry the state that the Y
+clamps' comparators and the loop take with OUT resting at its floor or its
+top. At tt the loop_g20 testbench fell from 201 s to 26 s and ac_g20 from
+79 s to 14 s once the guess followed G20. An alter of a source between
+sweeps does not move the guess, and a sweep's first point does not start
+from where the last sweep ended. A chain of sweeps from the fixture's levels
+over REF and the common mode to the gain deck's second case fell into gmin
+stepping twice, 1355 iterations in all. So each case of a deck is reached
+through ``alterparam`` and ``reset``.
+
+Output held at its rails
+------------------------
+
+With REF at 0 V and -1 mV at the input, OUT rests at its floor while Y rails
+to VDD and the driver's gate G climbs to about 2 V. A step of the input
+that asks for OUT = 1.0 V then started late and overshot. The step
+testbench on the release 0.3 circuit, on the schematic, printed a delay of
+0.885 us and an overshoot of 208 mV at tt, 1.165 us and 412 mV at
+ff_3v6_125, and 681 mV at ff_3v6_125 with G20 high. From the top the delay
+was 0.35 to 0.71 us.
+
+The first attempts were run with copies of the step testbench that are not
+kept, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - a PMOS from Y to VSS, gate held by an ideal source
+     - failed. With Y held at 1.80 V the delay was 290 ns at tt, and with
+       1.74 V 406 ns at ff_3v6_125. The delay is Y's own slew on the error
+       current of about 19 uA into the 6 pF Miller capacitor (1.9 V/us),
+       so 40 uA more pull on G gave only 226 ns. Such a clamp must sit
+       about 0.3 V above Y at OUT = 50 mV to stay idle there. A resistor
+       from Y to its own level cost 1 dB of loop gain at 100 MOhm and
+       12.5 dB at 3.5 MOhm (OUT 50 mV, tt), and one MOS device takes
+       8 n Ut (0.28 V at 27 C, 0.37 V at 125 C) to go from 0.3 nA to 1 uA.
+   * - a comparator for each side: a pair between Y and a replica level
+       drives the gate of an NMOS clamp from rail to rail
+     - kept. Idle, the clamp's gate sits a volt or more below its
+       threshold, and engaged the comparator holds Y within 3 mV of its
+       level with 60 uA in the clamp. The step delay is 0.13 to 0.22 us
+       over the four corners and the overshoot at gain 50 is under 4 mV.
+   * - the same with 15 pF at gain 20
+     - failed, 72 mV (tt) and 85 mV (ff_3v6_125) of overshoot from the
+       floor at gain 20. A 1 V step from 0.5 V, well inside the range,
+       overshot 67 and 79 mV, so the gain-20 loop itself was the cause.
+   * - 18 pF at gain 20, a fourth switched 3 pF capacitor
+     - kept, 21 mV (tt) and 27 mV (ff_3v6_125) from the floor, 28 and
+       36 mV from 0.5 V.
+
+The replica chains stack a copy of the follower at its density on a copy of
+the driver, so YH and YL follow Y over process and temperature. YH sits 34
+to 73 mV above Y at OUT = 50 mV with REF at 1.5 V, and YL 45 to 84 mV below
+Y at VDD - 0.3 V with REF at 0 V, on the schematic at the four corners. In
+20 mismatch samples at ss_3v0_m40 and ff_3v6_125 neither clamp's gate rose
+above 0.1 V of its idle level there. The cost is at the rails themselves.
+VOL rose from 0.2 to 0.4 mV to 14 to 16 mV, VDD - VOH from 54 to 101 mV to
+69 to 152 mV, because the driver keeps the current of YL's density at the
+top, and the worst vlin from 30.7 to 33.0 mV. The bandwidth at gain 20 fell
+from 263 to 205 kHz with the larger Miller capacitor.
+
+Gain-20 capacitors at the rails
+-------------------------------
+
+With G20 low the gain-20 capacitors used to wait on OUT through a
+transmission gate, while Y sat about 1.35 V higher. Closing XMSY then moved
+their charge onto Y. The switch testbench on the release 0.3 circuit, on
+the schematic, printed 858 to 919 mV of excursion when G20 rose with OUT at
+0.1 V and REF at 0 V, and 205 to 233 mV past VDD - 0.3 V when G20 fell and
+OUT rose to it. The bank now waits at YP, a third replica chain at the
+driver's mid-range current, which lies within 28 mV of Y at OUT = 0.1 V
+and within 82 mV at VDD - 0.3 V. The worst excursion is 23 mV
+(ff_3v6_125, G20 raised at VDD - 0.3 V, schematic). A path of high
+resistance from Y was not tried, since it makes the parked bank a slow
+doublet on OUT.
 
 Phase margin at gain 20
 -----------------------
