@@ -237,6 +237,54 @@ def cmrr_db(vcm, vout, nominal):
     return 20.0 * math.log10(nominal * common_mode / response), response
 
 
+def cmrr_window_db(vcm, vout, start, stop, nominal):
+    vcm = _real("vcm", vcm)
+    vout = _real("vout", vout)
+    _same_length(vcm=vcm, vout=vout)
+    _positive("nominal gain", nominal)
+    _increasing("vcm", vcm, strict=True)
+    if not stop > start:
+        raise MeasureError(f"window from {start:.4g} V to {stop:.4g} V is empty")
+
+    # End-point slope over the window
+    # The sweep must hold both edges, so that no slope is taken across a
+    # wider step than the window.
+    slack = 1e-3 * (stop - start)
+    inside = np.flatnonzero((vcm >= start - slack) & (vcm <= stop + slack))
+    if inside.size < 2 or abs(vcm[inside[0]] - start) > slack or abs(vcm[inside[-1]] - stop) > slack:
+        raise MeasureError(f"the sweep has no points at both {start:.4g} V and {stop:.4g} V")
+    first, last = inside[0], inside[-1]
+    change = abs(vout[last] - vout[first])
+    if change == 0:
+        raise MeasureError(f"vout does not move from {start:.4g} V to {stop:.4g} V, "
+                           f"the CMRR would be infinite")
+    return 20.0 * math.log10(nominal * (vcm[last] - vcm[first]) / change)
+
+
+# The differential response must come out near the nominal gain, which catches
+# a table whose two responses are swapped.
+DIFFERENTIAL_SPREAD = 0.1
+
+
+def cmrr_ac_db(frequency, vout_cm, vout_dm, at, nominal):
+    frequency, vout_cm = _response(frequency, vout_cm, "vout_cm")
+    _, vout_dm = _response(frequency, vout_dm, "vout_dm")
+    _positive("frequency", at)
+    _positive("nominal gain", nominal)
+    match = np.flatnonzero(np.abs(frequency / at - 1.0) < 1e-6)
+    if match.size != 1:
+        raise MeasureError(f"no point at {at:g} Hz")
+
+    differential = abs(vout_dm[match[0]])
+    common = abs(vout_cm[match[0]])
+    if abs(differential / nominal - 1.0) > DIFFERENTIAL_SPREAD:
+        raise MeasureError(f"differential gain {differential:.4g} at {at:g} Hz, "
+                           f"{nominal:g} within {100 * DIFFERENTIAL_SPREAD:g} % is expected")
+    if common == 0:
+        raise MeasureError(f"vout_cm is zero at {at:g} Hz, the CMRR would be infinite")
+    return 20.0 * math.log10(differential / common), differential
+
+
 # loop: phase margin of the loop gain T
 
 def _response(frequency, values, name):
@@ -509,12 +557,30 @@ def run_gain(directory, options):
     return figures + [("error_pct", max(value for _, value in figures))]
 
 
+def _frequency_name(frequency):
+    return f"{frequency / 1e3:g}k" if frequency >= 1e3 else f"{frequency:g}"
+
+
 def run_cmrr(directory, options):
     path = directory / "cmrr.dat"
     _, vcm, vout = load(path, "vcm", "vout")
     with blame(path):
         rejection, response = cmrr_db(vcm, vout, options.nominal)
-    return [("cmrr_db", rejection), ("vout_ptp_uv", 1e6 * response)]
+        low = cmrr_window_db(vcm, vout, options.low, options.low + options.window, options.nominal)
+        high = cmrr_window_db(vcm, vout, options.high - options.window, options.high, options.nominal)
+    figures = [("cmrr_db", rejection), ("vout_ptp_uv", 1e6 * response),
+               ("cmrr_low_db", low), ("cmrr_high_db", high)]
+
+    path = directory / "cmrr_ac.dat"
+    frequency, vout_cm, vout_dm = load(path, "vout_cm", "vout_dm")
+    names = [_frequency_name(at) for at in options.freq]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"frequencies repeat: {' '.join(names)}")
+    with blame(path):
+        for at, name in zip(options.freq, names):
+            rejection, gain = cmrr_ac_db(frequency, vout_cm, vout_dm, at, options.nominal)
+            figures += [(f"cmrr_{name}_db", rejection), (f"gain_{name}", gain)]
+    return figures
 
 
 def _levels(directory, prefix, wanted, tolerance, measure):
@@ -621,8 +687,12 @@ def build_parser():
     gain = kinds.add_parser("gain", parents=[common], help="gain error from gain_*.dat")
     gain.add_argument("--nominal", type=float, default=50.0)
 
-    cmrr = kinds.add_parser("cmrr", parents=[common], help="DC CMRR from cmrr.dat")
+    cmrr = kinds.add_parser("cmrr", parents=[common], help="DC and AC CMRR from cmrr.dat and cmrr_ac.dat")
     cmrr.add_argument("--nominal", type=float, default=50.0)
+    cmrr.add_argument("--low", type=float, default=-0.1, help="bottom of the common-mode range in V")
+    cmrr.add_argument("--high", type=float, default=1.5, help="top of the common-mode range in V")
+    cmrr.add_argument("--window", type=float, default=0.05, help="width of the window at each end in V")
+    cmrr.add_argument("--freq", type=float, nargs="+", default=[1e3, 1e4], help="AC frequencies in Hz")
 
     loop = kinds.add_parser("loop", parents=[common], help="phase margin from loop_*.dat")
     ac = kinds.add_parser("ac", parents=[common], help="closed-loop bandwidth from ac_*.dat")

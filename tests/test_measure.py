@@ -76,6 +76,30 @@ def cmrr_table(folder, response=8e-3):
     vcm = np.linspace(-0.1, 1.5, 33)
     vout = 1.0 + response * ((vcm + 0.1) / 1.6) ** 2
     write_table(folder / "cmrr.dat", ["v-sweep", "vcm", "vout"], [vcm, vcm, vout])
+    cmrr_ac_table(folder)
+
+
+def cmrr_ends_table(folder, low_slope, high_slope, vcm=None):
+    # one slope over each end's 50 mV window and a gentle one between them
+    if vcm is None:
+        vcm = np.linspace(-0.1, 1.5, 33)
+    middle = (vcm[1:] + vcm[:-1]) / 2
+    slope = np.where(middle < -0.05, low_slope, np.where(middle > 1.45, high_slope, 2e-6))
+    vout = 0.3e-3 + np.concatenate(([0.0], np.cumsum(slope * np.diff(vcm))))
+    write_table(folder / "cmrr.dat", ["v-sweep", "vcm", "vout"], [vcm, vcm, vout])
+    cmrr_ac_table(folder)
+
+
+CMRR_FREQUENCY = [1e3, 1e4]
+
+
+def cmrr_ac_table(folder, common=(5e-4, 5e-3), differential=(49.9, 49.7), frequency=CMRR_FREQUENCY):
+    # magnitudes at each frequency, with phases as an AC analysis gives them
+    steps = np.arange(len(frequency))
+    common = np.asarray(common) * np.exp(1j * np.radians(170.0 - 50.0 * steps))
+    differential = np.asarray(differential) * np.exp(-1j * np.radians(3.0 * steps))
+    write_table(folder / "cmrr_ac.dat", ["frequency", "vout_cm", "vout_dm"],
+                [np.asarray(frequency, dtype=float), common, differential])
 
 
 def two_pole(frequency, dc_gain, pole1_hz, pole2_hz):
@@ -262,12 +286,123 @@ def test_cmrr(tmp_path, capsys):
     assert code == 0
     assert figures["cmrr_db"] == pytest.approx(80.0, abs=1e-4)
     assert figures["vout_ptp_uv"] == pytest.approx(8000.0, rel=1e-6)
+    cmrr_ac_table(tmp_path, differential=(25.0, 25.0))
     code, figures, _ = run("cmrr", tmp_path, "--nominal", "25", capsys=capsys)
     assert figures["cmrr_db"] == pytest.approx(80.0 - 20 * math.log10(2), abs=1e-4)
 
 
 def test_cmrr_flat_output_fails(tmp_path, capsys):
     cmrr_table(tmp_path, response=0.0)
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+def test_cmrr_ends_of_a_curved_sweep(tmp_path, capsys):
+    # 8 mV (u^2) over the range, u = (vcm + 0.1) / 1.6, at each end's 50 mV window
+    cmrr_table(tmp_path, response=8e-3)
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    low = 8e-3 * (0.05 / 1.6) ** 2
+    high = 8e-3 * (1 - (1.55 / 1.6) ** 2)
+    assert figures["cmrr_low_db"] == pytest.approx(20 * math.log10(50 * 0.05 / low), abs=1e-3)
+    assert figures["cmrr_high_db"] == pytest.approx(20 * math.log10(50 * 0.05 / high), abs=1e-3)
+
+
+@pytest.mark.parametrize("slopes", [(5e-3, -5e-4), (-5e-4, 5e-3)])
+def test_cmrr_each_end(tmp_path, capsys, slopes):
+    # 80 dB at one end and 100 dB at the other, in both places
+    cmrr_ends_table(tmp_path, *slopes)
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    low, high = (20 * math.log10(50 / abs(slope)) for slope in slopes)
+    assert figures["cmrr_low_db"] == pytest.approx(low, abs=1e-4)
+    assert figures["cmrr_high_db"] == pytest.approx(high, abs=1e-4)
+    assert figures["cmrr_db"] > max(low, high)
+
+
+def test_cmrr_ends_on_a_finer_sweep(tmp_path, capsys):
+    cmrr_ends_table(tmp_path, 5e-3, 5e-4, vcm=np.linspace(-0.1, 1.5, 161))
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_low_db"] == pytest.approx(80.0, abs=1e-4)
+    assert figures["cmrr_high_db"] == pytest.approx(100.0, abs=1e-4)
+
+    # a 100 mV window takes in 50 mV of the gentle middle slope too
+    code, figures, _ = run("cmrr", tmp_path, "--window", "0.1", capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_low_db"] == pytest.approx(20 * math.log10(50 * 0.1 / (0.05 * (5e-3 + 2e-6))), abs=1e-3)
+
+
+@pytest.mark.parametrize("vcm", [
+    np.linspace(-0.09, 1.5, 33),
+    np.linspace(-0.1, 1.45, 32),
+    np.linspace(-0.1, 1.5, 21),
+    np.linspace(1.5, -0.1, 33),
+    np.insert(np.linspace(-0.1, 1.5, 33), 12, 0.5),
+], ids=["starts_high", "stops_low", "coarse", "downwards", "repeated"])
+def test_cmrr_sweep_without_the_windows_fails(tmp_path, capsys, vcm):
+    cmrr_ends_table(tmp_path, 5e-3, 5e-4, vcm=vcm)
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+def test_cmrr_flat_end_fails(tmp_path, capsys):
+    cmrr_ends_table(tmp_path, 0.0, 5e-4)
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("common", [(5e-4, 5e-3), (5e-3, 5e-4)])
+def test_cmrr_ac(tmp_path, capsys, common):
+    # 100 dB and 80 dB against the measured gain, at either frequency
+    cmrr_table(tmp_path)
+    cmrr_ac_table(tmp_path, common=common, differential=(50.0, 50.0))
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_1k_db"] == pytest.approx(20 * math.log10(50 / common[0]), abs=1e-3)
+    assert figures["cmrr_10k_db"] == pytest.approx(20 * math.log10(50 / common[1]), abs=1e-3)
+    assert figures["gain_1k"] == pytest.approx(50.0, rel=1e-9)
+
+
+def test_cmrr_ac_divides_by_the_measured_gain(tmp_path, capsys):
+    # 46 against a nominal 50 is 0.72 dB
+    cmrr_table(tmp_path)
+    cmrr_ac_table(tmp_path, common=(4.6e-4, 4.6e-3), differential=(46.0, 46.0))
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_1k_db"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["cmrr_10k_db"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["gain_10k"] == pytest.approx(46.0, rel=1e-9)
+
+
+def test_cmrr_ac_other_frequency(tmp_path, capsys):
+    cmrr_table(tmp_path)
+    cmrr_ac_table(tmp_path, common=(5e-4, 5e-3, 5e-2), differential=(50.0, 50.0, 48.0),
+                  frequency=[1e3, 1e4, 1e5])
+    code, figures, _ = run("cmrr", tmp_path, "--freq", "1e5", capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_100k_db"] == pytest.approx(20 * math.log10(48 / 5e-2), abs=1e-3)
+    assert "cmrr_1k_db" not in figures
+
+
+@pytest.mark.parametrize("change", ["swapped", "half_gain", "no_10k", "flat_common", "real"])
+def test_cmrr_ac_bad_table_fails(tmp_path, capsys, change):
+    cmrr_table(tmp_path)
+    if change == "swapped":
+        cmrr_ac_table(tmp_path, common=(49.9, 49.7), differential=(5e-4, 5e-3))
+    elif change == "half_gain":
+        cmrr_ac_table(tmp_path, differential=(25.0, 25.0))
+    elif change == "no_10k":
+        cmrr_ac_table(tmp_path, frequency=[1e3, 2e4])
+    elif change == "flat_common":
+        cmrr_ac_table(tmp_path, common=(5e-4, 0.0))
+    else:
+        write_table(tmp_path / "cmrr_ac.dat", ["frequency", "vout_cm", "vout_dm"],
+                    [np.array(CMRR_FREQUENCY), np.array([5e-4, 5e-3]), np.array([50.0, 50.0])])
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("table", ["cmrr.dat", "cmrr_ac.dat"])
+def test_cmrr_needs_both_tables(tmp_path, capsys, table):
+    cmrr_table(tmp_path)
+    (tmp_path / table).unlink()
     expect_failure("cmrr", tmp_path, capsys=capsys)
 
 
@@ -617,6 +752,7 @@ def write_good(kind, folder):
         gain_table(folder, "tt", 50.0)
     elif kind == "cmrr":
         cmrr_table(folder)
+        return folder / "cmrr.dat"
     elif kind == "loop":
         loop_table(folder, "tt")
     elif kind == "ac":
@@ -699,6 +835,19 @@ def test_garbled_file_fails(tmp_path, capsys, kind, garble):
     expect_failure(kind, tmp_path, *KIND_OPTIONS.get(kind, []), capsys=capsys)
 
 
+@pytest.mark.parametrize("garble", GARBLES, ids=lambda garble: garble.__name__)
+def test_cmrr_garbled_ac_table_fails(tmp_path, capsys, garble):
+    # enough rows for every garble
+    cmrr_table(tmp_path)
+    frequency = [1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5]
+    cmrr_ac_table(tmp_path, common=np.full(7, 5e-4), differential=np.full(7, 50.0), frequency=frequency)
+    code, _, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    path = tmp_path / "cmrr_ac.dat"
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
 def test_garbled_table_raises(tmp_path):
     path = write_good("ac", tmp_path)
     lines = path.read_text().splitlines()
@@ -739,7 +888,7 @@ def test_script_exit_codes(tmp_path):
     result = subprocess.run([sys.executable, str(script), "cmrr", "--dir", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout == "cmrr_db = 80\nvout_ptp_uv = 8000\n"
+    assert result.stdout.startswith("cmrr_db = 80\nvout_ptp_uv = 8000\n")
 
 
 # Pure functions
