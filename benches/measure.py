@@ -617,14 +617,45 @@ def run_ac(directory, options):
     return figures + [("bw_khz", min(bandwidths))]
 
 
+def _expectations(pairs):
+    expected = {}
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        try:
+            level = float(value)
+        except ValueError:
+            raise MeasureError(f"--expect {pair!r} is not NAME=VOLTS") from None
+        if not name or not math.isfinite(level):
+            raise MeasureError(f"--expect {pair!r} is not NAME=VOLTS")
+        if name in expected:
+            raise MeasureError(f"--expect names {name} twice")
+        expected[name] = level
+    return expected
+
+
 def run_startup(directory, options):
-    path = directory / "startup.dat"
-    time, vout, vref = load(path, "vout", "vref")
-    with blame(path):
-        settle, final = startup_settle(time, vout, vref, options.ramp_end, options.band,
-                                       options.expect, options.tolerance)
-    final_error = abs(final - (vref[-1] + options.expect))
-    return [("settle_us", 1e6 * settle), ("vout_final", final), ("final_error_mv", 1e3 * final_error)]
+    expected = _expectations(options.expect)
+    named = dict(_named_files(directory, "startup"))
+    if set(named) != set(expected):
+        raise MeasureError(f"startup_*.dat in {directory} hold the cases {' '.join(sorted(named))}, "
+                           f"--expect names {' '.join(sorted(expected))}")
+
+    # each case, then the worse of them
+    figures = []
+    settles = []
+    errors = []
+    for name, expect in expected.items():
+        path = named[name]
+        time, vout, vref = load(path, "vout", "vref")
+        with blame(path):
+            settle, final = startup_settle(time, vout, vref, options.ramp_end, options.band,
+                                           expect, options.tolerance)
+        final_error = abs(final - (vref[-1] + expect))
+        figures += [(f"settle_{name}_us", 1e6 * settle), (f"vout_final_{name}", final),
+                    (f"final_error_{name}_mv", 1e3 * final_error)]
+        settles.append(1e6 * settle)
+        errors.append(1e3 * final_error)
+    return figures + [("settle_us", max(settles)), ("final_error_mv", max(errors))]
 
 
 def run_swing(directory, options):
@@ -700,10 +731,11 @@ def build_parser():
         parser_of_kind.add_argument("--tolerance", type=float, default=0.003,
                                     help="allowed distance of OUT from its set level in V")
 
-    startup = kinds.add_parser("startup", parents=[common], help="settling time from startup.dat")
+    startup = kinds.add_parser("startup", parents=[common], help="settling time from startup_*.dat")
     startup.add_argument("--ramp-end", type=float, required=True, help="end of the supply ramp in s")
     startup.add_argument("--band", type=float, default=0.01, help="settling band in V")
-    startup.add_argument("--expect", type=float, default=0.5, help="expected vout - vref in V")
+    startup.add_argument("--expect", action="append", required=True, metavar="CASE=VOLTS",
+                         help="expected vout - vref of startup_CASE.dat, once for each case")
     startup.add_argument("--tolerance", type=float, default=0.05, help="allowed error of the final vout in V")
 
     swing = kinds.add_parser("swing", parents=[common], help="low end of the linear output from swing.dat")

@@ -1,20 +1,39 @@
-* bitshuntamp start-up: VDD ramp in 10 us with 10 mV at the input
+* bitshuntamp start-up: VDD ramp in 10 us with 10 mV at the input, at gain 50 and gain 20
 .param ref=1.0 cm=-0.1
 .include fixture.inc
 .include ../cells/bitshuntamp.spice
 
-* VDD starts from 0 V through the ramp instead of the fixture's DC level
+* VDD and G20 start from 0 V through the ramp instead of the fixture's DC levels
+* G20 high is a pin tied to VDD, so it rises with the supply.
 VD D 0 10m
-XDUT VDDR 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDDR 0 INP INN REF OUT OUT G20R IBIAS bitshuntamp
 VRAMP VDDR 0 pwl(0 0 10u {vdd})
+VG20R G20RS 0 pwl(0 0 10u {g20 * vdd})
+RG20R G20RS G20R 1k
 
 .control
-save v(out) v(ref)
-tran 0.1u 300u
-let vout = v(out)
-let vref = v(ref)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vout vref
+save v(out) v(ref)
+
+* 140 us records
+* The measurement needs OUT settled in the last 20 % of the record, so 140 us
+* can still time a start-up up to the 100 us limit after the 10 us ramp.
+
+* gain 50, inputs at -0.1 V, REF 1.0 V
+tran 0.1u 140u
+let vout = v(out)
+let vref = v(ref)
+wrdata startup_g50.dat vout vref
+
+* gain 20, inputs at 1.4 V, REF 0 V
+alterparam g20=1
+alterparam cm=1.4
+alterparam ref=0
+reset
+tran 0.1u 140u
+let vout = v(out)
+let vref = v(ref)
+wrdata startup_g20.dat vout vref
 .endc
 .end

@@ -139,13 +139,13 @@ def ac_table(folder, name="ref", pole_hz=150e3, gain=50.0, out_dc=1.0, out_set=1
                 [AC_FREQUENCY, vout, *level_columns(AC_FREQUENCY.size, out_dc, out_set)])
 
 
-def startup_table(folder, tau=10e-6, final=1.5):
+def startup_table(folder, name="g50", tau=10e-6, final=1.5, ref=1.0, start=0.2):
     time = np.arange(0, 500e-6 + 1e-12, 0.1e-6)
     ramp_end = 50e-6
-    vref = np.clip(time / ramp_end, 0, 1) * 1.0
-    vout = np.where(time < ramp_end, 0.2 * time / ramp_end,
-                    final - (final - 0.2) * np.exp(-(time - ramp_end) / tau))
-    write_table(folder / "startup.dat", ["time", "vout", "vref"], [time, vout, vref])
+    vref = np.clip(time / ramp_end, 0, 1) * ref
+    vout = np.where(time < ramp_end, start * time / ramp_end,
+                    final - (final - start) * np.exp(-(time - ramp_end) / tau))
+    write_table(folder / f"startup_{name}.dat", ["time", "vout", "vref"], [time, vout, vref])
 
 
 SWING_CENTRE = 0.5
@@ -534,39 +534,111 @@ def test_output_level_must_be_constant(tmp_path, capsys):
 
 # startup
 
+STARTUP = ["--ramp-end", "50e-6", "--expect", "g50=0.5"]
+BOTH_CASES = [*STARTUP, "--expect", "g20=0.2"]
+
+
+def startup_settle_us(tau, step):
+    # exponential approach over the step into a 10 mV band
+    return 1e6 * tau * math.log(step / 0.01)
+
+
 def test_startup_settles(tmp_path, capsys):
     startup_table(tmp_path, tau=10e-6)
-    code, figures, _ = run("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    code, figures, _ = run("startup", tmp_path, *STARTUP, capsys=capsys)
     assert code == 0
-    # 1.3 V step into a 10 mV band
-    assert figures["settle_us"] == pytest.approx(10 * math.log(1.3 / 0.01), abs=0.05)
-    assert figures["vout_final"] == pytest.approx(1.5, abs=1e-6)
-    assert figures["final_error_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_g50_us"] == pytest.approx(startup_settle_us(10e-6, 1.3), abs=0.05)
+    assert figures["vout_final_g50"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["final_error_g50_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_us"] == figures["settle_g50_us"]
+    assert figures["final_error_mv"] == figures["final_error_g50_mv"]
 
 
 def test_startup_final_error(tmp_path, capsys):
     # 30 mV short of REF + 0.5 V is still inside the 50 mV tolerance
     startup_table(tmp_path, final=1.47)
-    code, figures, _ = run("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    code, figures, _ = run("startup", tmp_path, *STARTUP, capsys=capsys)
     assert code == 0
     assert figures["final_error_mv"] == pytest.approx(30.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("taus, shorts", [((10e-6, 20e-6), (0.03, 0.01)), ((20e-6, 10e-6), (0.01, 0.03))])
+def test_startup_worse_case(tmp_path, capsys, taus, shorts):
+    # gain 50 up to REF 1.0 V + 0.5 V, gain 20 down from 1.67 V to REF 0 V + 0.2 V,
+    # each some mV short
+    startup_table(tmp_path, "g50", tau=taus[0], final=1.5 - shorts[0])
+    startup_table(tmp_path, "g20", tau=taus[1], final=0.2 - shorts[1], ref=0.0, start=1.67)
+    code, figures, _ = run("startup", tmp_path, *BOTH_CASES, capsys=capsys)
+    assert code == 0
+    g50 = startup_settle_us(taus[0], 1.3 - shorts[0])
+    g20 = startup_settle_us(taus[1], 1.47 + shorts[1])
+    assert abs(g50 - g20) > 40
+    assert figures["settle_g50_us"] == pytest.approx(g50, abs=0.05)
+    assert figures["settle_g20_us"] == pytest.approx(g20, abs=0.05)
+    assert figures["settle_us"] == pytest.approx(max(g50, g20), abs=0.05)
+    assert figures["final_error_g50_mv"] == pytest.approx(1e3 * shorts[0], abs=1e-3)
+    assert figures["final_error_g20_mv"] == pytest.approx(1e3 * shorts[1], abs=1e-3)
+    assert figures["final_error_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["vout_final_g20"] == pytest.approx(0.2 - shorts[1], abs=1e-6)
+
+
 def test_startup_already_settled(tmp_path, capsys):
     startup_table(tmp_path, tau=10e-6)
-    code, figures, _ = run("startup", tmp_path, "--ramp-end", "200e-6", capsys=capsys)
+    code, figures, _ = run("startup", tmp_path, "--ramp-end", "200e-6", "--expect", "g50=0.5", capsys=capsys)
     assert code == 0
     assert figures["settle_us"] == 0.0
 
 
 def test_startup_stuck_at_rail_fails(tmp_path, capsys):
     startup_table(tmp_path, final=3.3)
-    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    expect_failure("startup", tmp_path, *STARTUP, capsys=capsys)
 
 
 def test_startup_not_settled_fails(tmp_path, capsys):
     startup_table(tmp_path, tau=100e-6)
-    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    expect_failure("startup", tmp_path, *STARTUP, capsys=capsys)
+
+
+@pytest.mark.parametrize("bad", ["stuck", "slow"])
+def test_startup_one_bad_case_fails(tmp_path, capsys, bad):
+    startup_table(tmp_path, "g50")
+    if bad == "stuck":
+        startup_table(tmp_path, "g20", final=1.67, ref=0.0)
+    else:
+        startup_table(tmp_path, "g20", tau=100e-6, final=0.2, ref=0.0, start=1.67)
+    expect_failure("startup", tmp_path, *BOTH_CASES, capsys=capsys)
+
+
+def test_startup_swapped_expectations_fail(tmp_path, capsys):
+    startup_table(tmp_path, "g50")
+    startup_table(tmp_path, "g20", final=0.2, ref=0.0)
+    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", "--expect", "g50=0.2",
+                   "--expect", "g20=0.5", capsys=capsys)
+
+
+@pytest.mark.parametrize("files, expect", [
+    (["g50"], ["g50=0.5", "g20=0.2"]),
+    (["g50", "g20"], ["g50=0.5"]),
+    (["g50", "g20"], ["g50=0.5", "g2=0.2"]),
+], ids=["missing_file", "missing_expectation", "misnamed"])
+def test_startup_cases_must_match(tmp_path, capsys, files, expect):
+    for name in files:
+        startup_table(tmp_path, name, final=1.5 if name == "g50" else 0.2, ref=1.0 if name == "g50" else 0.0)
+    options = ["--ramp-end", "50e-6"]
+    for pair in expect:
+        options += ["--expect", pair]
+    expect_failure("startup", tmp_path, *options, capsys=capsys)
+
+
+@pytest.mark.parametrize("pair", ["g50", "g50=", "=0.5", "g50=half", "g50=nan"])
+def test_startup_bad_expectation_fails(tmp_path, capsys, pair):
+    startup_table(tmp_path)
+    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", "--expect", pair, capsys=capsys)
+
+
+def test_startup_expectation_named_twice_fails(tmp_path, capsys):
+    startup_table(tmp_path)
+    expect_failure("startup", tmp_path, *STARTUP, "--expect", "g50=0.5", capsys=capsys)
 
 
 # swing
@@ -768,7 +840,7 @@ def write_good(kind, folder):
     return next(folder.glob("*.dat"))
 
 
-KIND_OPTIONS = {"startup": ["--ramp-end", "50e-6"]}
+KIND_OPTIONS = {"startup": STARTUP}
 KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch"]
 
 
