@@ -76,6 +76,30 @@ def cmrr_table(folder, response=8e-3):
     vcm = np.linspace(-0.1, 1.5, 33)
     vout = 1.0 + response * ((vcm + 0.1) / 1.6) ** 2
     write_table(folder / "cmrr.dat", ["v-sweep", "vcm", "vout"], [vcm, vcm, vout])
+    cmrr_ac_table(folder)
+
+
+def cmrr_ends_table(folder, low_slope, high_slope, vcm=None):
+    # one slope over each end's 50 mV window and a gentle one between them
+    if vcm is None:
+        vcm = np.linspace(-0.1, 1.5, 33)
+    middle = (vcm[1:] + vcm[:-1]) / 2
+    slope = np.where(middle < -0.05, low_slope, np.where(middle > 1.45, high_slope, 2e-6))
+    vout = 0.3e-3 + np.concatenate(([0.0], np.cumsum(slope * np.diff(vcm))))
+    write_table(folder / "cmrr.dat", ["v-sweep", "vcm", "vout"], [vcm, vcm, vout])
+    cmrr_ac_table(folder)
+
+
+CMRR_FREQUENCY = [1e3, 1e4]
+
+
+def cmrr_ac_table(folder, common=(5e-4, 5e-3), differential=(49.9, 49.7), frequency=CMRR_FREQUENCY):
+    # magnitudes at each frequency, with phases as an AC analysis gives them
+    steps = np.arange(len(frequency))
+    common = np.asarray(common) * np.exp(1j * np.radians(170.0 - 50.0 * steps))
+    differential = np.asarray(differential) * np.exp(-1j * np.radians(3.0 * steps))
+    write_table(folder / "cmrr_ac.dat", ["frequency", "vout_cm", "vout_dm"],
+                [np.asarray(frequency, dtype=float), common, differential])
 
 
 def two_pole(frequency, dc_gain, pole1_hz, pole2_hz):
@@ -115,13 +139,13 @@ def ac_table(folder, name="ref", pole_hz=150e3, gain=50.0, out_dc=1.0, out_set=1
                 [AC_FREQUENCY, vout, *level_columns(AC_FREQUENCY.size, out_dc, out_set)])
 
 
-def startup_table(folder, tau=10e-6, final=1.5):
+def startup_table(folder, name="g50", tau=10e-6, final=1.5, ref=1.0, start=0.2):
     time = np.arange(0, 500e-6 + 1e-12, 0.1e-6)
     ramp_end = 50e-6
-    vref = np.clip(time / ramp_end, 0, 1) * 1.0
-    vout = np.where(time < ramp_end, 0.2 * time / ramp_end,
-                    final - (final - 0.2) * np.exp(-(time - ramp_end) / tau))
-    write_table(folder / "startup.dat", ["time", "vout", "vref"], [time, vout, vref])
+    vref = np.clip(time / ramp_end, 0, 1) * ref
+    vout = np.where(time < ramp_end, start * time / ramp_end,
+                    final - (final - start) * np.exp(-(time - ramp_end) / tau))
+    write_table(folder / f"startup_{name}.dat", ["time", "vout", "vref"], [time, vout, vref])
 
 
 SWING_CENTRE = 0.5
@@ -300,12 +324,123 @@ def test_cmrr(tmp_path, capsys):
     assert code == 0
     assert figures["cmrr_db"] == pytest.approx(80.0, abs=1e-4)
     assert figures["vout_ptp_uv"] == pytest.approx(8000.0, rel=1e-6)
+    cmrr_ac_table(tmp_path, differential=(25.0, 25.0))
     code, figures, _ = run("cmrr", tmp_path, "--nominal", "25", capsys=capsys)
     assert figures["cmrr_db"] == pytest.approx(80.0 - 20 * math.log10(2), abs=1e-4)
 
 
 def test_cmrr_flat_output_fails(tmp_path, capsys):
     cmrr_table(tmp_path, response=0.0)
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+def test_cmrr_ends_of_a_curved_sweep(tmp_path, capsys):
+    # 8 mV (u^2) over the range, u = (vcm + 0.1) / 1.6, at each end's 50 mV window
+    cmrr_table(tmp_path, response=8e-3)
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    low = 8e-3 * (0.05 / 1.6) ** 2
+    high = 8e-3 * (1 - (1.55 / 1.6) ** 2)
+    assert figures["cmrr_low_db"] == pytest.approx(20 * math.log10(50 * 0.05 / low), abs=1e-3)
+    assert figures["cmrr_high_db"] == pytest.approx(20 * math.log10(50 * 0.05 / high), abs=1e-3)
+
+
+@pytest.mark.parametrize("slopes", [(5e-3, -5e-4), (-5e-4, 5e-3)])
+def test_cmrr_each_end(tmp_path, capsys, slopes):
+    # 80 dB at one end and 100 dB at the other, in both places
+    cmrr_ends_table(tmp_path, *slopes)
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    low, high = (20 * math.log10(50 / abs(slope)) for slope in slopes)
+    assert figures["cmrr_low_db"] == pytest.approx(low, abs=1e-4)
+    assert figures["cmrr_high_db"] == pytest.approx(high, abs=1e-4)
+    assert figures["cmrr_db"] > max(low, high)
+
+
+def test_cmrr_ends_on_a_finer_sweep(tmp_path, capsys):
+    cmrr_ends_table(tmp_path, 5e-3, 5e-4, vcm=np.linspace(-0.1, 1.5, 161))
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_low_db"] == pytest.approx(80.0, abs=1e-4)
+    assert figures["cmrr_high_db"] == pytest.approx(100.0, abs=1e-4)
+
+    # a 100 mV window takes in 50 mV of the gentle middle slope too
+    code, figures, _ = run("cmrr", tmp_path, "--window", "0.1", capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_low_db"] == pytest.approx(20 * math.log10(50 * 0.1 / (0.05 * (5e-3 + 2e-6))), abs=1e-3)
+
+
+@pytest.mark.parametrize("vcm", [
+    np.linspace(-0.09, 1.5, 33),
+    np.linspace(-0.1, 1.45, 32),
+    np.linspace(-0.1, 1.5, 21),
+    np.linspace(1.5, -0.1, 33),
+    np.insert(np.linspace(-0.1, 1.5, 33), 12, 0.5),
+], ids=["starts_high", "stops_low", "coarse", "downwards", "repeated"])
+def test_cmrr_sweep_without_the_windows_fails(tmp_path, capsys, vcm):
+    cmrr_ends_table(tmp_path, 5e-3, 5e-4, vcm=vcm)
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+def test_cmrr_flat_end_fails(tmp_path, capsys):
+    cmrr_ends_table(tmp_path, 0.0, 5e-4)
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("common", [(5e-4, 5e-3), (5e-3, 5e-4)])
+def test_cmrr_ac(tmp_path, capsys, common):
+    # 100 dB and 80 dB against the measured gain, at either frequency
+    cmrr_table(tmp_path)
+    cmrr_ac_table(tmp_path, common=common, differential=(50.0, 50.0))
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_1k_db"] == pytest.approx(20 * math.log10(50 / common[0]), abs=1e-3)
+    assert figures["cmrr_10k_db"] == pytest.approx(20 * math.log10(50 / common[1]), abs=1e-3)
+    assert figures["gain_1k"] == pytest.approx(50.0, rel=1e-9)
+
+
+def test_cmrr_ac_divides_by_the_measured_gain(tmp_path, capsys):
+    # 46 against a nominal 50 is 0.72 dB
+    cmrr_table(tmp_path)
+    cmrr_ac_table(tmp_path, common=(4.6e-4, 4.6e-3), differential=(46.0, 46.0))
+    code, figures, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_1k_db"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["cmrr_10k_db"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["gain_10k"] == pytest.approx(46.0, rel=1e-9)
+
+
+def test_cmrr_ac_other_frequency(tmp_path, capsys):
+    cmrr_table(tmp_path)
+    cmrr_ac_table(tmp_path, common=(5e-4, 5e-3, 5e-2), differential=(50.0, 50.0, 48.0),
+                  frequency=[1e3, 1e4, 1e5])
+    code, figures, _ = run("cmrr", tmp_path, "--freq", "1e5", capsys=capsys)
+    assert code == 0
+    assert figures["cmrr_100k_db"] == pytest.approx(20 * math.log10(48 / 5e-2), abs=1e-3)
+    assert "cmrr_1k_db" not in figures
+
+
+@pytest.mark.parametrize("change", ["swapped", "half_gain", "no_10k", "flat_common", "real"])
+def test_cmrr_ac_bad_table_fails(tmp_path, capsys, change):
+    cmrr_table(tmp_path)
+    if change == "swapped":
+        cmrr_ac_table(tmp_path, common=(49.9, 49.7), differential=(5e-4, 5e-3))
+    elif change == "half_gain":
+        cmrr_ac_table(tmp_path, differential=(25.0, 25.0))
+    elif change == "no_10k":
+        cmrr_ac_table(tmp_path, frequency=[1e3, 2e4])
+    elif change == "flat_common":
+        cmrr_ac_table(tmp_path, common=(5e-4, 0.0))
+    else:
+        write_table(tmp_path / "cmrr_ac.dat", ["frequency", "vout_cm", "vout_dm"],
+                    [np.array(CMRR_FREQUENCY), np.array([5e-4, 5e-3]), np.array([50.0, 50.0])])
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
+@pytest.mark.parametrize("table", ["cmrr.dat", "cmrr_ac.dat"])
+def test_cmrr_needs_both_tables(tmp_path, capsys, table):
+    cmrr_table(tmp_path)
+    (tmp_path / table).unlink()
     expect_failure("cmrr", tmp_path, capsys=capsys)
 
 
@@ -437,39 +572,111 @@ def test_output_level_must_be_constant(tmp_path, capsys):
 
 # startup
 
+STARTUP = ["--ramp-end", "50e-6", "--expect", "g50=0.5"]
+BOTH_CASES = [*STARTUP, "--expect", "g20=0.2"]
+
+
+def startup_settle_us(tau, step):
+    # exponential approach over the step into a 10 mV band
+    return 1e6 * tau * math.log(step / 0.01)
+
+
 def test_startup_settles(tmp_path, capsys):
     startup_table(tmp_path, tau=10e-6)
-    code, figures, _ = run("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    code, figures, _ = run("startup", tmp_path, *STARTUP, capsys=capsys)
     assert code == 0
-    # 1.3 V step into a 10 mV band
-    assert figures["settle_us"] == pytest.approx(10 * math.log(1.3 / 0.01), abs=0.05)
-    assert figures["vout_final"] == pytest.approx(1.5, abs=1e-6)
-    assert figures["final_error_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_g50_us"] == pytest.approx(startup_settle_us(10e-6, 1.3), abs=0.05)
+    assert figures["vout_final_g50"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["final_error_g50_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_us"] == figures["settle_g50_us"]
+    assert figures["final_error_mv"] == figures["final_error_g50_mv"]
 
 
 def test_startup_final_error(tmp_path, capsys):
     # 30 mV short of REF + 0.5 V is still inside the 50 mV tolerance
     startup_table(tmp_path, final=1.47)
-    code, figures, _ = run("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    code, figures, _ = run("startup", tmp_path, *STARTUP, capsys=capsys)
     assert code == 0
     assert figures["final_error_mv"] == pytest.approx(30.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("taus, shorts", [((10e-6, 20e-6), (0.03, 0.01)), ((20e-6, 10e-6), (0.01, 0.03))])
+def test_startup_worse_case(tmp_path, capsys, taus, shorts):
+    # gain 50 up to REF 1.0 V + 0.5 V, gain 20 down from 1.67 V to REF 0 V + 0.2 V,
+    # each some mV short
+    startup_table(tmp_path, "g50", tau=taus[0], final=1.5 - shorts[0])
+    startup_table(tmp_path, "g20", tau=taus[1], final=0.2 - shorts[1], ref=0.0, start=1.67)
+    code, figures, _ = run("startup", tmp_path, *BOTH_CASES, capsys=capsys)
+    assert code == 0
+    g50 = startup_settle_us(taus[0], 1.3 - shorts[0])
+    g20 = startup_settle_us(taus[1], 1.47 + shorts[1])
+    assert abs(g50 - g20) > 40
+    assert figures["settle_g50_us"] == pytest.approx(g50, abs=0.05)
+    assert figures["settle_g20_us"] == pytest.approx(g20, abs=0.05)
+    assert figures["settle_us"] == pytest.approx(max(g50, g20), abs=0.05)
+    assert figures["final_error_g50_mv"] == pytest.approx(1e3 * shorts[0], abs=1e-3)
+    assert figures["final_error_g20_mv"] == pytest.approx(1e3 * shorts[1], abs=1e-3)
+    assert figures["final_error_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["vout_final_g20"] == pytest.approx(0.2 - shorts[1], abs=1e-6)
+
+
 def test_startup_already_settled(tmp_path, capsys):
     startup_table(tmp_path, tau=10e-6)
-    code, figures, _ = run("startup", tmp_path, "--ramp-end", "200e-6", capsys=capsys)
+    code, figures, _ = run("startup", tmp_path, "--ramp-end", "200e-6", "--expect", "g50=0.5", capsys=capsys)
     assert code == 0
     assert figures["settle_us"] == 0.0
 
 
 def test_startup_stuck_at_rail_fails(tmp_path, capsys):
     startup_table(tmp_path, final=3.3)
-    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    expect_failure("startup", tmp_path, *STARTUP, capsys=capsys)
 
 
 def test_startup_not_settled_fails(tmp_path, capsys):
     startup_table(tmp_path, tau=100e-6)
-    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", capsys=capsys)
+    expect_failure("startup", tmp_path, *STARTUP, capsys=capsys)
+
+
+@pytest.mark.parametrize("bad", ["stuck", "slow"])
+def test_startup_one_bad_case_fails(tmp_path, capsys, bad):
+    startup_table(tmp_path, "g50")
+    if bad == "stuck":
+        startup_table(tmp_path, "g20", final=1.67, ref=0.0)
+    else:
+        startup_table(tmp_path, "g20", tau=100e-6, final=0.2, ref=0.0, start=1.67)
+    expect_failure("startup", tmp_path, *BOTH_CASES, capsys=capsys)
+
+
+def test_startup_swapped_expectations_fail(tmp_path, capsys):
+    startup_table(tmp_path, "g50")
+    startup_table(tmp_path, "g20", final=0.2, ref=0.0)
+    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", "--expect", "g50=0.2",
+                   "--expect", "g20=0.5", capsys=capsys)
+
+
+@pytest.mark.parametrize("files, expect", [
+    (["g50"], ["g50=0.5", "g20=0.2"]),
+    (["g50", "g20"], ["g50=0.5"]),
+    (["g50", "g20"], ["g50=0.5", "g2=0.2"]),
+], ids=["missing_file", "missing_expectation", "misnamed"])
+def test_startup_cases_must_match(tmp_path, capsys, files, expect):
+    for name in files:
+        startup_table(tmp_path, name, final=1.5 if name == "g50" else 0.2, ref=1.0 if name == "g50" else 0.0)
+    options = ["--ramp-end", "50e-6"]
+    for pair in expect:
+        options += ["--expect", pair]
+    expect_failure("startup", tmp_path, *options, capsys=capsys)
+
+
+@pytest.mark.parametrize("pair", ["g50", "g50=", "=0.5", "g50=half", "g50=nan"])
+def test_startup_bad_expectation_fails(tmp_path, capsys, pair):
+    startup_table(tmp_path)
+    expect_failure("startup", tmp_path, "--ramp-end", "50e-6", "--expect", pair, capsys=capsys)
+
+
+def test_startup_expectation_named_twice_fails(tmp_path, capsys):
+    startup_table(tmp_path)
+    expect_failure("startup", tmp_path, *STARTUP, "--expect", "g50=0.5", capsys=capsys)
 
 
 # swing
@@ -845,6 +1052,7 @@ def write_good(kind, folder):
         gain_table(folder, "tt", 50.0)
     elif kind == "cmrr":
         cmrr_table(folder)
+        return folder / "cmrr.dat"
     elif kind == "loop":
         loop_table(folder, "tt")
     elif kind == "ac":
@@ -862,7 +1070,7 @@ def write_good(kind, folder):
     return next(folder.glob("*.dat"))
 
 
-KIND_OPTIONS = {"startup": ["--ramp-end", "50e-6"]}
+KIND_OPTIONS = {"startup": STARTUP}
 KINDS = ["function", "gain", "cmrr", "loop", "ac", "startup", "swing", "cmdepth", "switch", "step"]
 
 
@@ -929,6 +1137,19 @@ def test_garbled_file_fails(tmp_path, capsys, kind, garble):
     expect_failure(kind, tmp_path, *KIND_OPTIONS.get(kind, []), capsys=capsys)
 
 
+@pytest.mark.parametrize("garble", GARBLES, ids=lambda garble: garble.__name__)
+def test_cmrr_garbled_ac_table_fails(tmp_path, capsys, garble):
+    # enough rows for every garble
+    cmrr_table(tmp_path)
+    frequency = [1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5]
+    cmrr_ac_table(tmp_path, common=np.full(7, 5e-4), differential=np.full(7, 50.0), frequency=frequency)
+    code, _, _ = run("cmrr", tmp_path, capsys=capsys)
+    assert code == 0
+    path = tmp_path / "cmrr_ac.dat"
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    expect_failure("cmrr", tmp_path, capsys=capsys)
+
+
 def test_garbled_table_raises(tmp_path):
     path = write_good("ac", tmp_path)
     lines = path.read_text().splitlines()
@@ -969,7 +1190,7 @@ def test_script_exit_codes(tmp_path):
     result = subprocess.run([sys.executable, str(script), "cmrr", "--dir", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout == "cmrr_db = 80\nvout_ptp_uv = 8000\n"
+    assert result.stdout.startswith("cmrr_db = 80\nvout_ptp_uv = 8000\n")
 
 
 # Pure functions
