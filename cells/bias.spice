@@ -37,9 +37,16 @@ XMPO VBO VBO VDD VDD sg13_hv_pmos w=20u l=2u
 XRBP VDD SBP VSS rppd w=1u l=154u b=0
 XMBP VBPC VBPC SBP VDD sg13_hv_pmos w=13u l=1u
 
-* VBD, two copies of the input diode stacked on a VBP leg, about 2 V above VSS
-* It must not follow VDD, since it holds the diode-side cascodes' midpoint.
+* VBD, XMDB at half its density on copies of the output stage's follower and
+* driver
+* XMDB then holds DB 10 to 28 mV below the level Y takes at mid-range output
+* current, so the two NMOS cascodes see nearly the same drain voltage. With
+* VBD two diode drops above VSS, DB sat 127 mV below Y at ff_3v6_125 and
+* 363 mV at tt, which unbalanced XA against XB and cost CMRR where T1 nears
+* triode. At XMDB's own density XMPE kept only 30 mV of saturation margin at
+* ss_3v0_m40.
 XMPE VBD VBP VDD VDD sg13_hv_pmos w=40u l=4u ng=2
-XMD1 VBD VBD SD1 VSS sg13_hv_nmos w=10u l=4u
-XMD2 SD1 SD1 VSS VSS sg13_hv_nmos w=10u l=4u
+XMD1 VBD VBD SD1 VSS sg13_hv_nmos w=53.4u l=1u ng=3
+XMD2 SD1 SD1 SD2 VSS sg13_hv_nmos w=10u l=1u
+XMD3 SD2 SD2 VSS VSS sg13_hv_nmos w=320u l=1u ng=16
 .ends bias
