@@ -21,14 +21,16 @@ XMP OUT VBO VDD VDD sg13_hv_pmos w=220u l=2u ng=11
 XC1 Y OUT cap_cmim w=45u l=45u
 XC2 Y OUT cap_cmim w=45u l=45u
 
-* gain-20 Miller capacitors, 4 x 3 pF
+* gain-20 Miller capacitors, 4 x 3 pF and 1.5 pF
 * The feedback factor at gain 20 is 2.5 times that at gain 50, so Cm grows by
-* 3 times with G20 high and the crossover sits a little below gain 50's. With
-* 2.5 times (15 pF) a 1 V step overshot by 67 to 79 mV.
+* 3.25 times with G20 high and the crossover sits a little below gain 50's.
+* With 2.5 times (15 pF) a 1 V step overshot by 67 to 79 mV, and with 3 times
+* by 52 mV at slow MOS with fast passives.
 XC3 YC OUT cap_cmim w=45u l=45u
 XC4 YC OUT cap_cmim w=45u l=45u
 XC5 YC OUT cap_cmim w=45u l=45u
 XC6 YC OUT cap_cmim w=45u l=45u
+XC7 YC OUT cap_cmim w=45u l=22.5u
 
 * G20 inverter
 XMIN G20B G20 VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -36,7 +38,7 @@ XMIP G20B G20 VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * YC onto Y with G20 high
 * Y sits 1.0 to 1.7 V above VSS, so one NMOS passes it, under 1 kOhm in
-* series with 12 pF (zero above 13 MHz).
+* series with 13.5 pF (zero above 12 MHz).
 XMSY Y G20 YC VSS sg13_hv_nmos w=20u l=0.45u
 
 * YC parked at YP with G20 low
