@@ -279,8 +279,18 @@ kept, on the schematic.
        floor at gain 20. A 1 V step from 0.5 V, well inside the range,
        overshot 67 and 79 mV, so the gain-20 loop itself was the cause.
    * - 18 pF at gain 20, a fourth switched 3 pF capacitor
-     - kept, 21 mV (tt) and 27 mV (ff_3v6_125) from the floor, 28 and
-       36 mV from 0.5 V.
+     - failed at a crossing. 21 mV (tt) and 27 mV (ff_3v6_125) from the
+       floor, 28 and 36 mV from 0.5 V, but ``make crossings`` (extracted
+       core) printed 52.3 mV at ss_rbcs_3v0_m40, where the fast passives
+       leave less capacitance.
+   * - 21 pF at gain 20
+     - failed, at most 14 mV of overshoot, but 0.266 to 0.273 us of delay
+       at gain 20 at ss_3v0_125, too close to 0.3 us.
+   * - 19.5 pF at gain 20, four 3 pF capacitors and one of 1.5 pF
+     - kept, at most 30.2 mV of overshoot (ss_rbcs_3v0_m40) and 0.233 us
+       of delay (ss_3v0_125) over the four corners and the crossings
+       ss_rbcs_3v0_m40 and ff_3v0_125, in one run of
+       ``signoff sim tools/crossings.toml step --schematic``.
 
 The replica chains stack a copy of the follower at its density on a copy of
 the driver, so YH and YL follow Y over process and temperature. YH sits 34
@@ -291,7 +301,7 @@ above 0.1 V of its idle level there. The cost is at the rails themselves.
 VOL rose from 0.2 to 0.4 mV to 14 to 16 mV, VDD - VOH from 54 to 101 mV to
 69 to 152 mV, because the driver keeps the current of YL's density at the
 top, and the worst vlin from 30.7 to 33.0 mV. The bandwidth at gain 20 fell
-from 263 to 205 kHz with the larger Miller capacitor.
+from 263 to 185 kHz with the larger Miller capacitor (ss_3v0_125, schematic).
 
 Gain-20 capacitors at the rails
 -------------------------------
@@ -525,3 +535,65 @@ datasheet.
      - 553.3
      - 262.7
      - 169.6
+
+CMRR near -0.1 V at the fast, hot corner
+----------------------------------------
+
+The CMRR rows near the ends of the common-mode range were first run on the
+circuit with the Y clamps and before the change below
+(``signoff sim signoff/bitshuntamp.toml cmrr -j 2``, extracted core, 30
+samples, four corners). Every 70 dB row was met, but at ff_3v6_125 the AC
+CMRR at -0.1 V was 74.3 dB (sample 6) and the DC slope over -0.1 to
+-0.05 V gave 81.5 dB, under the 85 dB stretch rows. Copies of the sample
+decks, run by hand, showed the cause. The common-mode gain is the voltage
+between XA and XB times T1's output conductance, which rises steeply as T1
+nears triode at -0.1 V. Over the 30 samples at ff_3v6_125 the common-mode
+gain at 1 kHz was -3.1e-3 V/V per mV of XA - XB, with a correlation of
+-0.996. Sample 6 holds XA - XB at 3.30 mV at every common mode, and its CMRR
+climbs from 74.3 dB at -0.1 V to 97.4 dB at 0 V and 130.7 dB at 1.5 V,
+while T1's Vsd grows from 0.26 to 1.86 V. XA - XB is 0.81 times the Vth mismatch of the NMOS
+cascodes XMCB and XMCA (about 0.9 mV sigma each), plus 0.86 mV of
+systematic offset, because DB sat 127 mV below Y, so the two cascodes saw
+different drain voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst of 10 samples at ff_3v6_125, schematic (AC 1 kHz / DC low end)
+     - Result
+   * - none
+     - 78.5 / 85.6 dB
+     -
+   * - VBD from a copy of XMDB on copies of the follower and driver, so that
+       DB sits near Y's level
+     - 79.1 / 86.3 dB
+     - kept. The systematic XA - XB fell to 0.07 to 0.18 mV over the
+       corners, and PSRR rose from 104.8 to 106.8 dB at DC and from 98.5 to
+       102.1 dB at 1 kHz. The worst samples are set by the cascodes'
+       random mismatch.
+   * - XMCA, XMCB and XMDB four times wider (320u/1u), XMBC with them
+     - 61.0 / 69.5 dB
+     - failed. The VBNC replica no longer matched, and T1's margin fell to
+       6 mV at ff_3v6_125. A wider XMBT brought T1 back to 54 mV but left
+       the bias legs under VBNC only 10 to 25 mV inside saturation, under
+       the 30 mV row, so the whole VBNC chain would have to be sized again.
+
+With the second row, 30 samples at ff_3v6_125 on the schematic give
+75.6 dB at 1 kHz and 83.2 dB at the low end, so the 85 dB stretch rows stay
+missed there. Wider cascodes are left for the drawing of the summing stage,
+where the VBNC replica and the bias legs can be sized with them.
+
+Start-up at gain 20 with the inputs high
+----------------------------------------
+
+At ss_3v0_m40 with G20 high, the inputs at 1.4 V and REF at 0 V, OUT first
+sits near 1.66 V with XA and XB both near 2.2 V until about 17 us after the
+start of the supply ramp. The start-up testbench now runs that case beside
+the gain-50 one, and it settles 10.4 us after the 10 us ramp on the
+extracted core, within the 100 us row. A copy with G20 held high from the
+start instead of rising with the supply settled at the same time on the
+schematic. The record is 140 us a case, so that a start-up up to the row's
+limit can still be timed, and over the four corners the 140 us and 300 us
+records gave the same figures.
+

@@ -21,14 +21,25 @@ With G20 high the divider feeds T2 from its tap at 5 units instead of 2, so
 the gain is 20. The feedback factor is then 2.5 times larger, and so is the
 loop's crossover. With the gain-50 compensation that left 33 to 42 degrees of
 phase margin over the corners (schematic, in the failure notes). The output
-stage therefore switches three more 3 pF Miller capacitors onto Y at
-gain 20 (15 pF in all, 2.5 times 6 pF), and the crossover stays near its
-gain-50 place. At gain 50 those capacitors have both plates on OUT, so they
-hold no charge and load only OUT. G20 may change while a signal is applied.
-With the proof's sine at the input, OUT comes within 20 mV of
-REF + G (INP - INN) at the new gain in under 1 us, and at the moment of
-switching it can overshoot the jump that the new gain asks for by about
-90 mV (ss_3v0_m40, extracted core, switch testbench).
+stage therefore switches 13.5 pF more Miller capacitance onto Y at gain 20
+(19.5 pF in all, 3.25 times 6 pF). That puts the crossover a little below
+its gain-50 place, so that a 1 V step overshoots by well under 50 mV. At gain 50
+those capacitors wait between OUT and YP, a replica of Y's level, so closing
+their switch moves almost no charge onto Y. G20 may change while a signal is
+applied, and with OUT near either end of its range. OUT then comes within
+20 mV of REF + G (INP - INN) at the new gain within @SETTLE@, and goes at most
+@EXCURSION@ outside the span between its old and new levels (@SWITCHRUN@).
+
+Y is clamped on both sides, so that an overload at either end of the output
+range leaves nothing to slew back. For each side a comparator holds an NMOS
+clamp off while Y is inside a replica level, and drives its gate to the rail
+once Y passes it. The replica stacks a copy of the follower at its own
+density on a copy of the driver, so the levels follow process and
+temperature, 34 to 84 mV outside the Y that the ends of the output range
+need. Inside the range each clamp's gate sits a volt or more below its
+threshold. From OUT resting at either rail, an input step back into the range
+moves OUT by 10 % of its way within @DELAY@ and overshoots by at most
+@OVERSHOOT@ (@STEPRUN@).
 
 ```
  INP ──┐                                            ┌──────────────┐
@@ -194,15 +205,27 @@ The project needs ngspice 45, KLayout 0.30, the IHP SG13G2 PDK under
 that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
-On a fresh machine, the release proof at typical (the function testbench
-through `signoff sim`, printing the gain):
+On a fresh machine, the release proof at typical (the core drawn, then the
+function testbench through `signoff sim` on its extraction, printing the
+gain):
 
     make proof
 
-and the tests (pytest, then `signoff run` on each configuration in
-`signoff/`, then the pending list):
+and the tests (the proof, pytest, then `signoff run` on each configuration
+in `signoff/`, then the pending list):
 
     bash .ci/run
+
+Both first write `cells/divider.spice` and `benches/nodeset.inc` again and
+stop if either differs from the committed copy. The second is the
+operating-point guess of every testbench. `tools/nodeset.py` runs the
+schematic's operating point at ten levels of input common mode, REF, OUT and
+G20 (`tools/oppoint.sp`) at every locked corner and crossing, and fits each
+net's guess as a plane in a deck's `cm`, `ref`, `vout` and `g20`, selected by
+the corner's `corner_index`. A testbench that holds OUT away from REF sets
+`vout`, and `rail` where OUT rests at its floor or top. With it an operating
+point on the extracted core takes about 10 Newton iterations instead of
+about 1000.
 
 `make layout` draws the core, `make rules` measures it, and `make picture`
 saves `build/gm_core.png` from it (`doc/gm_core.png` is a copy). `make test`
@@ -244,7 +267,7 @@ prints the gain error at ff_3v6_125 against the level of XA and XB.
 | `benches/` | ngspice testbenches and `measure.py`, which reads their tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `model/` | the error and noise model and its command testbench, `python3 -m model.bench` |
-| `tools/` | `divider.py`, which writes `cells/divider.spice`, `crossings.py`, which lists the testbenches for `make crossings`, `datasheet.py`, which draws the datasheet plots, and the configurations run outside CI (crossing corners, the XA sweep) |
+| `tools/` | `divider.py`, which writes `cells/divider.spice`, `nodeset.py` with `oppoint.sp` and `nodeset.toml`, which write `benches/nodeset.inc`, `crossings.py`, which lists the testbenches for `make crossings`, `datasheet.py`, which draws the datasheet plots, and the configurations run outside CI (crossing corners, the XA sweep) |
 | `layout/` | `gm_core.py`, which draws the core, `gm_core_png.py`, its picture, and `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS |
-| `tests/` | pytest tests of the measurement, rule and datasheet scripts and of the drawn core, and the planted faults |
+| `tests/` | pytest tests of the measurement, guess, rule and datasheet scripts and of the drawn core, and the planted faults |
 | `doc/` | design review, failure notes and the picture of the core |
