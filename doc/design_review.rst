@@ -9,9 +9,11 @@ review of release 0.1 as built, with its own testbenches run at corners and
 output levels that CI did not cover, and they are in the second table. Runs
 are named by command. "CI" is ``signoff run signoff/bitshuntamp.toml``, and
 "crossings" is ``make crossings``, which runs every testbench through
-``signoff sim tools/crossings.toml`` outside CI. All figures below come from
-the schematic. The figures of cases 1 to 10 are those of the release 0.1
-circuit, and the section on release 0.2 gives the current ones.
+``signoff sim tools/crossings.toml`` outside CI. The figures of the first
+two tables come from the schematic. Those of cases 1 to 10 are of the
+release 0.1 circuit, and the section on release 0.2 gives later ones. The
+review of release 0.3 has a section of its own at the end, whose rows keep
+that review's numbers.
 
 .. list-table::
    :header-rows: 1
@@ -373,3 +375,235 @@ a CMRR of 83.8 dB there.
      - 166.8
      - 166.3
      - 547.1
+
+Crossings of release 0.4
+------------------------
+
+``make crossings`` on commit 25f1736, one run of every testbench without
+mismatch at each crossing, with the core from its extraction. Every binding
+row is met. The step testbench's overshoot of 0.29 mV at ff_rwcs_3v6_125 was
+refused as a figure without its unit's prefix, and the bench now lists it as
+printed. Before the gain-20 Miller capacitance went from 18 to 19.5 pF, the
+same run missed step_overshoot at ss_rbcs_3v0_m40 (52.3 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_rwcs_3v6_125
+     - ff_3v0_125
+     - ss_rbcs_3v0_m40
+   * - function gain, gain 50 / 20
+     - 49.91 / 19.97
+     - 49.92 / 19.97
+     - 50.00 / 20.00
+   * - gain error, worst case, gain 50 / 20 (%)
+     - 0.18 / 0.16
+     - 0.17 / 0.15
+     - 0.11 / 0.12
+   * - CMRR over the range / DC slope at -0.1 V / 1 kHz at -0.1 V (dB)
+     - 141.8 / 115.4 / 108.2
+     - 134.7 / 108.8 / 101.5
+     - 145.9 / 145.5 / 140.5
+   * - noise at 10 kHz, gain 50 / 20, and at 100 Hz (nV/rtHz)
+     - 19.9 / 21.6 / 70.2
+     - 19.5 / 20.9 / 70.8
+     - 13.4 / 14.5 / 54.2
+   * - bandwidth, gain 50 / 20 (kHz)
+     - 249 / 199
+     - 334 / 267
+     - 664 / 539
+   * - worst phase margin, gain 50 / 20 (deg)
+     - 71.8 / 69.8
+     - 68.8 / 67.1
+     - 68.1 / 66.7
+   * - supply current (mA)
+     - 0.748
+     - 0.742
+     - 0.730
+   * - start-up settling (us) / final error (mV)
+     - 9.6 / 0.9
+     - 7.8 / 0.7
+     - 11.4 / 0.1
+   * - T1 / sink / bias-leg margin (mV)
+     - 66.3 / 58.9 / 82.2
+     - 63.4 / 72.7 / 78.3
+     - 445.9 / 79.1 / 52.8
+   * - VOL / VDD - VOH / vlin (mV)
+     - 14.1 / 132.0 / 40.2
+     - 15.3 / 109.6 / 30.5
+     - 15.9 / 77.6 / 30.2
+   * - common-mode depth (mV)
+     - 172.0
+     - 169.8
+     - 548.4
+   * - PSRR at DC / 1 kHz (dB)
+     - 106.1 / 101.2
+     - 106.8 / 106.4
+     - 112.7 / 107.5
+   * - step from a rail: delay (us) / overshoot (mV)
+     - 0.234 / 0.29
+     - 0.202 / 13.9
+     - 0.134 / 35.6
+   * - gain switch: settling (us) / excursion (mV)
+     - 2.26 / 6.1
+     - 1.38 / 12.0
+     - 1.33 / 22.4
+   * - model against transistors, noise at 10 kHz (%)
+     - 0.16
+     - 0.17
+     - 0.11
+
+Review of release 0.3
+---------------------
+
+Release 0.3 was reviewed as built, with single testbenches run on clones of
+it, for the circuit, for the drawn core and the cost of its simulation, and
+for the model with the datasheet. The same review also read the plan for the
+work after release 0.3 against the built circuit, with short schematic runs,
+and added cases 28 to 31. The rows keep that review's numbers, so 19 here is
+not the 19 above. "Before" figures are of the release 0.3 circuit. "After"
+figures come from ``bash .ci/run`` in a fresh clone of commit b8eddd2 (CI
+below: extracted core, the four locked corners, 30 samples where a row
+names samples), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - REF at 0 V and -1 mV at the input hold OUT at its floor while Y rails
+       to VDD and the driver's gate climbs to about 2 V. A step back into
+       the range started 0.9 to 1.2 us late and overshot by up to 0.66 V
+       at gain 20. The top rail had the mirror-image fault.
+     - serious
+     - Y is clamped on both sides. A comparator for each side compares Y
+       with a replica chain (a follower copy on a driver copy) and drives an
+       NMOS clamp from rail to rail, so the clamps carry nothing inside the
+       range and the whole mirror current at a rail. The gain-20 Miller
+       capacitance is 19.5 pF. The attempts are in the failure notes.
+     - step testbench, rows step_delay (0.3 us) and step_overshoot (50 mV),
+       from either rail at both gains. Before, on the schematic: 1.165 us
+       and 681 mV (ff_3v6_125). CI: 0.233 us (ss_3v0_125) and 14.3 mV
+       (ff_3v6_125). The fault clamps_removed is caught by step_delay
+       (1.240 us). The vol, vlin and loop rows hold with the clamps idle:
+       VOL 15.8 mV, vlin 30.3 mV, phase margin 67.7 deg.
+   * - 20
+     - G20 raised with REF at 0 V and OUT at 0.1 V: OUT spiked 923 mV past
+       its new level (ss_3v0_m40), because the parked gain-20 capacitors
+       waited at OUT while Y sat 1.35 V higher.
+     - serious
+     - The bank waits at YP, a replica of Y's level, through the
+       transmission gate that held it on OUT.
+     - switch testbench, raised and lowered at OUT 0.1 V and VDD - 0.3 V
+       with REF at 0 V and at the proof's sine, rows switch_excursion
+       (50 mV) and switch_settle (4.3 us). Before (extracted,
+       ss_3v0_m40): 924 mV. CI: 18.2 mV (ss_3v0_m40) and 2.32 us
+       (ff_3v6_125).
+   * - 21
+     - The CMRR row divides 1.6 V by the output's whole change, which hides
+       the slope near -0.1 V where T1 nears triode: 80.5 to 97.6 dB at
+       10 kHz in six samples at ff_3v6_125.
+     - minor
+     - Rows on the end-point slope over 50 mV at each end of the range and
+       on the AC CMRR at 1 and 10 kHz at -0.1 V, 30 samples at every corner.
+       VBD now holds DB near Y's level, which removed most of the
+       systematic imbalance between XA and XB but not the random one that
+       sets the worst samples. Wider cascodes are left for the drawing of
+       the summing stage (failure notes).
+     - cmrr testbench. CI: 81.1 dB at the low end, 107.5 dB at the high
+       end, 73.8 dB at 1 and at 10 kHz (all at least 70 dB, worst at
+       ff_3v6_125, sample 22, but the high end at ss_3v0_m40). The 85 dB
+       stretch rows are missed at ff_3v6_125 at the low end and at both
+       frequencies.
+   * - 22
+     - Metal3 trunks cross only the inner groups of each row, so 13 % of
+       XM1N's gate and 16 % of XM2R's lie under metal, none of XM1P's or
+       XM2F's.
+     - serious
+     - Left for the repair of the core's layout, the next work.
+     - not covered yet
+   * - 23
+     - INP carries 71 fF less than INN, FBP 81 fF less than REF, and
+       S1P-TAIL1 88 fF against S1N-TAIL1 48 fF.
+     - minor
+     - Left for the repair of the core's layout, the next work.
+     - not covered yet
+   * - 24
+     - The extraction gives TAIL1 25 fF to VSS although its well is
+       48,000 um2, and counts about 1.5 pF from each gate to its own well.
+     - serious
+     - Left for the repair of the core's layout, the next work.
+     - not covered yet
+   * - 25
+     - Every operating point took about 1000 gmin steps, on the schematic
+       too.
+     - serious
+     - ``tools/nodeset.py`` fits a guess for every net at every locked
+       corner and crossing, a plane in each deck's cm, ref, vout and g20
+       with two rail terms, selected by corner_index. Decks reach their
+       cases through ``alterparam`` and ``reset``.
+     - ``make netlists`` fails when ``benches/nodeset.inc`` differs from
+       what the generator writes, and a test runs the offset testbench on
+       the extracted core and fails on a guess for a missing node or on
+       gmin stepping. At tt, seed 2, extracted core: gain testbench 2388
+       Newton iterations before, 156 after (52, 51 and 53 for its three
+       sweeps), offset testbench 904 before, 12 after. CI took 1229 s,
+       against 2589 s for the landing of release 0.3.
+   * - 26
+     - ``make proof`` failed on a fresh clone, since no GDS of the core was
+       drawn.
+     - serious
+     - The proof draws the core first, and ``.ci/run`` runs the proof
+       before the tests.
+     - CI prints the proof's gain first: 49.985 at tt.
+   * - 27
+     - The error budget drew only systematic terms, the random terms had no
+       test, the model covered gain 50 only, and dropping the divider still
+       passed the model row.
+     - serious
+     - Left for the repair of the model and datasheet, the next work.
+     - not covered yet
+   * - 28
+     - A power-down that only pulls the biases drew 46 to 65 uA at tt and
+       1.68 mA at ff_3v6_125.
+     - serious
+     - Left for the power-down mode, the next work.
+     - not covered yet
+   * - 29
+     - Waking with every bias released at once took 22.9 to 25.6 us.
+     - serious
+     - Left for the power-down mode, the next work.
+     - not covered yet
+   * - 29b
+     - A clamp on G alone leaves Y to slew 1.6 V on the error current.
+     - serious
+     - Y is clamped instead, from a replica of the follower and driver, as
+       in case 19.
+     - the step rows, as in case 19
+   * - 30
+     - A 200-unit string of 1 kOhm units doubles the resistance at FBP and
+       costs the gain-20 phase margin.
+     - serious
+     - Left for the gains of 100 and 200, the next work.
+     - not covered yet
+   * - 31
+     - Crossings need their own corner_index, a guess on a missing node
+       only warns, the proof and the gain sweep clip at gains 100 and 200,
+       a high-value precharge makes a slow doublet, OUT in power-down
+       depends on the load, and transients of mode changes cost about 14
+       times more on the extraction.
+     - minor
+     - Done now: every crossing has its own corner_index, the guess test
+       fails on a missing node, the parked bank waits at a low-impedance
+       replica, and the step and switch cases run in one deck per corner
+       with DC inputs and short windows. The rest is left for the modes,
+       the next work.
+     - ``tools/crossings.toml``, the guess test, and the step and switch
+       testbenches
+

@@ -568,10 +568,10 @@ different drain voltages.
    * - VBD from a copy of XMDB on copies of the follower and driver, so that
        DB sits near Y's level
      - 79.1 / 86.3 dB
-     - kept. The systematic XA - XB fell to 0.07 to 0.18 mV over the
-       corners, and PSRR rose from 104.8 to 106.8 dB at DC and from 98.5 to
-       102.1 dB at 1 kHz. The worst samples are set by the cascodes'
-       random mismatch.
+     - kept for the systematic part. XA - XB without mismatch fell to 0.07
+       to 0.18 mV over the corners, and PSRR rose from 104.8 to 106.8 dB at
+       DC and from 98.5 to 102.1 dB at 1 kHz. The worst samples are set by
+       the cascodes' random mismatch and did not improve.
    * - XMCA, XMCB and XMDB four times wider (320u/1u), XMBC with them
      - 61.0 / 69.5 dB
      - failed. The VBNC replica no longer matched, and T1's margin fell to
@@ -580,7 +580,9 @@ different drain voltages.
        the 30 mV row, so the whole VBNC chain would have to be sized again.
 
 With the second row, 30 samples at ff_3v6_125 on the schematic give
-75.6 dB at 1 kHz and 83.2 dB at the low end, so the 85 dB stretch rows stay
+75.6 dB at 1 kHz and 83.2 dB at the low end, and CI on the extracted core
+73.8 dB at 1 and 10 kHz and 81.1 dB at the low end (ff_3v6_125, sample 22),
+against 74.3 and 81.5 dB in the first run. The 85 dB stretch rows stay
 missed there. Wider cascodes are left for the drawing of the summing stage,
 where the VBNC replica and the bias legs can be sized with them.
 

@@ -27,8 +27,8 @@ its gain-50 place, so that a 1 V step overshoots by well under 50 mV. At gain 50
 those capacitors wait between OUT and YP, a replica of Y's level, so closing
 their switch moves almost no charge onto Y. G20 may change while a signal is
 applied, and with OUT near either end of its range. OUT then comes within
-20 mV of REF + G (INP - INN) at the new gain within @SETTLE@, and goes at most
-@EXCURSION@ outside the span between its old and new levels (@SWITCHRUN@).
+20 mV of REF + G (INP - INN) at the new gain within 2.32 us, and goes at most
+18.2 mV outside the span between its old and new levels (ff_3v6_125 and ss_3v0_m40, extracted core, switch testbench).
 
 Y is clamped on both sides, so that an overload at either end of the output
 range leaves nothing to slew back. For each side a comparator holds an NMOS
@@ -38,8 +38,8 @@ density on a copy of the driver, so the levels follow process and
 temperature, 34 to 84 mV outside the Y that the ends of the output range
 need. Inside the range each clamp's gate sits a volt or more below its
 threshold. From OUT resting at either rail, an input step back into the range
-moves OUT by 10 % of its way within @DELAY@ and overshoots by at most
-@OVERSHOOT@ (@STEPRUN@).
+moves OUT by 10 % of its way within 0.233 us and overshoots by at most
+14.3 mV (ss_3v0_125 and ff_3v6_125, extracted core, step testbench).
 
 ```
  INP ──┐                                            ┌──────────────┐
@@ -73,7 +73,7 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 ## Results
 
 Every figure below comes from one `signoff run signoff/bitshuntamp.toml` in a
-fresh clone of commit 0d55eac (`bash .ci/run`), at the corners tt (3.3 V,
+fresh clone of commit @COMMIT@ (`bash .ci/run`), at the corners tt (3.3 V,
 27 C), ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
 samples where a row names samples. gm_core is simulated from its C-only
 extraction (one device a finger, with its own mismatch draw) and the other
@@ -84,45 +84,49 @@ the [datasheet](doc/datasheet.md).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| gain at typical, at every corner (function_tt, function) | 49 to 51 | 49.985, 49.908 | tt, ff_3v6_125 |
+| gain at typical, at every corner (function_tt, function) | 49 to 51 | 49.985, 49.907 | tt, ff_3v6_125 |
 | gain 20 at typical, at every corner (function_g20_tt, function_g20) | 19.6 to 20.4 | 19.995, 19.965 | tt, ff_3v6_125 |
-| gain error at gain 50, worst of three input and REF cases | 2 % | 0.46 % | ff_3v6_125, sample 2 |
-| gain error at gain 20, the same cases | 2 % | 0.39 % | ss_3v0_m40, sample 29 |
-| input offset, at typical and at every corner | 5 mV | 0.94 mV, 1.05 mV | tt sample 10, ss_3v0_125 sample 22 |
+| gain error at gain 50, worst of three input and REF cases | 2 % | 0.46 % | ss_3v0_m40, sample 28 |
+| gain error at gain 20, the same cases | 2 % | 0.40 % | ss_3v0_m40, sample 3 |
+| input offset, at typical and at every corner | 5 mV | 0.98 mV, 1.08 mV | tt sample 22, ss_3v0_125 sample 22 |
 | input noise at 10 kHz, gain 50 and gain 20 | 30 nV/rtHz | 20.5, 22.1 nV/rtHz | ss_3v0_125 |
 | model against transistors, noise at 10 kHz (model_noise) | 15 % | 0.17 % | ss_3v0_125 |
-| DC CMRR, -0.1 to 1.5 V, every corner | 70 dB | 106.1 dB | ff_3v6_125, sample 6 |
-| -3 dB bandwidth, gain 50 and gain 20, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 236, 263 kHz | ss_3v0_125 |
-| phase margin, gain 50 and gain 20, worst of five output levels | 50 deg | 67.7, 61.0 deg | ff_3v6_125, OUT 3.3 V |
-| supply current | 1.3 mA | 0.729 mA | tt |
-| start-up settling after the 10 us ramp | 100 us | 12.0 us | ss_3v0_m40 |
-| settling after G20 toggles under the proof's sine | 4.3 us | 1.03 us | ss_3v0_125 |
-| VDD - VOH, gain 50 and gain 20 | 300 mV | 101 mV | ff_3v6_125 |
-| VOL, REF 1.5 V | 50 mV | 0.4 mV | ss_3v0_125 |
-| T1, sink and bias-leg headroom margins | 30 mV | 63.9, 61.7, 52.2 mV | ff_3v6_125, ss_3v0_m40 |
+| DC CMRR, -0.1 to 1.5 V, every corner | 70 dB | 105.7 dB | ff_3v6_125, sample 22 |
+| DC CMRR from the slope over 50 mV at -0.1 V and at 1.5 V | 70 dB | 81.1, 107.5 dB | ff_3v6_125 sample 22, ss_3v0_m40 sample 17 |
+| AC CMRR at -0.1 V, 1 kHz and 10 kHz | 70 dB | 73.8, 73.8 dB | ff_3v6_125, sample 22 |
+| -3 dB bandwidth, gain 50 and gain 20, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 235, 186 kHz | ss_3v0_125 |
+| phase margin, gain 50 and gain 20, worst of five output levels | 50 deg | 67.7, 66.6 deg | ff_3v6_125, OUT 3.3 V |
+| supply current | 1.3 mA | 0.739 mA | tt |
+| start-up settling after the 10 us ramp, gain 50 and gain 20 | 100 us | 12.1 us | ss_3v0_m40 |
+| settling after G20 toggles, under the proof's sine and near either end of the output range | 4.3 us | 2.32 us | ff_3v6_125 |
+| excursion of OUT outside its old and new levels after G20 toggles | 50 mV | 18.2 mV | ss_3v0_m40 |
+| step from either rail at both gains: delay to 10 % and overshoot | 0.3 us, 50 mV | 0.233 us, 14.3 mV | ss_3v0_125, ff_3v6_125 |
+| VDD - VOH, gain 50 and gain 20 | 300 mV | 152 mV | ff_3v6_125 |
+| VOL, REF 1.5 V | 50 mV | 15.8 mV | ss_3v0_125 |
+| T1, sink and bias-leg headroom margins | 30 mV | 63.1, 64.8, 52.2 mV | ff_3v6_125, ss_3v0_m40 |
 | noise at 100 Hz (stretch) | 80 nV/rtHz | 75.3 nV/rtHz | ss_3v0_125 |
-| CMRR (stretch) | 85 dB | 106.1 dB | ff_3v6_125, sample 6 |
-| PSRR at DC over 3.0 to 3.6 V and at 1 kHz (stretch) | 90 dB | 105.0, 98.6 dB | ff_3v6_125 |
-| lowest linear output (stretch) | 50 mV | 30.7 mV | ff_3v6_125 |
-| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 170 mV | ff_3v6_125 |
+| CMRR over the range (stretch) | 85 dB | 105.7 dB | ff_3v6_125, sample 22 |
+| CMRR near -0.1 V, DC slope and AC (stretch) | 85 dB | missed: 81.1 and 73.8 dB | ff_3v6_125, sample 22 |
+| PSRR at DC over 3.0 to 3.6 V and at 1 kHz (stretch) | 90 dB | 106.8, 102.0 dB | ff_3v6_125 |
+| lowest linear output (stretch) | 50 mV | 30.3 mV | ss_3v0_125 |
+| common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 169 mV | ff_3v6_125 |
 | Gm1 against Gm2, core alone (`signoff/gm_core.toml`) | 1 % | 0.38 % | ff_3v6_125, sample 1 |
 
 Both configurations end in SIGNOFF PASS. The signoff log calls every row
 "met on the schematic", because four of the five blocks are schematics. Its
-note lists those four, and gm_core is not among them.
+note lists those four, and gm_core is not among them. The CMRR near -0.1 V
+at the fast, hot corner is set by the random mismatch of the NMOS cascodes,
+which move XA against XB where T1 nears triode (failure notes).
 
-Three planted faults, each a patch in `tests/faults/` that signoff applies to
+Four planted faults, each a patch in `tests/faults/` that signoff applies to
 a copy, show that the checks catch a designer's slip (same run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, -74.2 deg at ss_3v0_m40 |
-| `sink_length_swapped` | the sink resistor XRSA is entered with l=36.0u instead of 30.6u, which moves the offset that the model computes | offset, 20.0 mV in every sample at tt |
+| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, @MILLER@ |
+| `clamps_removed` | the Y clamps XMCH and XMCL are left out | step delay, @CLAMPS@ |
+| `sink_length_mistyped` | the sink resistor XRSA is entered with l=32.6u instead of 30.6u, which moves the offset that the model computes | offset, @SINK@ |
 | `t2_well_on_vdd` | T2's well is tied to VDD in the layout script | LVS of gm_core |
-
-With `sink_length_swapped` one sink carries less current than the other, and
-the output goes to its low rail, so 20.0 mV is the clipped reading of
-(OUT - REF) / 50 rather than the true offset.
 
 The open items are listed in `signoff/pending`. The design review and its
 runs are in `doc/design_review.rst`, and the failures met on the way in

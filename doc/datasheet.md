@@ -138,8 +138,8 @@ where the output driver carries the least current.
 
 Closed-loop response at gain 50 (solid) and gain 20 (dashed), at the corner
 of the lowest bandwidth and at each output level of the ac testbench
-(extracted core). With G20 high three more Miller capacitors join Y, so the
-crossover and the bandwidth stay close to those at gain 50.
+(extracted core). With G20 high 13.5 pF more Miller capacitance joins Y, so
+the crossover and the bandwidth stay a little below those at gain 50.
 
 ### Gain error over the mismatch run
 
@@ -170,22 +170,45 @@ core's centre.
 
 G20 selects the divider tap (5 of 100 units instead of 2) through a
 transmission gate in T2's gate path, which carries no DC current, and joins
-three more 3 pF Miller capacitors to Y through an NMOS switch. With G20 low
-those capacitors are held on OUT by a transmission gate, so they carry no
-charge when they are switched in. The switch testbench toggles G20 through
-1 kOhm with 20 ns edges at the peaks of the proof's 1 kHz sine, so the output
-must jump by 0.3 V, and measures the time until OUT stays within 20 mV of
-REF + G (INP - INN) at the new gain. The 20 mV band holds the 5 mV by which
-the output lags at 1 kHz with the minimum bandwidth, and 15 mV of output
+13.5 pF more Miller capacitance to Y through an NMOS switch (four 3 pF units
+and one of 1.5 pF). With G20 low those capacitors wait between OUT and YP, a
+replica of Y's level at mid-range output current, so little charge moves
+onto Y when they are switched in. The switch testbench toggles G20 through
+1 kOhm with 20 ns edges, up and down near a peak of the proof's 1 kHz sine,
+and with DC inputs, REF at 0 V and OUT at 0.1 V or at VDD - 0.3 V before or
+after the edge. It measures the time until OUT stays within 20 mV of
+REF + G (INP - INN) at the new gain, and how far OUT goes outside the span
+between its old and new levels. The 20 mV band holds the 5 mV by which the
+output lags at 1 kHz with the minimum bandwidth, and 15 mV of output
 offset.
 
-In the run of the table above (extracted core) OUT settles within 0.37 to
-0.79 us after G20 rises and 0.70 to 1.03 us after it falls, the worst at
-ss_3v0_125. The largest step away from the ideal output is the 0.3 V jump
-itself at three corners. At ss_3v0_m40 OUT overshoots it by about 90 mV
-(393 mV) when G20 rises, which we take to be charge shared between Y and the
-gain-20 capacitors' plate node as the NMOS switch closes. It has not been
-traced further.
+In the run of the table above (extracted core) OUT settles within 2.32 us
+at worst (ff_3v6_125, G20 lowered so that OUT rises to VDD - 0.3 V) and
+goes at most 18.2 mV outside the span (ss_3v0_m40). Under the sine it
+settles within 0.86 to 1.25 us, the slowest at ss_3v0_125.
+
+## Output at its rails
+
+Y is clamped on both sides, so an overload at either end of the output
+range leaves no node far from where the loop needs it. For each side a
+comparator (a pair with a current-mirror load) compares Y with a replica
+level and drives the gate of an NMOS clamp between the rails. The replica
+stacks a copy of the output follower at its own density on a copy of the
+driver, so the levels follow process and temperature. The upper level sits
+34 to 73 mV above Y at OUT = 50 mV with REF at 1.5 V, where the driver
+carries its largest current, and the lower one 45 to 84 mV below Y at
+VDD - 0.3 V with REF at 0 V, where it carries its smallest (schematic, four
+corners). Inside the range each clamp's gate sits a volt or more below its
+threshold. At a rail the comparator holds Y within a few millivolts of its
+level while the clamp carries the whole mirror current.
+
+The step testbench holds OUT at its floor (REF 0 V, -1 mV at the input) or
+at its top (REF 1.5 V, an input asking for VDD + 0.1 V) at DC, then steps
+the input through 1 kOhm to ask for 1.0 V or 2.0 V, at both gains. In the
+run of the table above OUT moves 10 % of its way within 0.233 us at worst
+(ss_3v0_125) and overshoots by at most 14.3 mV (ff_3v6_125). The cost is
+at the rails themselves: VOL is 14 to 16 mV and VDD - VOH up to 152 mV,
+both well inside their rows.
 
 ## Error and noise model
 
