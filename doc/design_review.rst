@@ -463,7 +463,7 @@ for the model with the datasheet. The same review also read the plan for the
 work after release 0.3 against the built circuit, with short schematic runs,
 and added cases 28 to 31. The rows keep that review's numbers, so 19 here is
 not the 19 above. "Before" figures are of the release 0.3 circuit. "After"
-figures come from ``bash .ci/run`` in a fresh clone of commit b8eddd2 (CI
+figures come from ``bash .ci/run`` in a fresh clone of commit c20a6d0 (CI
 below: extracted core, the four locked corners, 30 samples where a row
 names samples), unless a row names another run.
 
@@ -553,8 +553,8 @@ names samples), unless a row names another run.
        the extracted core and fails on a guess for a missing node or on
        gmin stepping. At tt, seed 2, extracted core: gain testbench 2388
        Newton iterations before, 156 after (52, 51 and 53 for its three
-       sweeps), offset testbench 904 before, 12 after. CI took 1229 s,
-       against 2589 s for the landing of release 0.3.
+       sweeps), offset testbench 904 before, 12 after. CI took 1020 s on
+       8 cores, against 2589 s for the landing of release 0.3.
    * - 26
      - ``make proof`` failed on a fresh clone, since no GDS of the core was
        drawn.

@@ -240,6 +240,20 @@ over REF and the common mode to the gain deck's second case fell into gmin
 stepping twice, 1355 iterations in all. So each case of a deck is reached
 through ``alterparam`` and ``reset``.
 
+With the guess, ``bash .ci/run`` in a fresh clone of commit c20a6d0 took
+1020 s on eight cores, against 2589 s for release 0.3, so the 12 minutes
+aimed at were not reached. The sign-off's testbench runs took 4600 s of CPU
+time, 2030 s of it in the two gain testbenches with 120 runs each. Reading
+the extracted core costs 1.2 to 2.3 s a load (0.3 s for the schematic), and
+a gain testbench reads it three times, once a case, so loading is about two
+thirds of its 8 to 9 s. Two ways of reaching the next case without a load
+failed: a nested sweep over REF started its operating point afresh at the
+second REF and took 1358 iterations, and G20 raised by an alter of its
+source fell into gmin stepping (750 iterations). The sink fault of release
+0.3 put the output at its rail, and its 30 operating points took up to 80 s
+each. The fault is now a mistyped length that keeps the output inside its
+range (11 to 14 mV of offset), and the faults took 132 s instead of 253 s.
+
 Output held at its rails
 ------------------------
 

@@ -73,7 +73,7 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 ## Results
 
 Every figure below comes from one `signoff run signoff/bitshuntamp.toml` in a
-fresh clone of commit @COMMIT@ (`bash .ci/run`), at the corners tt (3.3 V,
+fresh clone of commit c20a6d0 (`bash .ci/run`), at the corners tt (3.3 V,
 27 C), ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
 samples where a row names samples. gm_core is simulated from its C-only
 extraction (one device a finger, with its own mismatch draw) and the other
@@ -123,9 +123,9 @@ a copy, show that the checks catch a designer's slip (same run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, @MILLER@ |
-| `clamps_removed` | the Y clamps XMCH and XMCL are left out | step delay, @CLAMPS@ |
-| `sink_length_mistyped` | the sink resistor XRSA is entered with l=32.6u instead of 30.6u, which moves the offset that the model computes | offset, @SINK@ |
+| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, -71.0 deg at ss_3v0_m40 |
+| `clamps_removed` | the Y clamps XMCH and XMCL are left out | step delay, 1.240 us at ff_3v6_125 |
+| `sink_length_mistyped` | the sink resistor XRSA is entered with l=32.6u instead of 30.6u, which moves the offset that the model computes | offset, 11.4 to 13.6 mV over the 30 samples at tt |
 | `t2_well_on_vdd` | T2's well is tied to VDD in the layout script | LVS of gm_core |
 
 The open items are listed in `signoff/pending`. The design review and its

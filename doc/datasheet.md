@@ -46,51 +46,62 @@ from its C-only extraction and the other blocks from their schematics
 gates nothing.
 
 <!-- rows: written by tools/datasheet.py from a signoff run, not by hand -->
-Figures from signoff run signoff/bitshuntamp.toml, commit 0d55eac. Transistor rows: extracted core (the other blocks from their schematics). Model rows: the model's own block runs.
+Figures from signoff run signoff/bitshuntamp.toml, commit c20a6d0. Transistor rows: extracted core (the other blocks from their schematics). Model rows: the model's own block runs.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | function_tt: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 49 to 51 | 49.985 | tt | extracted core | met |
-| function: the same proof at every corner | 49 to 51 | 49.908 | ff_3v6_125 | extracted core | met |
+| function: the same proof at every corner | 49 to 51 | 49.907 | ff_3v6_125 | extracted core | met |
 | function_g20_tt: G20 high: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 19.6 to 20.4 | 19.995 | tt | extracted core | met |
 | function_g20: the gain-20 proof at every corner | 19.6 to 20.4 | 19.965 | ff_3v6_125 | extracted core | met |
-| gain_error: gain error against 50, untrimmed, worst of the mismatch run, every corner | at most 2 % | 0.46363 | ff_3v6_125 sample 2 | extracted core | met |
-| offset: input offset voltage, magnitude, untrimmed, worst of the mismatch run | at most 5 mV | 0.9403 | tt sample 10 | extracted core | met |
+| gain_error: gain error against 50, untrimmed, worst of the mismatch run, every corner | at most 2 % | 0.46265 | ss_3v0_m40 sample 28 | extracted core | met |
+| offset: input offset voltage, magnitude, untrimmed, worst of the mismatch run | at most 5 mV | 0.97875 | tt sample 22 | extracted core | met |
 | noise: input noise density at 10 kHz from .noise, source resistors excluded, every corner, extracted | at most 30 nV/rtHz | 20.529 | ss_3v0_125 | extracted core | met |
-| cmrr: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 70 dB | 115.61 | tt sample 17 | extracted core | met |
-| bandwidth: closed-loop -3 dB bandwidth at gain 50, every corner, extracted | at least 100 kHz | 236.06 | ss_3v0_125 | extracted core | met |
-| phase_margin: loop phase margin, every corner, extracted | at least 50 deg | 67.696 | ff_3v6_125 | extracted core | met |
-| supply_current: supply current at typical, 3.3 V and 27 C | at most 1.3 mA | 0.72926 | tt | extracted core | met |
-| noise_100hz: input noise density at 100 Hz, every corner | at most 80 nV/rtHz | 75.348 | ss_3v0_125 | extracted core | met, stretch |
-| cmrr_85: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 85 dB | 115.61 | tt sample 17 | extracted core | met, stretch |
-| startup: time from the end of the supply ramp until the output stays within 10 mV of its final value, every corner | at most 100 us | 11.95 | ss_3v0_m40 | extracted core | met |
-| model_noise: model's input noise density at 10 kHz against the transistors' .noise, every corner | at most 15 % | 0.16541 | ss_3v0_125 | model | met |
-| gain_error_cm_low: gain error with inputs at -0.1 V and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.46363 | ff_3v6_125 sample 2 | extracted core | met |
-| gain_error_cm_high: gain error with inputs at 1.485 V (INP up to 1.5 V) and REF at 0 V, where the T1 tail has the least voltage across it | at most 2 % | 0.41385 | ss_3v0_m40 sample 2 | extracted core | met |
-| gain_error_ref_high: gain error with inputs at -0.1 V and REF at 1.5 V, where the T2 tail has the least voltage across it | at most 2 % | 0.43456 | ff_3v6_125 sample 2 | extracted core | met |
-| cmrr_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 106.05 | ff_3v6_125 sample 6 | extracted core | met |
-| cmrr_85_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 106.05 | ff_3v6_125 sample 6 | extracted core | met, stretch |
-| offset_corners: input offset voltage, magnitude, untrimmed, worst of the mismatch run, every corner | at most 5 mV | 1.0491 | ss_3v0_125 sample 22 | extracted core | met |
-| t1_margin: T1 source-drain voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 63.851 | ff_3v6_125 | extracted core | met |
-| sink_margin: sink drain-source voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 61.695 | ss_3v0_m40 | extracted core | met |
+| cmrr: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 70 dB | 117.93 | tt sample 22 | extracted core | met |
+| bandwidth: closed-loop -3 dB bandwidth at gain 50, every corner, extracted | at least 100 kHz | 234.54 | ss_3v0_125 | extracted core | met |
+| phase_margin: loop phase margin, every corner, extracted | at least 50 deg | 67.698 | ff_3v6_125 | extracted core | met |
+| supply_current: supply current at typical, 3.3 V and 27 C | at most 1.3 mA | 0.73907 | tt | extracted core | met |
+| noise_100hz: input noise density at 100 Hz, every corner | at most 80 nV/rtHz | 75.344 | ss_3v0_125 | extracted core | met, stretch |
+| cmrr_85: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 85 dB | 117.93 | tt sample 22 | extracted core | met, stretch |
+| startup: time from the end of the supply ramp until the output stays within 10 mV of its final value, every corner | at most 100 us | 12.092 | ss_3v0_m40 | extracted core | met |
+| model_noise: model's input noise density at 10 kHz against the transistors' .noise, every corner | at most 15 % | 0.16838 | ss_3v0_125 | model | met |
+| gain_error_cm_low: gain error with inputs at -0.1 V and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.39539 | ff_3v6_125 sample 2 | extracted core | met |
+| gain_error_cm_high: gain error with inputs at 1.485 V (INP up to 1.5 V) and REF at 0 V, where the T1 tail has the least voltage across it | at most 2 % | 0.3542 | ff_3v6_125 sample 28 | extracted core | met |
+| gain_error_ref_high: gain error with inputs at -0.1 V and REF at 1.5 V, where the T2 tail has the least voltage across it | at most 2 % | 0.46265 | ss_3v0_m40 sample 28 | extracted core | met |
+| cmrr_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 105.67 | ff_3v6_125 sample 22 | extracted core | met |
+| cmrr_85_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 105.67 | ff_3v6_125 sample 22 | extracted core | met, stretch |
+| cmrr_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 70 dB | 81.146 | ff_3v6_125 sample 22 | extracted core | met |
+| cmrr_85_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 85 dB | 81.146 | ff_3v6_125 sample 22 | extracted core | missed, stretch |
+| cmrr_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 107.54 | ss_3v0_m40 sample 17 | extracted core | met |
+| cmrr_85_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 107.54 | ss_3v0_m40 sample 17 | extracted core | met, stretch |
+| cmrr_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 73.755 | ff_3v6_125 sample 22 | extracted core | met |
+| cmrr_85_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 73.755 | ff_3v6_125 sample 22 | extracted core | missed, stretch |
+| cmrr_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 73.769 | ff_3v6_125 sample 22 | extracted core | met |
+| cmrr_85_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 73.769 | ff_3v6_125 sample 22 | extracted core | missed, stretch |
+| offset_corners: input offset voltage, magnitude, untrimmed, worst of the mismatch run, every corner | at most 5 mV | 1.084 | ss_3v0_125 sample 22 | extracted core | met |
+| t1_margin: T1 source-drain voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 63.072 | ff_3v6_125 | extracted core | met |
+| sink_margin: sink drain-source voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 64.829 | ss_3v0_m40 | extracted core | met |
 | bias_margin: drain-source voltage of the VBO and VBPC leg mirrors XMN2 and XMN3 above their saturation voltage | at least 30 mV | 52.18 | ss_3v0_m40 | extracted core | met |
-| vol: lowest output with REF at 1.5 V and 100 mV of overdrive | at most 50 mV | 0.39618 | ss_3v0_125 | extracted core | met |
-| voh_drop: VDD minus the highest output with REF at 0 V and 100 mV of overdrive | at most 300 mV | 101.32 | ff_3v6_125 | extracted core | met |
-| vlin: lowest output above which the incremental gain stays within 2% of 50, REF at 0 V | at most 50 mV | 30.731 | ff_3v6_125 | extracted core | met, stretch |
-| startup_state: final output against REF + 0.5 V after the supply ramp with 10 mV at the input | at most 50 mV | 2.9283 | ss_3v0_m40 | extracted core | met |
-| cm_depth: depth below ground to which the input common mode can go with the incremental gain within 2% of 50 at every 5 mV step from 0 V, REF 1.0 V | at least 150 mV | 169.64 | ff_3v6_125 | extracted core | met, stretch |
-| psrr_dc: input-referred shift of (OUT - REF) / 50 as VDD goes from 3.0 to 3.6 V, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 105.03 | ff_3v6_125 | extracted core | met, stretch |
-| psrr_1k: 1 kHz ripple on VDD against the output ripple over 50, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 98.587 | ff_3v6_125 | extracted core | met, stretch |
-| offset_sigma: sigma of the signed input offset over the mismatch run, inputs at 0 V | at most 1.67 mV | 0.33344 | tt, sigma of 30 samples | extracted core | met |
+| vol: lowest output with REF at 1.5 V and 100 mV of overdrive | at most 50 mV | 15.776 | ss_3v0_125 | extracted core | met |
+| voh_drop: VDD minus the highest output with REF at 0 V and 100 mV of overdrive | at most 300 mV | 152.05 | ff_3v6_125 | extracted core | met |
+| vlin: lowest output above which the incremental gain stays within 2% of 50, REF at 0 V | at most 50 mV | 30.34 | ss_3v0_125 | extracted core | met, stretch |
+| startup_state: final output against REF + G x 10 mV after the supply ramp, worse of gain 50 (inputs at -0.1 V, REF 1.0 V, OUT to 1.5 V) and gain 20 (inputs at 1.4 V, REF 0 V, OUT to 0.2 V) | at most 50 mV | 0.94524 | ff_3v6_125 | extracted core | met |
+| cm_depth: depth below ground to which the input common mode can go with the incremental gain within 2% of 50 at every 5 mV step from 0 V, REF 1.0 V | at least 150 mV | 169.2 | ff_3v6_125 | extracted core | met, stretch |
+| psrr_dc: input-referred shift of (OUT - REF) / 50 as VDD goes from 3.0 to 3.6 V, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 106.83 | ff_3v6_125 | extracted core | met, stretch |
+| psrr_1k: 1 kHz ripple on VDD against the output ripple over 50, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 102.04 | ff_3v6_125 | extracted core | met, stretch |
+| offset_sigma: sigma of the signed input offset over the mismatch run, inputs at 0 V | at most 1.67 mV | 0.335 | tt, sigma of 30 samples | extracted core | met |
 | model_offset_sigma: the model's random input offset, one sigma, from the kit's mismatch parameters and the sensitivities of the block runs | at most 1.67 mV | 0.32745 | tt | model | met |
-| gain_error_g20_cm_low: gain error against 20 with inputs at -0.0975 V (the lower pin down to -0.11 V) and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.36771 | ff_3v6_125 sample 11 | extracted core | met |
-| gain_error_g20_cm_high: gain error against 20 with inputs at 1.4625 V (INP up to 1.5 V) and REF at 0 V, worst of the mismatch run | at most 2 % | 0.34365 | ss_3v0_m40 sample 24 | extracted core | met |
-| gain_error_g20_ref_high: gain error against 20 with inputs at -0.0975 V and REF at 1.5 V, worst of the mismatch run | at most 2 % | 0.3927 | ss_3v0_m40 sample 29 | extracted core | met |
+| gain_error_g20_cm_low: gain error against 20 with inputs at -0.0975 V (the lower pin down to -0.11 V) and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.35135 | ff_3v6_125 sample 11 | extracted core | met |
+| gain_error_g20_cm_high: gain error against 20 with inputs at 1.4625 V (INP up to 1.5 V) and REF at 0 V, worst of the mismatch run | at most 2 % | 0.31324 | ss_3v0_m40 sample 11 | extracted core | met |
+| gain_error_g20_ref_high: gain error against 20 with inputs at -0.0975 V and REF at 1.5 V, worst of the mismatch run | at most 2 % | 0.39898 | ss_3v0_m40 sample 3 | extracted core | met |
 | noise_g20: input noise density at 10 kHz at gain 20, source resistors excluded, every corner | at most 30 nV/rtHz | 22.147 | ss_3v0_125 | extracted core | met |
-| bandwidth_g20: closed-loop -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 262.8 | ss_3v0_125 | extracted core | met |
-| phase_margin_g20: loop phase margin at gain 20, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 61.023 | ff_3v6_125 | extracted core | met |
-| voh_drop_g20: VDD minus the highest output at gain 20, REF at 0 V and an input asking for VDD + 0.1 V, pins at 0 V and up to 0.185 V | at most 300 mV | 101.32 | ff_3v6_125 | extracted core | met |
-| switch_settle: G20 toggled through 1 kOhm with 20 ns edges at the peaks of the proof's sine: time from each edge until OUT stays within 20 mV of REF + G (INP - INN) at the new gain, worse direction. The band holds the 5 mV that the output lags at 1 kHz with the minimum 100 kHz bandwidth, and 15 mV of output offset (0.3 mV at the input, gain 50). The limit is the time a single pole at 100 kHz takes to settle the 0.3 V jump into that band, ln(15) / (2 pi 100 kHz). | at most 4.3 us | 1.0284 | ss_3v0_125 | extracted core | met |
+| bandwidth_g20: closed-loop -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 186.31 | ss_3v0_125 | extracted core | met |
+| phase_margin_g20: loop phase margin at gain 20, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 66.619 | ff_3v6_125 | extracted core | met |
+| voh_drop_g20: VDD minus the highest output at gain 20, REF at 0 V and an input asking for VDD + 0.1 V, pins at 0 V and up to 0.185 V | at most 300 mV | 152.34 | ff_3v6_125 | extracted core | met |
+| switch_settle: G20 toggled through 1 kOhm with 20 ns edges, at the peak of the proof's sine (raised and lowered) and with REF at 0 V and OUT at 0.1 V and at VDD - 0.3 V (raised and lowered at each): time from each edge until OUT stays within 20 mV of REF + G (INP - INN) at the new gain, worst edge. The band holds the 5 mV that the output lags at 1 kHz with the minimum 100 kHz bandwidth, and 15 mV of output offset (0.3 mV at the input, gain 50). The limit is the time a single pole at 100 kHz takes to settle the 0.3 V jump into that band, ln(15) / (2 pi 100 kHz), and it holds the larger jumps at REF 0 V as well. | at most 4.3 us | 2.3231 | ff_3v6_125 | extracted core | met |
+| switch_excursion: the same edges: how far OUT goes outside the span between REF + G (INP - INN) at the old and at the new gain after each edge, worst edge | at most 50 mV | 18.207 | ss_3v0_m40 | extracted core | met |
+| step_delay: time from the input edge until OUT has moved 10 % of the way to REF + G (INP - INN), from OUT at its floor (REF 0 V, -1 mV at the input) to 1.0 V and from OUT at its top (REF 1.5 V, an input asking for VDD + 0.1 V) to 2.0 V, 5 ns input edges through 1 kOhm, at gain 50 and 20, worst case | at most 0.3 us | 0.23345 | ss_3v0_125 | extracted core | met |
+| step_overshoot: the same steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 14.295 | ff_3v6_125 | extracted core | met |
 <!-- end of rows -->
 
 ## Curves
@@ -282,33 +293,33 @@ sigma. The drawn core, one device a finger, averages it away.
 ### Model figures per corner
 
 <!-- model: written by tools/datasheet.py from the model testbench's logs, not by hand -->
-From the model testbench of signoff run signoff/bitshuntamp.toml, commit 0d55eac, with its block runs on the extracted core and the other blocks' schematics.
+From the model testbench of signoff run signoff/bitshuntamp.toml, commit c20a6d0, with its block runs on the extracted core and the other blocks' schematics.
 
 | Figure | tt | ss_3v0_m40 | ss_3v0_125 | ff_3v6_125 |
 |---|---|---|---|---|
 | input noise at 10 kHz, model (nV/rtHz) | 16.03 | 13.82 | 20.56 | 19.43 |
 | input noise at 10 kHz, transistors (nV/rtHz) | 16 | 13.81 | 20.53 | 19.4 |
-| model against transistors at 10 kHz (%) | 0.1459 | 0.09518 | 0.1654 | 0.161 |
-| input noise at 100 Hz, model (nV/rtHz) | 60.82 | 54.19 | 75.31 | 70.68 |
-| input noise at 100 Hz, transistors (nV/rtHz) | 60.83 | 54.17 | 75.35 | 70.79 |
+| model against transistors at 10 kHz (%) | 0.1491 | 0.09833 | 0.1684 | 0.1626 |
+| input noise at 100 Hz, model (nV/rtHz) | 60.82 | 54.18 | 75.3 | 70.68 |
+| input noise at 100 Hz, transistors (nV/rtHz) | 60.82 | 54.16 | 75.34 | 70.79 |
 | noise 0.1 Hz to 10 kHz, model (uV rms) | 2.604 | 2.297 | 3.266 | 3.069 |
 | noise 0.1 Hz to 10 kHz, transistors (uV rms) | 2.609 | 2.301 | 3.272 | 3.076 |
-| share of the core at 10 kHz (%) | 34.68 | 35.52 | 34.9 | 34.1 |
+| share of the core at 10 kHz (%) | 34.68 | 35.52 | 34.9 | 34.09 |
 | share of the summing stage at 10 kHz (%) | 52.03 | 49.42 | 52.72 | 54.72 |
 | share of the divider at 10 kHz (%) | 13.3 | 15.07 | 12.38 | 11.18 |
 | Gm1 (mS) | 0.8957 | 0.9518 | 0.7267 | 0.7991 |
-| Gm1 / Gm2 | 0.9998 | 1 | 0.9997 | 0.9983 |
-| loop gain T0, model (dB) | 81.25 | 81.89 | 79.63 | 78.95 |
-| loop gain T0, transistors (dB) | 80.84 | 81.62 | 78.94 | 77.44 |
-| crossover, model (kHz) | 457.2 | 441.3 | 337.4 | 453.6 |
-| crossover, transistors (kHz) | 444.1 | 429.9 | 327.4 | 436.9 |
-| gain error, systematic (%) | -0.02967 | 0.007517 | -0.04539 | -0.1809 |
+| Gm1 / Gm2 | 0.9998 | 1 | 0.9996 | 0.9983 |
+| loop gain T0, model (dB) | 81.26 | 81.89 | 79.63 | 78.95 |
+| loop gain T0, transistors (dB) | 80.83 | 81.62 | 78.81 | 76.17 |
+| crossover, model (kHz) | 457.4 | 441.5 | 337.5 | 453.7 |
+| crossover, transistors (kHz) | 441.3 | 427.5 | 325.2 | 433.8 |
+| gain error, systematic (%) | -0.02989 | 0.007328 | -0.04568 | -0.1823 |
 | gain error, one sigma (%) | 0.1543 | 0.1567 | 0.1523 | 0.1517 |
-| offset, systematic, model (mV) | 0.03836 | 0.0568 | 0.02577 | 0.01216 |
-| offset, systematic, transistors (mV) | 0.03845 | 0.05688 | 0.0245 | 0.009806 |
-| offset, one sigma (mV) | 0.3274 | 0.3053 | 0.3926 | 0.3752 |
-| CMRR, systematic (dB) | 126.3 | 129.9 | 123.4 | 118.2 |
-| output error for 10 mV in, systematic (mV) | 1.787 | 2.888 | 1.097 | -0.2271 |
+| offset, systematic, model (mV) | 0.001015 | 0.002074 | 0.002322 | -0.0006317 |
+| offset, systematic, transistors (mV) | 0.001019 | 0.002077 | 0.001001 | -0.000388 |
+| offset, one sigma (mV) | 0.3275 | 0.3053 | 0.3926 | 0.3753 |
+| CMRR, systematic (dB) | 150.2 | 144.9 | 144.3 | 140.8 |
+| output error for 10 mV in, systematic (mV) | -0.09821 | 0.1406 | -0.1084 | -0.9377 |
 | output error, one sigma (mV) | 16.39 | 15.28 | 19.64 | 18.78 |
 <!-- end of model -->
 
