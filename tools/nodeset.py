@@ -6,11 +6,11 @@ import os
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import numpy
 
 from crossings import configurations
-from pathlib import Path
 
 CONFIG = Path("tools/nodeset.toml")
 RUN = Path("build/nodeset")
@@ -65,9 +65,10 @@ def amplifier_nets(voltages):
     """OUT, IBIAS, and the nets of the amplifier and its blocks.
 
     IBIAS is fed from a current source, so without a guess it starts at 0 V
-    and the whole bias chain with it. Inner nodes of the kit's devices (xdut.xdiv.xr1.dt, xdut.xout.xc1.1, the
-    PSP model's own) are left out: a drawn block is extracted under other
-    device names, so a guess there would name a node that doesn't exist.
+    and the whole bias chain with it. Inner nodes of the kit's devices
+    (xdut.xdiv.xr1.dt, xdut.xout.xc1.1, the PSP model's own) are left out: a
+    drawn block is extracted under other device names, so a guess there would
+    name a node that doesn't exist.
     """
     return sorted(name for name in voltages
                   if name in ("out", "ibias") or (name.startswith("xdut.") and name.count(".") <= 2))
