@@ -4,6 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import matching  # noqa: E402
+from matching import DEVICE_PROPERTY, device_areas  # noqa: E402,F401
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "gm_core.gds"
 
@@ -11,8 +15,6 @@ ACTIV, POLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), 
 NWELL, THICK_OXIDE, POLY_RESISTOR = (31, 0), (44, 0), (128, 0)
 METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
 
-# Each placed device instance carries its schematic name in this GDS property.
-DEVICE_PROPERTY = 1
 LIMIT_UM = 0.1
 
 # Row cross-section, from the well's lower edge (um). ntap1 draws nBuLay
@@ -302,49 +304,9 @@ GROUPS = {
 }
 
 
-def device_areas(layout, cell):
-    """Gate area (poly over active) of every MOS, body of every resistor, by device name."""
-    areas = {}
-    for instance in cell.each_inst():
-        name = instance.property(DEVICE_PROPERTY)
-        if not name:
-            continue
-        shapes = lambda layer: db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(
-            instance.cplx_trans)
-        body = shapes(POLY_RESISTOR)
-        if body.is_empty():
-            body = shapes(POLY) & shapes(ACTIV)
-        areas.setdefault(name, db.Region()).insert(body)
-    return areas
-
-
-def centroid(region, dbu):
-    area = x = y = 0.0
-    for polygon in region.merged().each():
-        for piece in polygon.decompose_trapezoids():
-            points = [(p.x, p.y) for p in piece.each_point()]
-            for (x1, y1), (x2, y2) in zip(points, points[1:] + points[:1]):
-                cross = x1 * y2 - x2 * y1
-                area += cross
-                x += (x1 + x2) * cross
-                y += (y1 + y2) * cross
-    return x / (3 * area) * dbu, y / (3 * area) * dbu
-
-
 def centroid_offsets(layout, cell):
     """Offset (dx, dy) in um of each group's centroid from the core's centre (its bounding box's)."""
-    areas = device_areas(layout, cell)
-    centre = cell.dbbox().center()
-    offsets = {}
-    for group, names in GROUPS.items():
-        region = db.Region()
-        for name in names:
-            if name not in areas:
-                raise ValueError(f"no drawn device {name}")
-            region.insert(areas[name])
-        x, y = centroid(region, layout.dbu)
-        offsets[group] = (x - centre.x, y - centre.y)
-    return offsets
+    return matching.centroid_offsets(layout, cell, GROUPS)
 
 
 def report(layout, cell):
