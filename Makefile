@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists layout picture rules crossings xa-sweep datasheet
+.PHONY: all proof test deps netlists layout extracted picture rules crossings xa-sweep datasheet
 
 all: test
 
@@ -35,13 +35,23 @@ layout:
 picture: layout
 	$(KLAYOUT) -zz -r layout/gm_core_png.py
 
+# Magic's extraction of each drawn block and the project's netlist from it,
+# build/extracted/CELL.wells.spice, which every testbench simulates
+DRAWN := gm_core
+
+extracted: deps layout
+	@for cell in $(DRAWN); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) tools/extracted.py $$cell || exit 1; \
+	done
+
 # release proof: the function testbench at typical, on the drawn core
-proof: deps netlists layout
+proof: deps netlists layout extracted
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/bitshuntamp.toml function --corner tt | tee build/proof.log
 	@grep -o 'gain=[-0-9.e+]*' build/proof.log | sed 's/^/bitshuntamp typical /'
 
-test: deps netlists layout rules
+test: deps netlists layout extracted rules
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \

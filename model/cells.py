@@ -106,8 +106,10 @@ def divider_units(folder=CELLS, tap_gate="G20B"):
 def drawn_instances(netlist, cell, device, folder=CELLS):
     """How many instances a device of `cell` is in a simulated netlist.
 
-    An extraction holds one device a finger, so a cell whose subcircuit there
-    has more devices than its schematic is taken as drawn, and each of its
+    The project's netlist of a drawn block names each drawn transistor after
+    its schematic device (XM1P_1, XM1P_2 and so on). Magic's own extraction
+    holds one unnamed device a finger, so a cell whose subcircuit there has
+    more devices than its schematic is taken as drawn, and each of its
     devices as ng instances.
     """
     schematic = read_cell(cell, folder)
@@ -117,17 +119,20 @@ def drawn_instances(netlist, cell, device, folder=CELLS):
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise ModelError(f"{netlist}: cannot read ({error.strerror})") from None
-    count = None
+    names = None
     for line in lines:
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            count = 0
-        elif words[0].lower() == ".ends" and count is not None:
+            names = []
+        elif words[0].lower() == ".ends" and names is not None:
             break
-        elif count is not None and words[0][:1].upper() == "X":
-            count += 1
-    if not count:
+        elif names is not None and words[0][:1].upper() == "X":
+            names.append(words[0])
+    if not names:
         raise ModelError(f"{netlist}: no devices of {cell}")
-    return schematic[device].ng if count > len(schematic) else 1
+    named = [name for name in names if re.fullmatch(rf"{re.escape(device)}(_\d+)?", name, re.IGNORECASE)]
+    if named:
+        return len(named)
+    return schematic[device].ng if len(names) > len(schematic) else 1

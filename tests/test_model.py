@@ -220,6 +220,13 @@ def test_drawn_instances_from_the_netlist(tmp_path):
     with pytest.raises(ModelError):
         cells.drawn_instances(extracted, "summing_stage", "XMSA")
 
+    # the project's netlist: one device a drawn transistor
+    joined = "".join(f"XM1P_{index} XA INP S1P TAIL1 sg13_hv_pmos w=300u l=6u ng=15\n" for index in range(1, 9))
+    joined += "XMT1 TAIL1 VBP VDD VDD sg13_hv_pmos w=960u l=4u ng=48\n"
+    extracted.write_text(f".subckt gm_core VDD VSS INP INN FBP REF XA XB VBP\n{joined}.ends\n")
+    assert cells.drawn_instances(extracted, "gm_core", "XM1P") == 8
+    assert cells.drawn_instances(extracted, "gm_core", "XMT1") == 1
+
 
 def test_divider_gain_sigma():
     unit = 1e-3
