@@ -43,41 +43,80 @@ def active_width(fingers, length):
     return fingers * length + (fingers - 1) * SD_INNER + 2 * SD_END
 
 
-# Pair rows hold P N N P (or F R R F) in 15-finger groups, so each half has
-# eight groups over four rows. The tails fill two rows of 12-finger groups.
-# Every device row is mirrored about the core's centre line, and the right
-# half of a row about its middle. Roles a and b are (device, gate, source,
+# Each half of a row holds its inner groups (centre out) up to the trunk
+# channel and its outer groups beyond it, and the right half mirrors the left.
+# Pair rows hold P N | N P (or F R | R F) in 15-finger groups, so each device
+# has eight groups over four rows. The tails fill two rows of 12-finger groups
+# and are padded with dummies to the pair rows' width, so that every pair row
+# sees full-width rows around it. Roles a and b are (device, gate, source,
 # drain), and straps the Metal2 nets across the fingers, bottom up.
-PAIR_GROUPS = (("dummy", 2), ("a", 15), ("b", 15))
-TAIL_GROUPS = (("dummy", 2), ("a", 12), ("b", 12))
 ROWS = {
-    "T1": dict(length=6.0, groups=PAIR_GROUPS, well="TAIL1", straps=("S1P", "XA", "XB", "S1N"),
-               a=("XM1P", "INP", "S1P", "XA"), b=("XM1N", "INN", "S1N", "XB")),
-    "T2": dict(length=6.0, groups=PAIR_GROUPS, well="TAIL2", straps=("S2F", "XB", "XA", "S2R"),
-               a=("XM2F", "FBP", "S2F", "XB"), b=("XM2R", "REF", "S2R", "XA")),
-    "tails": dict(length=4.0, groups=TAIL_GROUPS, well="VDD", straps=("VDD", "TAIL1", "TAIL2", "VDD"),
+    "T1": dict(length=6.0, inner=(("b", 15),), outer=(("a", 15), ("dummy", 2)), well="TAIL1",
+               straps=("S1P", "XA", "XB", "S1N"), a=("XM1P", "INP", "S1P", "XA"), b=("XM1N", "INN", "S1N", "XB")),
+    "T2": dict(length=6.0, inner=(("b", 15),), outer=(("a", 15), ("dummy", 2)), well="TAIL2",
+               straps=("S2F", "XB", "XA", "S2R"), a=("XM2F", "FBP", "S2F", "XB"), b=("XM2R", "REF", "S2R", "XA")),
+    "tails": dict(length=4.0, inner=(("dummy", 9), ("b", 12)), outer=(("a", 12), ("dummy", 12)), well="VDD",
+                  straps=("VDD", "TAIL1", "TAIL2", "VDD"),
                   a=("XMT1", "VBP", "VDD", "TAIL1"), b=("XMT2", "VBP", "VDD", "TAIL2")),
-    "dummy": dict(length=6.0, groups=(("dummy", 2), ("dummy", 15), ("dummy", 15)), well="VDD", straps=()),
+    "dummy": dict(length=6.0, inner=(("dummy", 15),), outer=(("dummy", 15), ("dummy", 2)), well="VDD", straps=()),
 }
-# Upper half, from the centre out, above the resistor array (|y| < 15 um).
+
+# Upper half, from the centre out, above the resistor array (|y| < 19 um).
 # The T1 rows face the tails and the dummy row, the T2 rows each other.
-UPPER_ROWS = tuple((kind, 17.0 + i * ROW_PITCH) for i, kind in enumerate(("tails", "T1", "T2", "T2", "T1", "dummy")))
+UPPER_ROWS = tuple((kind, 21.0 + i * ROW_PITCH) for i, kind in enumerate(("tails", "T1", "T2", "T2", "T1", "dummy")))
 
-# Degeneration bars, two in parallel (w=4u each) for every resistor, so each
-# one sits on the array's centre. Nets are (upper end, lower end).
-BAR_W, BAR_L, BAR_PITCH = 4.0, 7.45, 5.2
+# The lower half is the upper half turned by 180 degrees with P and N (F and
+# R) exchanged: its pair rows read N P | P N, and their gate lines and straps
+# come in the other order. Every net of a pair then sees the same wiring as
+# its partner, and each device holds inner groups in two rows and outer
+# groups in the other two.
+PARTNER = {"INP": "INN", "FBP": "REF", "S1P": "S1N", "S2F": "S2R", "XA": "XB"}
+PARTNER.update({second: first for first, second in PARTNER.items()})
+
+# Trunk channel between the inner and outer groups of every row (um from the
+# centre, active to active). It holds the vertical Metal3 trunks, which so
+# cross no gate.
+PAIR_INNER = GROUP_GAP / 2 + active_width(15, 6.0)
+TRUNK_SPACE = 1.0
+TRUNK_MARGIN = 1.0
+
+# Vertical Metal3 trunks (net, width), from the channel's inner edge out.
+# The left channel holds these and the right one their partners. Tail and
+# supply trunks are 3 um wide for the 240 uA of each tail.
+TRUNK_ORDER = (("S1P", 2), ("S2F", 2), ("TAIL1", 3), ("XA", 2), ("INP", 2), ("FBP", 2), ("VDD", 3), ("VBP", 2))
+RIGHT_TRUNK = dict(PARTNER, TAIL1="TAIL2", VDD="VDD", VBP="VBP")
+
+
+def trunks():
+    """(net, x, width) of every trunk, left channel then right."""
+    placed = []
+    x = PAIR_INNER + TRUNK_MARGIN
+    for net, width in TRUNK_ORDER:
+        placed.append((net, -(x + width / 2), width))
+        x += width + TRUNK_SPACE
+    placed += [(RIGHT_TRUNK[net], -centre, width) for net, centre, width in list(placed)]
+    return tuple(placed)
+
+
+TRUNKS = trunks()
+CHANNEL = (PAIR_INNER, PAIR_INNER + sum(width for _, width in TRUNK_ORDER)
+           + TRUNK_SPACE * (len(TRUNK_ORDER) - 1) + 2 * TRUNK_MARGIN)
+HALF = CHANNEL[1] + active_width(15, 6.0) + GROUP_GAP + active_width(2, 6.0)
+
+# Degeneration bars, four in parallel (w=2u each) for every resistor, in two
+# rows that are again turned by 180 degrees with P and N exchanged. The upper
+# row has its tails at the top and the lower row at the bottom, so the source
+# lines run between the rows. Nets are (upper end, lower end) in the upper row.
+BAR_W, BAR_L, BAR_PITCH = 2.0, 7.45, 3.2
+BAR_ROW_Y = 9.2
 BARS = ("dummy", "XR1P", "XR2F", "XR1N", "XR2R", "XR2R", "XR1N", "XR2F", "XR1P", "dummy")
+BAR_PARTNER = {"XR1P": "XR1N", "XR1N": "XR1P", "XR2F": "XR2R", "XR2R": "XR2F", "dummy": "dummy"}
 RESISTOR_NETS = {"XR1P": ("TAIL1", "S1P"), "XR1N": ("TAIL1", "S1N"), "XR2F": ("TAIL2", "S2F"), "XR2R": ("TAIL2", "S2R")}
-RESISTOR_LINES = {"TAIL1": (5.0, 7.0), "TAIL2": (8.0, 10.0), "S1P": (-6.75, -5.25), "S1N": (-9.25, -7.75),
-                  "S2F": (-11.75, -10.25), "S2R": (-14.25, -12.75)}
+SOURCE_LINES = {"S2F": (3.0, 4.5), "S1P": (0.5, 2.0), "S1N": (-2.0, -0.5), "S2R": (-4.5, -3.0)}
+TAIL_LINES = {"TAIL1": (14.0, 16.0), "TAIL2": (17.0, 19.0)}
 
-RESISTOR_TIE_X = 27.5
+RESISTOR_TIE_X = 17.5
 
-# Vertical Metal3 trunks (net, x, width), mirrored pairs. Tail and supply
-# trunks are 3 um wide for the 240 uA of each tail.
-TRUNKS = (("S1P", -36, 2), ("S1N", 36, 2), ("S2F", -41, 2), ("S2R", 41, 2), ("TAIL1", -46, 3), ("TAIL2", 46, 3),
-          ("XA", -51, 2), ("XB", 51, 2), ("INP", -56, 2), ("INN", 56, 2), ("FBP", -61, 2), ("REF", 61, 2),
-          ("VDD", -66.5, 3), ("VDD", 66.5, 3), ("VBP", -71, 2), ("VBP", 71, 2))
 LABELS = ("VDD", "INP", "INN", "FBP", "REF", "XA", "XB", "VBP", "S1P", "S1N", "S2F", "S2R", "TAIL1", "TAIL2")
 
 
@@ -129,14 +168,35 @@ def span(y1, y2, sign, base):
     return min(a, b), max(a, b)
 
 
-def draw_row(core, kind, base, sign):
-    row = ROWS[kind]
+def right_half(row):
+    """(role, fingers, left, right) of the right half's groups; inner ones end at
+    the channel, outer ones start at it."""
     length = row["length"]
-    groups = [(role, fingers, False) for role, fingers in row["groups"]]
-    groups += [(role, fingers, True) for role, fingers in reversed(row["groups"])]
-    widths = [active_width(fingers, length) for _, fingers, _ in groups]
-    half = (sum(widths) + GROUP_GAP * (len(groups) - 1)) / 2
-    inner = half - widths[0] - GROUP_GAP
+    groups = []
+    x = CHANNEL[0]
+    for role, fingers in reversed(row["inner"]):
+        width = active_width(fingers, length)
+        groups.insert(0, (role, fingers, x - width, x))
+        x -= width + GROUP_GAP
+    x = CHANNEL[1]
+    for role, fingers in row["outer"]:
+        width = active_width(fingers, length)
+        groups.append((role, fingers, x, x + width))
+        x += width + GROUP_GAP
+    assert groups[0][2] > 0 and groups[-1][3] <= HALF + 1e-6, "row wider than the pair rows"
+    return groups
+
+
+def draw_row(core, kind, base, sign):
+    row = dict(ROWS[kind])
+    if sign < 0 and "a" in row and kind != "tails":
+        row["a"], row["b"] = row["b"], row["a"]
+        row["straps"] = tuple(PARTNER[net] for net in row["straps"])
+    length = row["length"]
+    right = right_half(row)
+    groups = [(role, fingers, -x2, -x1, False) for role, fingers, x1, x2 in reversed(right)]
+    groups += [(role, fingers, x1, x2, True) for role, fingers, x1, x2 in right]
+    reach = max((x2 for role, _, _, x2 in right if role != "dummy"), default=0.0)
     gate_nets = (row["a"][1], row["b"][1]) if "a" in row else ()
 
     def rect(layer, x1, x2, y1, y2):
@@ -152,28 +212,25 @@ def draw_row(core, kind, base, sign):
         core.strap(net, x1, low, x2, high)
 
     # thick oxide over the row, n-taps along both long sides
-    rect(THICK_OXIDE, -half - WELL_MARGIN, half + WELL_MARGIN, 0, ROW_HEIGHT)
-    tap = core.pcell("ntap1", w=f"{2 * half:.3f}u", l="1u")
+    rect(THICK_OXIDE, -HALF - WELL_MARGIN, HALF + WELL_MARGIN, 0, ROW_HEIGHT)
+    tap = core.pcell("ntap1", w=f"{2 * HALF:.3f}u", l="1u")
     for tap_y in TAP_Y:
-        core.place(tap, db.DTrans(-half, span(tap_y, tap_y + 1.0, sign, base)[0]))
-        strap(row["well"], -half, half, tap_y, tap_y + 1.0)
-        vias(VIA1, -half + 0.3, half - 0.3, tap_y + 0.3, tap_y + 0.7)
+        core.place(tap, db.DTrans(-HALF, span(tap_y, tap_y + 1.0, sign, base)[0]))
+        strap(row["well"], -HALF, HALF, tap_y, tap_y + 1.0)
+        vias(VIA1, -HALF + 0.3, HALF - 0.3, tap_y + 0.3, tap_y + 0.7)
 
-    x = -half
     orientation = {(False, 1): db.DTrans.R0, (True, 1): db.DTrans.M90,
                    (False, -1): db.DTrans.M0, (True, -1): db.DTrans.R180}
-    for (role, fingers, mirrored), width in zip(groups, widths):
-        left, right = x, x + width
-        x = right + GROUP_GAP
+    for role, fingers, left, right_edge, mirrored in groups:
         cell = core.pcell("pmosHV", w=f"{fingers * FINGER_W:g}u", l=f"{length:g}u", ng=fingers)
         device = None if role == "dummy" else row[role][0]
-        core.place(cell, db.DTrans(orientation[(mirrored, sign)], right if mirrored else left,
+        core.place(cell, db.DTrans(orientation[(mirrored, sign)], right_edge if mirrored else left,
                                    sign * (base + ACTIVE_Y)), device)
         step = length + SD_INNER
-        columns = [right - 0.15 - j * step if mirrored else left + 0.15 + j * step for j in range(fingers + 1)]
+        columns = [right_edge - 0.15 - j * step if mirrored else left + 0.15 + j * step for j in range(fingers + 1)]
 
         # gate bar over the finger ends, its contacts and Metal1 strip
-        bar_left, bar_right = left + SD_END, right - SD_END
+        bar_left, bar_right = left + SD_END, right_edge - SD_END
         rect(POLY, bar_left, bar_right, *BAR_Y)
         contact_y = sum(BAR_Y) / 2
         vias(CONT, bar_left + 0.1, bar_right - 0.1, contact_y - 0.08, contact_y + 0.08, size=0.16, space=0.34)
@@ -197,74 +254,89 @@ def draw_row(core, kind, base, sign):
                     rect(METAL1, column - 0.15, column + 0.15, centre - 0.75, centre + 0.75)
                     vias(VIA1, column - 0.095, column + 0.095, centre - 0.7, centre + 0.7)
 
-    # Metal2 straps and gate lines along the row
+    # Metal2 straps and gate lines along the row, across both channels
     for net, centre in zip(row["straps"], STRAP_Y):
-        strap(net, -inner, inner, centre - STRAP_HALF, centre + STRAP_HALF)
+        strap(net, -reach, reach, centre - STRAP_HALF, centre + STRAP_HALF)
     for net, (low, high) in zip(gate_nets, GATE_LINE_Y):
-        strap(net, -inner, inner, low, high)
-    return half
+        strap(net, -reach, reach, low, high)
 
 
 def draw_resistors(core):
     bar = core.pcell("rppd", w=f"{BAR_W:g}u", l=f"{BAR_L}u", b="0")
-    tie = core.pcell("ptap1", w="1u", l="20u")
+    tie = core.pcell("ptap1", w="1u", l=f"{2 * BAR_ROW_Y + 10:g}u")
     for side in (-1, 1):
-        core.place(tie, db.DTrans(side * RESISTOR_TIE_X - 0.5, -10.0))
-    for k, name in enumerate(BARS):
-        centre = (k - (len(BARS) - 1) / 2) * BAR_PITCH
-        core.place(bar, db.DTrans(centre - BAR_W / 2, -BAR_L / 2), None if name == "dummy" else name)
-        head = BAR_L / 2 + 0.13  # inner edge of each head's Metal1
-        if name == "dummy":
-            # both ends on the substrate ties
-            tie_x = RESISTOR_TIE_X if centre > 0 else -RESISTOR_TIE_X
-            for sign in (-1, 1):
-                core.box(METAL1, min(centre, tie_x), sign * (head + 0.04), max(centre, tie_x), sign * (head + 0.26))
-            continue
-        for sign, net in zip((1, -1), RESISTOR_NETS[name]):
-            low, high = RESISTOR_LINES[net]
-            reach = high - 0.1 if sign > 0 else low + 0.1
-            core.box(METAL1, centre - 1.0, min(sign * head, reach), centre + 1.0, max(sign * head, reach))
-            core.vias(VIA1, centre - 0.9, low + 0.1, centre + 0.9, high - 0.1)
+        core.place(tie, db.DTrans(side * RESISTOR_TIE_X - 0.5, -BAR_ROW_Y - 5.0))
+    lines = dict(SOURCE_LINES, **TAIL_LINES)
+    ends = {}  # x of every bar end on a net, for the line's length
+    head = BAR_L / 2 + 0.13  # inner edge of each head's Metal1, from the bar's centre
+    for sign in (1, -1):
+        row_y = sign * BAR_ROW_Y
+        for k, upper_name in enumerate(BARS):
+            # the lower row is the upper one turned, P and N exchanged
+            name = upper_name if sign > 0 else BAR_PARTNER[BARS[len(BARS) - 1 - k]]
+            centre = (k - (len(BARS) - 1) / 2) * BAR_PITCH
+            core.place(bar, db.DTrans(centre - BAR_W / 2, row_y - BAR_L / 2), None if name == "dummy" else name)
+            if name == "dummy":
+                # both ends on the substrate ties
+                tie_x = RESISTOR_TIE_X if centre > 0 else -RESISTOR_TIE_X
+                for end in (-1, 1):
+                    y = row_y + end * (head + 0.15)
+                    core.box(METAL1, min(centre, tie_x), y - 0.11, max(centre, tie_x), y + 0.11)
+                continue
+            tail_net, source_net = RESISTOR_NETS[name]
+            for end, net in ((sign, tail_net), (-sign, source_net)):
+                low, high = lines[net]
+                if net in TAIL_LINES and sign < 0:
+                    low, high = -high, -low
+                head_y = row_y + end * head
+                reach = high - 0.1 if head_y < low else low + 0.1
+                left, right = centre - 1.0, centre + 1.0
+                if net in SOURCE_LINES:
+                    # The two rows' source drops share the bar's column, so each takes
+                    # one side of its head: the upper row the left, the lower the right.
+                    left, right = (left + 0.02, centre - 0.18) if sign > 0 else (centre + 0.18, right - 0.02)
+                core.box(METAL1, left, min(head_y, reach), right, max(head_y, reach))
+                core.vias(VIA1, left + 0.1, low + 0.1, right - 0.1, high - 0.1)
+                ends.setdefault((net, low, high), []).append(centre)
 
     # collecting lines, from the outermost bar of a net to its trunk
-    for net, (low, high) in RESISTOR_LINES.items():
-        xs = [(k - (len(BARS) - 1) / 2) * BAR_PITCH for k, name in enumerate(BARS)
-              if name != "dummy" and net in RESISTOR_NETS[name]]
-        xs += [x for trunk, x, _ in TRUNKS if trunk == net]
+    for (net, low, high), xs in ends.items():
+        xs = xs + [x for trunk, x, _ in TRUNKS if trunk == net]
         core.strap(net, min(xs) - 1.5, low, max(xs) + 1.5, high)
 
 
 def draw(layout):
     core = Core(layout)
 
-    # device rows, the lower half mirrored
-    halves = {}
+    # device rows, the lower half turned
     for sign in (1, -1):
         for kind, base in UPPER_ROWS:
-            halves[kind] = draw_row(core, kind, base, sign)
+            draw_row(core, kind, base, sign)
     draw_resistors(core)
 
-    # wells: each row's own, joined into the T1 and T2 combs and the tails' C;
-    # the 3 um spines stay 2.5 um clear of the other comb's rows
-    pair_edge = halves["T1"] + WELL_MARGIN
-    spine = pair_edge + 2.5
+    # Wells: each row's own, the T1 rows joined by a spine on the left, the T2
+    # rows on the right, and the two tails rows by one spine on either side
+    # (a ring round the resistors). The pair spines run 2 um outside the tails'.
+    row_edge = HALF + WELL_MARGIN
+    tail_spine = (row_edge - 1.0, row_edge + 2.0)
+    pair_spine = (tail_spine[1] + 2.0, tail_spine[1] + 5.0)
     for kind, base in UPPER_ROWS:
-        left, right = -halves[kind] - WELL_MARGIN, halves[kind] + WELL_MARGIN
+        left, right = -row_edge, row_edge
         if kind == "T1":
-            left = -spine - 3.0
+            left = -pair_spine[1]
         elif kind == "T2":
-            right = spine + 3.0
+            right = pair_spine[1]
         for sign in (1, -1):
             low, high = span(0, ROW_HEIGHT, sign, base)
             core.box(NWELL, left, low, right, high)
     reach = {kind: base + ROW_HEIGHT for kind, base in UPPER_ROWS}
-    core.box(NWELL, -spine - 3.0, -reach["T1"], -spine, reach["T1"])
-    core.box(NWELL, spine, -reach["T2"], spine + 3.0, reach["T2"])
-    tail_edge = halves["tails"] + WELL_MARGIN
-    core.box(NWELL, -tail_edge - 3.0, -reach["tails"], -tail_edge + 1.0, reach["tails"])
+    core.box(NWELL, -pair_spine[1], -reach["T1"], -pair_spine[0], reach["T1"])
+    core.box(NWELL, pair_spine[0], -reach["T2"], pair_spine[1], reach["T2"])
+    for side in (-1, 1):
+        core.box(NWELL, side * tail_spine[0], -reach["tails"], side * tail_spine[1], reach["tails"])
 
     # substrate ring on VSS, its corners joined in Metal1
-    ring_x, ring_y = spine + 6.0, reach["dummy"] + 3.0
+    ring_x, ring_y = pair_spine[1] + 3.0, reach["dummy"] + 3.0
     across = core.pcell("ptap1", w=f"{2 * ring_x + 2:g}u", l="1u")
     along = core.pcell("ptap1", w="1u", l=f"{2 * ring_y - 4:g}u")
     for sign in (-1, 1):
