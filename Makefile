@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists layout picture rules crossings xa-sweep datasheet
+.PHONY: all proof test deps netlists layout extract picture rules crossings xa-sweep datasheet
 
 all: test
 
@@ -32,6 +32,11 @@ build/netlists.stamp: $(NETLIST_INPUTS)
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/gm_core.py
 
+# flat C-only extraction of the drawn core, build/extracted/gm_core.spice,
+# whose matched nets the layout tests compare
+extract: layout
+	$(SIGNOFF) extract signoff/gm_core.toml gm_core
+
 picture: layout
 	$(KLAYOUT) -zz -r layout/gm_core_png.py
 
@@ -41,7 +46,7 @@ proof: deps netlists layout
 	$(SIGNOFF) sim signoff/bitshuntamp.toml function --corner tt | tee build/proof.log
 	@grep -o 'gain=[-0-9.e+]*' build/proof.log | sed 's/^/bitshuntamp typical /'
 
-test: deps netlists layout rules
+test: deps netlists layout rules extract
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \

@@ -1005,3 +1005,81 @@ with 4 us records as with 9 us ones, since its flooded nodes cost the time
 steps just after the edge). A cheaper
 simulated core, the project's own extracted netlist without the dummy
 fingers, is the next lever, with the layout repair of the core.
+
+Metal3 trunks over the inner groups of the core
+-----------------------------------------------
+
+The vertical Metal3 trunks of the first drawn core ran 36 to 71 um either
+side of the centre line, right over the inner finger groups of every row.
+Measured on the GDS with ``layout/balance.py``, 1,883 um2 of XM1N's
+14,400 um2 of gate lay under Metal3 and 2,366 um2 of XM2R's, but none of
+XM1P's or XM2F's (13.1 % and 16.4 % of a device). The tails differed by
+0.5 %. Metal over a gate moves its threshold, and neither the models nor the
+extraction see it, so this mismatch was invisible to every testbench.
+
+Every row now has a channel, 27 um between active edges, between its inner
+and outer groups on each side, and the trunks run in it. No Metal3 is left
+over any MOS gate, and Metal2 covers 5,760 um2 of each pair device and
+1,536 um2 of each tail, the same for both halves of every pair. The core
+grew from 438.2 um to 493.2 um in width. ``tests/test_layout.py`` compares
+the covered gate area per metal layer of XM1P and XM1N, XM2F and XM2R, and
+XMT1 and XMT2, with a limit of 1 % of a device's gate, and fails when a
+Metal3 box is laid over one XM1N group.
+
+Unequal capacitance on the matched nets of the core
+---------------------------------------------------
+
+On the first drawn core every row had its gate lines and straps in the same
+order from its well edge, so INP sat on the lower gate line and INN on the
+upper one, next to the TAIL1 tap, and S1P on the strap next to the lower tap.
+The C-only extraction (``signoff extract signoff/gm_core.toml gm_core``,
+each element summed on both of its nets) gave the totals below. The tail
+rows were also narrower than the pair rows, and their well had its spine on
+the left only.
+
+The lower half is now the upper half turned by 180 degrees with P and N
+(F and R) exchanged. Its pair rows read N P | P N, with the gate lines and
+straps in the partner order, and the right trunk channel holds the partners
+of the left one. The tail rows are padded with dummies to full width, and
+their well is a ring with a spine on either side. The degeneration bars went
+the same way, into two rows of ten w=2u bars (four in parallel a resistor),
+the lower row being the upper one turned with P and N exchanged, so that the
+source lines run between the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - After (fF)
+   * - INP, INN
+     - 2346.8, 2418.4
+     - 2410.8, 2410.9
+   * - FBP, REF
+     - 2338.8, 2419.8
+     - 2402.8, 2402.8
+   * - S1P, S1N
+     - 493.2, 505.7
+     - 534.3, 534.5
+   * - S2F, S2R
+     - 488.8, 504.3
+     - 533.7, 533.6
+   * - XA, XB
+     - 911.8, 911.9
+     - 959.2, 958.6
+   * - TAIL1, TAIL2
+     - 3619.3, 3570.6
+     - 3814.0, 3763.5
+
+The same turn fixed the spread of each device. XM1P used to hold the outer
+groups of every row, so its second moment in x was 21,933 um2 against
+3,115 um2 for XM1N. Both are now 16,645 um2 (XM2F and XM2R likewise), and
+the y moments were already equal. ``make extract`` writes the netlist before
+the tests, and a test fails when a pair differs by more than 1 %.
+
+The first cut of the two bar rows failed LVS with two resistors where the
+schematic has four. Both rows had their source ends facing the middle at
+the same x, and wherever the upper bar's line lay below the lower bar's, the
+two Metal1 drops overlapped and shorted S1P to S1N (and S2F to S2R). Each
+source drop now takes one half of its bar's head, the left one in the upper
+row and the right one in the lower.

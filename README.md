@@ -198,30 +198,36 @@ centred on the middle of the core, T1 and T2 as well as each pair's halves.
 ![gm_core](doc/gm_core.png)
 
 The upper half of the core, from the top edge down to the centre line, holds
-the rows below. The lower half mirrors it about the centre line, and every
-row mirrors its left half onto its right.
+the rows below. The lower half is the upper half turned by 180 degrees with
+P and N (F and R) exchanged, so its pair rows read N P | P N and carry their
+gate lines and straps in the partner order. Every row mirrors its left half
+onto its right, and has a 27 um channel between its inner and outer groups
+on each side, where the vertical Metal3 trunks run (3 um wide for the tails
+and VDD), so no metal other than the row's own Metal2 lies over a gate.
 
 | Row | Well | Contents, left to right |
 |---|---|---|
 | dummy | VDD | dummy fingers only |
-| T1 | TAIL1 | 2 dummies, P N N P in 15-finger groups, 2 dummies |
-| T2 | TAIL2 | 2 dummies, F R R F in 15-finger groups, 2 dummies |
+| T1 | TAIL1 | 2 dummies, P, channel, N N, channel, P in 15-finger groups, 2 dummies |
+| T2 | TAIL2 | 2 dummies, F, channel, R R, channel, F in 15-finger groups, 2 dummies |
 | T2 | TAIL2 | as above |
 | T1 | TAIL1 | as above |
-| tails | VDD | 2 dummies, XMT1 XMT2 XMT2 XMT1 in 12-finger groups, 2 dummies |
-| resistors (on the centre line) | none | ten rppd bars, w=4u l=7.45u: dummy, 1P, 2F, 1N, 2R, 2R, 1N, 2F, 1P, dummy |
+| tails | VDD | dummies (12 fingers), XMT1, channel, XMT2, dummies (9 fingers), and the same mirrored, in groups of 12 fingers but the inner dummies |
+| resistors (on the centre line) | none | two rows of ten rppd bars, w=2u l=7.45u: dummy, 1P, 2F, 1N, 2R, 2R, 1N, 2F, 1P, dummy above, the same turned with P and N exchanged below |
 
-Each degeneration resistor is two bars in parallel, which LVS merges back to
-w=8u. The T1 rows with a spine on the left form one comb-shaped well on
-TAIL1, and the T2 rows with a spine on the right form its interlocking twin
-on TAIL2. Both tail rows share one C-shaped well on VDD around the resistors.
-Every row has the same well enclosure on both long sides, with an n-tap strip
-along each of them, and wells of different nets are at least 2 um apart. A
-ptap ring on VSS surrounds the core. Sources and drains are joined by Metal2
-straps across each row, gates by Metal2 lines above the fingers, and the
-rows by vertical Metal3 trunks (3 um wide for the tails and VDD).
+Each degeneration resistor is four bars in parallel, which LVS merges back
+to w=8u. The source lines run between the two bar rows and the tail lines
+outside them. The T1 rows with a spine on the left form one comb-shaped well
+on TAIL1, and the T2 rows with a spine on the right form its interlocking
+twin on TAIL2. Both tail rows, padded with dummies to the pair rows' width,
+share one ring-shaped well on VDD around the resistors. Every row has the
+same well enclosure on both long sides, with an n-tap strip along each of
+them, and wells of different nets are at least 2 um apart. A ptap ring on
+VSS surrounds the core. Sources and drains are joined by Metal2 straps
+across each row, gates by Metal2 lines above the fingers, and the rows by
+the trunks.
 
-The row pitch is 30 um, and the core is 438.2 um by 398.1 um. The ports and
+The row pitch is 30 um, and the core is 493.2 um by 406.1 um. The ports and
 the inner nets S1P, S1N, S2F, S2R, TAIL1 and TAIL2 are labelled on Metal2,
 and VSS on the ring's Metal1. Dummies have every terminal on their well's
 net, so LVS drops them.
@@ -229,10 +235,16 @@ net, so LVS drops them.
 The script prints the offset of each group's centroid from the centre of
 the core's bounding box, taken from the drawn gates (poly over active) and
 resistor bodies, and fails beyond 0.1 um. `tests/test_layout.py` repeats the
-check on the GDS, moves one finger group in a copy to see it fail, and
-checks the drawn W L and the wells. `signoff/gm_core.toml` holds the core's
-DRC (the kit's deck, no violation), LVS (10 devices and 9 ports match) and
-C-only extraction (11.6 pF of wiring, 744 MOS fingers with the dummies), and
+check on the GDS with the second moments of the T1 and T2 devices in x and
+y (P against N and F against R within 1 %), moves one finger group in a copy
+to see it fail, and checks the drawn W L and the wells. It also compares the
+gate area under each metal layer of XM1P and XM1N, XM2F and XM2R, and XMT1
+and XMT2 (within 1 % of a device's gate), and the total extracted
+capacitance of INP and INN, FBP and REF, S1P and S1N, and S2F and S2R
+(within 1 %), read from `build/extracted/gm_core.spice`, which `make
+extract` writes. `python3 layout/balance.py` prints both sets of figures. `signoff/gm_core.toml` holds the core's
+DRC (the kit's deck, no violation), LVS (10 devices and 10 ports match) and
+C-only extraction (12.1 pF of wiring, 840 MOS fingers with the dummies), and
 a row on the core alone: the core testbench drives the four gates, holds XA
 and XB at 0.28 V and prints Gm1 against Gm2 over 30 samples. The kit's
 Magic setup counts each gate's area over the well as wiring too, about 12 fF
@@ -297,9 +309,10 @@ the step testbenches: `step.sp` runs the 20-times overdrive and
 `step_deep.sp` the largest differential, so that a planted fault reruns only
 the deck of its row.
 
-`make layout` draws the core, `make rules` measures it, and `make picture`
-saves `build/gm_core.png` from it (`doc/gm_core.png` is a copy). `make test`
-draws and measures the core first.
+`make layout` draws the core, `make rules` measures it, `make extract`
+extracts it, and `make picture` saves `build/gm_core.png` from it
+(`doc/gm_core.png` is a copy). `make test` draws, measures and extracts the
+core first.
 
 `make datasheet` draws the plots of `doc/datasheet.md` into `doc/` and writes
 its row table and the model's figures per corner, from the tables of a
@@ -338,6 +351,6 @@ prints the gain error at ff_3v6_125 against the level of XA and XB.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `model/` | the error and noise model and its command testbench, `python3 -m model.bench` |
 | `tools/` | `divider.py`, which writes `cells/divider.spice`, `nodeset.py` with `oppoint.sp` and `nodeset.toml`, which write `benches/nodeset.inc`, `crossings.py`, which lists the testbenches for `make crossings`, `datasheet.py`, which draws the datasheet plots, and the configurations run outside CI (crossing corners, the XA sweep) |
-| `layout/` | `gm_core.py`, which draws the core, `gm_core_png.py`, its picture, and `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS |
+| `layout/` | `gm_core.py`, which draws the core, `gm_core_png.py`, its picture, `matching.py` and `balance.py`, its matching measures on the GDS and the extraction, and `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS |
 | `tests/` | pytest tests of the measurement, guess, rule and datasheet scripts and of the drawn core, and the planted faults |
 | `doc/` | design review, failure notes and the picture of the core |
