@@ -74,8 +74,8 @@ PARTNER = {"INP": "INN", "FBP": "REF", "S1P": "S1N", "S2F": "S2R", "XA": "XB"}
 PARTNER.update({second: first for first, second in PARTNER.items()})
 
 # Trunk channel between the inner and outer groups of every row (um from the
-# centre, active to active). It holds the vertical Metal3 trunks, which so
-# cross no gate.
+# centre, active to active). The vertical Metal3 trunks run in it, clear of
+# every gate.
 PAIR_INNER = GROUP_GAP / 2 + active_width(15, 6.0)
 TRUNK_SPACE = 1.0
 TRUNK_MARGIN = 1.0
