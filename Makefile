@@ -35,7 +35,8 @@ layout:
 picture: layout
 	$(KLAYOUT) -zz -r layout/gm_core_png.py
 
-# Magic's extraction of each drawn block and the project's netlist from it,
+# Magic's extraction of each drawn block, build/extracted/CELL.spice, whose
+# matched nets the layout tests compare, and the project's netlist from it,
 # build/extracted/CELL.wells.spice, which every testbench simulates
 DRAWN := gm_core
 
