@@ -259,6 +259,49 @@ well (so LU.b has nothing to measure), no wide-line violation (the closest
 space beside a wide Metal2 line is 0.40 um against 0.24 um), and 2.0 um
 between wells of different nets against 1.8 um.
 
+### Simulated netlist
+
+Every testbench simulates a drawn block from `build/extracted/CELL.wells.spice`,
+which `make extracted` writes with `tools/extracted.py` from Magic's C-only
+extraction (`signoff extract`), and which the block's `[[cell]]` in
+`signoff/bitshuntamp.toml` names as `extracted`. signoff's pex check still
+requires it to match the schematic and to hold at least half of Magic's
+capacitance. It differs from Magic's netlist in three ways.
+
+- It adds each n-well's junction to the substrate. The kit's Magic setup
+  extracts none, so TAIL1, a 54,000 um2 well, had 25 fF to VSS. The
+  generator traces every well to its net through its n-taps and metal on
+  the GDS, measures its area and perimeter, and writes one capacitor from
+  the kit's ddnwpsub junction data (70.1 aF/um2 and 471 aF/um at zero
+  bias, graded with their own exponents), taken at the lowest reverse bias
+  that the well reaches over the four corners, where it is largest.
+  signoff takes only kit devices, resistors and capacitors in a netlist of
+  the project's own, so the junction is linear.
+- It takes out the gate over each channel, which Magic counts as
+  poly-over-well wiring (87.4 aF/um2 over W L and 44.5 aF/um along both
+  sides of every finger, read from the kit's Magic tech file) on top of the
+  model's own gate capacitance. That is 6.73 pF in the core, from the
+  capacitance between each gate net and its transistor's bulk.
+- It joins the fingers of every drawn transistor (one PCell of ng fingers)
+  into one device of ng fingers, named after its schematic device
+  (XM1P_1 to XM1P_8) with its summed junction areas, and drops the shorted
+  dummies. The kit draws its mismatch once for each such device, as for a
+  schematic device of ng fingers. Magic's one device a finger took 4.1 s
+  for a gain testbench at tt against 0.7 s, with the same figures to four
+  digits.
+
+| Net of the core | Magic (fF) | Simulated (fF) |
+|---|---|---|
+| INP, INN | 2410.8, 2410.9 | 938.0, 938.1 |
+| FBP, REF | 2402.8, 2402.8 | 930.0, 930.0 |
+| VBP | 1223.7 | 381.1 |
+| TAIL1 (well 54,227 um2, 4,483 um, 0.56 V) | 3814.0 | 5239.1 |
+| TAIL2 (well 54,047 um2, 4,363 um, 0.66 V) | 3763.5 | 4989.7 |
+| all nets | 12,104 | 16,646 |
+
+The figures are the totals of every capacitor on each net, from `make
+extracted` at commit e7dd070.
+
 ## Error and noise model
 
 `model/` is a Python package that computes the gain error, offset, CMRR and
