@@ -6,9 +6,11 @@
 * W L about 24000 um2 for flicker noise, the largest share at 100 Hz. The
 * 250 Ohm degeneration (67 mV) cuts their noise current and still leaves room
 * under XA and XB at the fast corner.
-XMSA XA VBN SA VSS sg13_hv_nmos w=8640u l=2.8u ng=432
+* ng as drawn: 36 um fingers, the widest that keep every N+ point within
+* LU.b of the tie strips on both sides of a row
+XMSA XA VBN SA VSS sg13_hv_nmos w=8640u l=2.8u ng=240
 XRSA SA VSS VSS rppd w=32u l=30.6u b=0
-XMSB XB VBN SB VSS sg13_hv_nmos w=8640u l=2.8u ng=432
+XMSB XB VBN SB VSS sg13_hv_nmos w=8640u l=2.8u ng=240
 XRSB SB VSS VSS rppd w=32u l=30.6u b=0
 
 * NMOS cascodes, 30 uA each at the density of the VBNC replica
