@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof test deps netlists layout picture rules crossings xa-sweep datasheet
+.PHONY: all proof test deps netlists layout picture rules extract crossings xa-sweep datasheet
 
 all: test
 
@@ -28,12 +28,18 @@ build/netlists.stamp: $(NETLIST_INPUTS)
 	@mkdir -p build
 	@touch $@
 
-# drawn core, build/gds/gm_core.gds, with its centroid check
+# drawn blocks in build/gds, each with its centroid check
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/gm_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/summing_stage.py
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/gm_core_png.py
+	$(KLAYOUT) -zz -r layout/summing_stage_png.py
+
+# extracted summing stage, whose XA and XB capacitances the tests compare
+extract: layout
+	$(SIGNOFF) extract signoff/summing_stage.toml summing_stage
 
 # release proof: the function testbench at typical, on the drawn core
 proof: deps netlists layout
@@ -41,7 +47,7 @@ proof: deps netlists layout
 	$(SIGNOFF) sim signoff/bitshuntamp.toml function --corner tt | tee build/proof.log
 	@grep -o 'gain=[-0-9.e+]*' build/proof.log | sed 's/^/bitshuntamp typical /'
 
-test: deps netlists layout rules
+test: deps netlists layout rules extract
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
@@ -77,9 +83,10 @@ xa-sweep: deps netlists
 	@grep -E '^(shift|xa_mv|t1_margin_mv|sink_margin_mv|error_pct) =' \
 		build/xa_sweep/spec/xa_sweep/ff_3v6_125/run.log | paste - - - - -
 
-# the project's own LU.b, wide-line spacing and NW.b1 on the drawn core
+# the project's own LU.b, wide-line spacing and NW.b1 on the drawn blocks
 rules: deps layout
 	$(PYTHON) layout/rules.py build/gds/gm_core.gds gm_core
+	$(PYTHON) layout/rules.py build/gds/summing_stage.gds summing_stage
 
 # datasheet plots and row table from a finished signoff run
 # The model's lines and the gain-20 response are required. A folder made by

@@ -319,8 +319,11 @@ MIRROR_WELL = (-13.0, 15.0)
 MIRROR_ROLES = {"a": ("XMPA", "D", "VDD", "PA"), "b": ("XMPB", "D", "VDD", "PB"),
                 "qa": ("XMQA", "VBPC", "PA", "Y"), "qb": ("XMQB", "VBPC", "PB", "D")}
 MIRROR_SLOT = {"VDD": 0, "PA": 1, "PB": 2, "Y": 3, "D": 3}
-MIRROR_LEFT = (("qa", 2, 1.0), ("dummy", 2, 6.0), ("a", 2, 6.0), ("b", 2, 6.0), ("b", 2, 6.0), ("a", 2, 6.0),
-               ("a", 2, 6.0), ("b", 2, 6.0))
+# Single fingers, from the row's end to the centre. Of the twelve places on
+# a side XMPA takes 11, 9, 6, 4, 1 and 0 (counted from the centre), which
+# gives both devices the same second moment.
+MIRROR_ORDER = "ABABBABABBAA"
+MIRROR_LEFT = (("qa", 2, 1.0), ("dummy", 2, 6.0)) + tuple((role.lower(), 1, 6.0) for role in MIRROR_ORDER)
 
 
 def mirror_groups():
