@@ -1005,3 +1005,32 @@ with 4 us records as with 9 us ones, since its flooded nodes cost the time
 steps just after the edge). A cheaper
 simulated core, the project's own extracted netlist without the dummy
 fingers, is the next lever, with the layout repair of the core.
+
+Summing stage layout: first DRC and LVS
+---------------------------------------
+
+The first draw of the summing stage failed both checks
+(``signoff run signoff/summing_stage.toml --only drc,lvs``). DRC found 16
+TGO.a and 3 TGO.e errors, 4 V1.c1 and 4 M1.b. The ThickGateOx boxes of the
+sink rows ended on tie strips, and under the NMOS cascodes the PCells' own
+ThickGateOx left notches 0.46 um wide between the devices. The Via1 cuts of
+the VSS lines sat on the ring's edge, and the Metal1 spines that join the
+array's tie strips stopped 0.03 um short of the outer strips. LVS found the
+wells of the side columns floating: ntap1 starts its Metal1 0.17 um inside
+the tap at these lengths, so the stubs that we ran to 0.15 um missed it by
+0.02 um.
+
+Every ThickGateOx box now covers each tie strip it meets by 0.5 um or stays
+clear of it, the cascode band has one box over its row and both strips
+(1 um from the mirror's), the ring vias sit on the strip's centre, the
+spines reach 0.5 um into the outer strips, and the tap stubs overlap the
+tap's Metal1 by 0.33 um. DRC and LVS then passed.
+
+Summing stage layout: mirror second moments
+-------------------------------------------
+
+The first mirror order was ABBAABBAABBA in groups of two fingers. The test
+of the drawn stage gave XMPA a second moment along the row of 2567 um2
+against 2171 um2 for XMPB, and no order of twelve paired groups makes them
+equal. With single fingers, XMPA takes places 11, 9, 6, 4, 1 and 0 (counted
+from the centre) on each side, and both devices then have the same moments.

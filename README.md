@@ -247,6 +247,61 @@ well (so LU.b has nothing to measure), no wide-line violation (the closest
 space beside a wide Metal2 line is 0.40 um against 0.24 um), and 2.0 um
 between wells of different nets against 1.8 um.
 
+### Summing stage
+
+`layout/summing_stage.py` draws the summing stage the same way and writes
+`build/gds/summing_stage.gds`. The sinks XMSA and XMSB, their degeneration
+XRSA and XRSB and the mirror XMPA and XMPB are each centred on the middle of
+the stage, so that the fold nodes XA and XB see matched currents.
+
+![summing_stage](doc/summing_stage.png)
+
+From the top edge down to the centre line the stage holds the rows below.
+The lower half mirrors the sink rows and the resistor row about the centre
+line, and its middle band holds the floor's TF pair in place of the
+cascodes.
+
+| Row | Contents, left to right |
+|---|---|
+| dummy | sink dummies only |
+| sinks (three) | 2 dummies, A B B A in 20-finger groups, 2 dummies; the middle row is B A A B |
+| resistors | ten rppd bars, w=4u l=30.6u: dummy, A B B A A B B A, dummy (B A A B B A A B below the centre) |
+| NMOS cascodes | a dummy, XMCA, XMCB (mirrored about the centre line), XMDB |
+| mirror (on the centre line) | XMQA, a dummy, 24 single fingers of XMPA and XMPB, a dummy, XMQB, in one VDD well |
+
+The sink fingers are 36 um wide, so with a tie strip on both long sides of
+each row no N+ point is more than 18.9 um from a tie (LU.b). Each sink is
+240 such fingers, and the lower sink rows start with B A A B, which gives both
+sinks the same second moments. Each resistor is eight bars in parallel, four
+in each resistor row. Every matched gate has the same metal over it: the
+sources and drains are joined by Metal2 straps across each row, the gates by
+a Metal2 line beyond the finger ends, and nothing else crosses a sink or
+mirror gate.
+
+The small devices sit in two columns beside the Metal3 tracks: the catch on
+XA on the left and its copy on XB on the right, at the same heights and
+mirrored, the levels XL and XF below on the left and the floor's drivers
+and XMBST on the right. The PMOS devices on TA, TB and TF have wells of
+their own with an n-tap on that net. XA and XB each have one track, between
+the tracks that the rows reach and those that the small devices reach, and
+the wiring of XA mirrors that of XB. Tracks of one net are joined by
+Metal4 over the upper dummy row. The stage is 427.6 um by 473.1 um, and its
+ports and the inner nets SA and SB are labelled on Metal2, VSS on the ring.
+
+`tests/test_summing_layout.py` checks the centroids and second moments, the
+metal over the sink and mirror gates, the drawn W L of the sinks, their
+resistors, the mirror and the cascodes, and the capacitance of XA against XB
+in the C-only extraction that `make extract` writes (878.7 fF against
+881.3 fF). `signoff/summing_stage.toml` holds the stage's DRC, LVS and
+extraction, the sinks row and the planted fault `sink_source_crossed`, which
+puts one XRSA bar on SB and which LVS refuses. The sinks testbench holds XA
+and XB at their level, sets the biases to the amplifier's levels at each
+corner, and refers the two sinks' current difference to the input through
+Gm1. In `signoff run signoff/summing_stage.toml` (SIGNOFF PASS) the worst of
+30 samples at each of the four corners was 473 uV (ss_3v0_125, sample 17)
+against 900 uV, DRC and LVS passed, and the extraction held 10.5 pF of
+wiring on 752 MOS fingers with the dummies.
+
 ## Error and noise model
 
 `model/` is a Python package that computes the gain error, offset, CMRR and
@@ -297,9 +352,11 @@ the step testbenches: `step.sp` runs the 20-times overdrive and
 `step_deep.sp` the largest differential, so that a planted fault reruns only
 the deck of its row.
 
-`make layout` draws the core, `make rules` measures it, and `make picture`
-saves `build/gm_core.png` from it (`doc/gm_core.png` is a copy). `make test`
-draws and measures the core first.
+`make layout` draws the core and the summing stage, `make rules` measures
+both, and `make picture` saves `build/gm_core.png` and
+`build/summing_stage.png` from them (the files in `doc/` are copies).
+`make extract` writes the summing stage's extraction for its tests. `make
+test` draws, measures and extracts first.
 
 `make datasheet` draws the plots of `doc/datasheet.md` into `doc/` and writes
 its row table and the model's figures per corner, from the tables of a
