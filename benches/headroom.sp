@@ -30,8 +30,8 @@ XM DR GR SR BR sg13_hv_nmos w={w} l={l} ng={ng}
 
 XR1P xdut.xa INP xdut.xcore.s1p xdut.tail1 replica_pmos w=2400u l=6u ng=120
 XR1N xdut.xb INN xdut.xcore.s1n xdut.tail1 replica_pmos w=2400u l=6u ng=120
-XRSA xdut.xa xdut.vbn xdut.xsum.sa 0 replica_nmos w=8640u l=2.8u ng=432
-XRSB xdut.xb xdut.vbn xdut.xsum.sb 0 replica_nmos w=8640u l=2.8u ng=432
+XRSA xdut.xa xdut.vbn xdut.xsum.sa 0 replica_nmos w=8640u l=2.8u ng=240
+XRSB xdut.xb xdut.vbn xdut.xsum.sb 0 replica_nmos w=8640u l=2.8u ng=240
 XRN2 xdut.xbias.c2 IBIAS 0 0 replica_nmos w=10u l=4u
 XRN3 xdut.xbias.c3 IBIAS 0 0 replica_nmos w=10u l=4u
 

@@ -8,7 +8,7 @@
 .param vbp={corner_index == 2 ? 1.986 : (corner_index == 3 ? 2.106 : (corner_index == 4 ? 2.814 : 2.381))}
 .param ylevel={corner_index == 2 ? 1.651 : (corner_index == 3 ? 1.343 : (corner_index == 4 ? 1.120 : 1.433))}
 .param tail={corner_index == 2 ? 0.944 : (corner_index == 3 ? 0.775 : (corner_index == 4 ? 0.664 : 0.828))}
-.param xlevel={corner_index == 2 ? 0.229 : (corner_index == 3 ? 0.290 : (corner_index == 4 ? 0.280 : 0.245))}
+.param xlevel={corner_index == 2 ? 0.232 : (corner_index == 3 ? 0.293 : (corner_index == 4 ? 0.283 : 0.248))}
 .csparam gm1={corner_index == 2 ? 0.95m : (corner_index == 3 ? 0.73m : (corner_index == 4 ? 0.80m : 0.90m))}
 VDD VDD 0 {vdd}
 
