@@ -32,9 +32,10 @@ def snap(value):
 
 
 # Sink rows. A unit is one row from its own tie strip up to the next one:
-# tie 0..1, 36 um fingers 1.5..37.5, gate bar and VBN line above. 36 um is
-# the widest finger of 8640 um that keeps every N+ point within 18.9 um of a
-# tie (LU.b, 20 um). The lower half is the mirror image of the upper one.
+# tie 0..1, 36 um fingers 1.5..37.5, gate bar and VBN line above. 36 um
+# leaves every N+ point within 18.9 um of a tie (LU.b, 20 um), and the next
+# finger that divides 8640 um on the grid, 38.4 um, would not. The lower half
+# is the mirror image of the upper one.
 SINK_W, SINK_L, SINK_GROUP, END_DUMMY = 36.0, 2.8, 20, 2
 UNIT = 38.8
 SINK_ACTIVE = 1.5
@@ -112,12 +113,12 @@ OTHER_ROWS = {
         (None, (("XMF4", False, 2, 2, 1, "NF1", "NF1", "VSS"), ("XMF5", False, 2, 2, 1, "NF2", "NF2", "VSS"),
                 ("XMF6", False, 4, 2, 1, "PF", "NF1", "VSS"), ("XMF7", False, 4, 2, 1, "PF2", "NF2", "VSS")))),
 }
-# the floor's input pair on TF with XMF3 between them, below the mirror;
-# (device, left edge, mirrored)
+# the floor's input pair on TF with XMF3 between them, below the mirror
 FLOOR_DEVICES = (("XMF1", True, 4, 2, 1, "NF1", "XA", "TF"), ("XMF3", True, 8, 2, 1, "NF2", "XF", "TF"),
                  ("XMF2", True, 4, 2, 1, "NF1", "XB", "TF"))
 
-PORTS = ("VDD", "XA", "XB", "Y", "VBN", "VBNC", "VBPC", "VBD", "VBP", "TAIL1", "SA", "SB")
+# ports and the inner nets SA and SB
+LABELS = ("VDD", "XA", "XB", "Y", "VBN", "VBNC", "VBPC", "VBD", "VBP", "TAIL1", "SA", "SB")
 
 
 class Stage:
@@ -655,7 +656,7 @@ def draw(layout):
             stage.vias(VIA3, x - TRACK_HALF + 0.06, y + 0.06, x + TRACK_HALF - 0.06, y + 0.44)
 
     # labels on the longest Metal2 of each port and of SA and SB
-    for net in PORTS:
+    for net in LABELS:
         box = max((box for line_net, box in stage.metal2 if line_net == net), key=lambda box: box.width())
         stage.top.shapes(layout.layer(*METAL2_TEXT)).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
     stage.top.shapes(layout.layer(*METAL1_TEXT)).insert(db.DText("VSS", db.DTrans(0, ring_y + 0.5)))
