@@ -28,17 +28,19 @@ build/netlists.stamp: $(NETLIST_INPUTS)
 	@mkdir -p build
 	@touch $@
 
-# drawn core, build/gds/gm_core.gds, with its centroid check
+# drawn blocks in build/gds, each with its centroid check
 layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/gm_core.py
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/summing_stage.py
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/gm_core_png.py
+	$(KLAYOUT) -zz -r layout/summing_stage_png.py
 
 # Magic's extraction of each drawn block, build/extracted/CELL.spice, whose
 # matched nets the layout tests compare, and the project's netlist from it,
 # build/extracted/CELL.wells.spice, which every testbench simulates
-DRAWN := gm_core
+DRAWN := gm_core summing_stage
 
 extracted: deps layout
 	@for cell in $(DRAWN); do \
@@ -88,9 +90,10 @@ xa-sweep: deps netlists
 	@grep -E '^(shift|xa_mv|t1_margin_mv|sink_margin_mv|error_pct) =' \
 		build/xa_sweep/spec/xa_sweep/ff_3v6_125/run.log | paste - - - - -
 
-# the project's own LU.b, wide-line spacing and NW.b1 on the drawn core
+# the project's own LU.b, wide-line spacing and NW.b1 on the drawn blocks
 rules: deps layout
 	$(PYTHON) layout/rules.py build/gds/gm_core.gds gm_core
+	$(PYTHON) layout/rules.py build/gds/summing_stage.gds summing_stage
 
 # datasheet plots and row table from a finished signoff run
 # The model's lines and the gain-20 response are required. A folder made by
