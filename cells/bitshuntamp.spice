@@ -8,11 +8,8 @@ XDIV SENSE REF FBP G20 VDD VSS divider
 XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBO VBD bias
 
 * estimated wire loads between blocks
-* The core's own wiring comes from its extraction, so none of these lies
-* inside it. XA and XB run the length of the sink arrays, FBP crosses from the
-* divider to the core.
-CWXA XA VSS 150f
-CWXB XB VSS 150f
+* The core's and the summing stage's own wiring comes from their extractions,
+* so none of these lies inside them. FBP crosses from the divider to the core.
 CWY Y VSS 50f
 CWFBP FBP VSS 30f
 CWOUT OUT VSS 100f

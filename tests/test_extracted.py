@@ -45,7 +45,7 @@ def device_cell(layout, fingers):
     return cell
 
 
-def block_gds(path, labelled=True):
+def block_gds(path, labelled=True, stray_well=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pair")
@@ -58,6 +58,8 @@ def block_gds(path, labelled=True):
     shapes(METAL1).insert(db.DBox(-0.5, 12.2, 30, 12.8))
     if labelled:
         shapes(METAL1_LABEL).insert(db.DText("TAIL", db.DTrans(db.DVector(28, 12.5))))
+    if stray_well:
+        shapes(NWELL).insert(db.DBox(40, -5, 50, 15))
 
     # XM1 as two transistors of two fingers each
     cell = device_cell(layout, 2)
@@ -87,8 +89,8 @@ def magic_netlist(fingers=4):
     return "\n".join(lines) + "\n"
 
 
-def write_block(tmp_path, monkeypatch, fingers=4, labelled=True):
-    gds = block_gds(tmp_path / "pair.gds", labelled)
+def write_block(tmp_path, monkeypatch, fingers=4, labelled=True, stray_well=False):
+    gds = block_gds(tmp_path / "pair.gds", labelled, stray_well)
     netlist = tmp_path / "magic.spice"
     netlist.write_text(magic_netlist(fingers))
     schematic = tmp_path / "schematic.spice"
@@ -132,9 +134,15 @@ def test_missing_finger_fails(tmp_path, monkeypatch):
         write_block(tmp_path, monkeypatch, fingers=3)
 
 
-def test_well_without_a_label_fails(tmp_path, monkeypatch):
+def test_unlabelled_well_takes_its_transistors_bulk(tmp_path, monkeypatch):
+    labelled = [line for line in write_block(tmp_path, monkeypatch) if line.startswith("Cwell_")]
+    unlabelled = [line for line in write_block(tmp_path, monkeypatch, labelled=False) if line.startswith("Cwell_")]
+    assert unlabelled == labelled
+
+
+def test_well_of_no_net_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="no labelled net"):
-        write_block(tmp_path, monkeypatch, labelled=False)
+        write_block(tmp_path, monkeypatch, stray_well=True)
 
 
 def test_well_without_a_bias_fails(tmp_path):

@@ -75,8 +75,13 @@ def junction(area_um2, perimeter_um, bias):
     return capacitance
 
 
-def wells(gds, top_name):
-    """Area (um2) and perimeter (um) of the n-well on each labelled net."""
+def wells(gds, top_name, bulks=None):
+    """Area (um2) and perimeter (um) of the n-well on each net.
+
+    A well takes the net of a label that its taps reach through metal, or
+    else the bulk net (from `bulks`, by schematic name) of the transistors
+    drawn in it.
+    """
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(top_name)
@@ -99,6 +104,14 @@ def wells(gds, top_name):
         l2n.connect(conductors[CONDUCTORS.index(metal)], label)
     l2n.extract_netlist()
 
+    gates = {}
+    for instance in top.each_inst():
+        name = instance.property(DEVICE_PROPERTY)
+        if name and name in (bulks or {}):
+            shapes = lambda layer: db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(
+                instance.cplx_trans)
+            gates.setdefault(bulks[name], db.Region()).insert(shapes(POLY) & shapes(ACTIV))
+
     result = {}
     circuit = l2n.netlist().circuit_by_name(top_name)
     for net in circuit.each_net():
@@ -107,7 +120,11 @@ def wells(gds, top_name):
             continue
         name = net.expanded_name()
         if name.startswith("$"):
-            raise SystemExit(f"an n-well of {top_name} reaches no labelled net")
+            inside = sorted(bulk for bulk, region in gates.items() if not (region & shapes).is_empty())
+            if len(inside) != 1:
+                raise SystemExit(f"an n-well of {top_name} reaches no labelled net and holds transistors "
+                                 f"on {len(inside)} bulk nets")
+            name = inside[0]
         area, perimeter = result.get(name.lower(), (0.0, 0.0))
         area += shapes.area() * layout.dbu ** 2
         perimeter += shapes.perimeter() * layout.dbu
@@ -236,7 +253,8 @@ def write(cell, extracted, gds, schematic, out):
     # well junctions
     spelled = {word.lower(): word for line in lines[start:ends] for word in line.split()[1:5]}
     added = []
-    for net, (area, perimeter) in sorted(wells(gds, cell).items()):
+    bulks = {name: nets[3] for name, (nets, model, length) in schematic_devices(schematic, cell).items()}
+    for net, (area, perimeter) in sorted(wells(gds, cell, bulks).items()):
         if net not in BIAS:
             raise SystemExit(f"no bias for the well on {net}: add it to BIAS")
         capacitance = junction(area, perimeter, BIAS[net])

@@ -12,6 +12,10 @@ XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
 .nodeset v(xdut.xsum.ca)=0 v(xdut.xsum.cb)=0 v(xdut.xsum.pf)={vdd}
 * T1's tail a threshold above the inputs, where T1 conducts and its boost is off
 .nodeset v(xdut.tail1)={cm + 0.9}
+* OUT where the loop puts it, inside its swing
+* Without it the OUT 2.0 V point at ss_rbcs_3v0_m40 failed every gmin and
+* source stepping, once the estimated loads on XA and XB were gone.
+.nodeset v(out)={min(max(ref + (g20 == 1 ? 20 : 50) * vd, 0.02), vdd - 0.15)}
 
 * Each point after the first moves one of them and keeps OUT at 1.0 V
 * where it can, both pins inside -0.11 to 1.5 V. The last two overdrive the
