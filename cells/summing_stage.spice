@@ -68,14 +68,18 @@ XMKB XB CB VSS VSS sg13_hv_nmos w=20u l=0.45u
 * 97 mV after the step from the top. The floor feeds both nodes equal currents
 * while their mean is below XF, so it adds no difference of its own. PF swings
 * rail to rail, which lets small sources answer within about 30 ns.
-XMFT TF VBP VDD VDD sg13_hv_pmos w=16u l=4u ng=2
+* The drawn stage puts about 170 fF of wiring on PF and 250 fF on NF1 and
+* NF2, and with an 8 uA tail and 1:2 mirrors the boost came late: OUT went
+* 120 mV below its level after the deep step from the top (ss_3v0_125,
+* ff_3v6_125). Twice the tail and 1:4 mirrors leave 2.5 mV.
+XMFT TF VBP VDD VDD sg13_hv_pmos w=32u l=4u ng=4
 XMF1 NF1 XA TF TF sg13_hv_pmos w=4u l=2u
 XMF2 NF1 XB TF TF sg13_hv_pmos w=4u l=2u
 XMF3 NF2 XF TF TF sg13_hv_pmos w=8u l=2u
 XMF4 NF1 NF1 VSS VSS sg13_hv_nmos w=2u l=2u
 XMF5 NF2 NF2 VSS VSS sg13_hv_nmos w=2u l=2u
-XMF6 PF NF1 VSS VSS sg13_hv_nmos w=4u l=2u
-XMF7 PF2 NF2 VSS VSS sg13_hv_nmos w=4u l=2u
+XMF6 PF NF1 VSS VSS sg13_hv_nmos w=8u l=2u
+XMF7 PF2 NF2 VSS VSS sg13_hv_nmos w=8u l=2u
 XMF8 PF2 PF2 VDD VDD sg13_hv_pmos w=4u l=2u
 XMF9 PF PF2 VDD VDD sg13_hv_pmos w=4u l=2u
 XMUA XA PF VDD VDD sg13_hv_pmos w=4u l=0.8u

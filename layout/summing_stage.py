@@ -108,10 +108,10 @@ OTHER_ROWS = {
          (None, (("XMLD", False, 2, 4, 1, "LD", "LD", "VSS"), ("XMLS", False, 2, 4, 1, "XL", "LD", "VSS"),
                  ("XMFS", False, 10, 4, 1, "XF", "LD", "VSS"))),
          (None, (("XMLC", False, 8, 1, 1, "VDD", "VBNC", "XL"), ("XMFC", False, 4, 1, 1, "VDD", "VBNC", "XF")))),
-    1: (("VDD", (("XMFT", True, 16, 4, 2, "TF", "VBP", "VDD"), ("XMF8", True, 4, 2, 1, "PF2", "PF2", "VDD"),
+    1: (("VDD", (("XMFT", True, 32, 4, 4, "TF", "VBP", "VDD"), ("XMF8", True, 4, 2, 1, "PF2", "PF2", "VDD"),
                  ("XMF9", True, 4, 2, 1, "PF", "PF2", "VDD"), ("XMBST", True, 20, 0.5, 1, "TAIL1", "PF", "VDD"))),
         (None, (("XMF4", False, 2, 2, 1, "NF1", "NF1", "VSS"), ("XMF5", False, 2, 2, 1, "NF2", "NF2", "VSS"),
-                ("XMF6", False, 4, 2, 1, "PF", "NF1", "VSS"), ("XMF7", False, 4, 2, 1, "PF2", "NF2", "VSS")))),
+                ("XMF6", False, 8, 2, 1, "PF", "NF1", "VSS"), ("XMF7", False, 8, 2, 1, "PF2", "NF2", "VSS")))),
 }
 # the floor's input pair on TF with XMF3 between them, below the mirror
 FLOOR_DEVICES = (("XMF1", True, 4, 2, 1, "NF1", "XA", "TF"), ("XMF3", True, 8, 2, 1, "NF2", "XF", "TF"),
@@ -463,7 +463,7 @@ def draw_cascodes(stage, half_array):
 
 def row_width(well, devices):
     width = sum(active_width(device[4], device[3]) for device in devices) + GROUP_GAP * (len(devices) - 1)
-    return width + (2.2 if well else 0.0)
+    return width + (2 * 2.2 if well else 0.0)
 
 
 def small_row(stage, base, placements, well, destination, shared=()):
@@ -547,6 +547,9 @@ def side_row(stage, side, base, well, devices, start):
         width = active_width(device[4], device[3])
         placements.append((device, u - width, width))
         u -= width + GROUP_GAP
+    # a second tap at the inner end keeps the floor's long PMOS row within LU.a
+    if well:
+        placements.append((None, u - 1.0, 1.0))
     placed = []
     for device, u_left, width in placements:
         if side > 0:
