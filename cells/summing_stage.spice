@@ -69,9 +69,9 @@ XMKB XB CB VSS VSS sg13_hv_nmos w=20u l=0.45u
 * while their mean is below XF, so it adds no difference of its own. PF swings
 * rail to rail, which lets small sources answer within about 30 ns.
 * The drawn stage puts about 170 fF of wiring on PF and 250 fF on NF1 and
-* NF2, and with an 8 uA tail and 1:2 mirrors the boost came late: OUT went
+* NF2. With a 4 uA tail and 1:2 mirrors the boost came late, and OUT went
 * 120 mV below its level after the deep step from the top (ss_3v0_125,
-* ff_3v6_125). Twice the tail and 1:4 mirrors leave 2.5 mV.
+* ff_3v6_125). An 8 uA tail and 1:4 mirrors pull PF down with up to 32 uA.
 XMFT TF VBP VDD VDD sg13_hv_pmos w=32u l=4u ng=4
 XMF1 NF1 XA TF TF sg13_hv_pmos w=4u l=2u
 XMF2 NF1 XB TF TF sg13_hv_pmos w=4u l=2u
@@ -89,9 +89,13 @@ XMUB XB PF VDD VDD sg13_hv_pmos w=4u l=0.8u
 * After the largest differential, TAIL1 sits 0.7 V below where T1 conducts
 * again, and its 70 pF of gate and well took 0.2 us on the tail's 240 uA.
 * Meanwhile T2 alone steered OUT toward REF: 95 mV past the target from the
-* top at gain 50 (ff_3v6_125). While PF is low XMBST adds 220 to 320 uA, and
+* top at gain 50 (ff_3v6_125). While PF is low XMBST adds its current, and
 * T1 is back within 0.1 us. Once T1 conducts, XA and XB rise past XF and PF
-* turns it off. W 20u L 0.5u: twice as wide let the floor case overshoot
-* 47 mV; half as wide left 30 mV. Off in range, with PF at VDD.
-XMBST TAIL1 PF VDD VDD sg13_hv_pmos w=20u l=0.5u
+* turns it off. A boost that outlasts T1's return lifts TAIL1 above its level,
+* both fold nodes rise past XL, both catches fire, and their uneven release
+* overshoots OUT after the step from the floor. With the drawn stage and the
+* faster floor, W 10u kept every deep step within 14 mV at the four corners,
+* while 9u and 12u each overshot by about 60 mV at one corner and 20u by
+* 95 mV. Off in range, with PF at VDD.
+XMBST TAIL1 PF VDD VDD sg13_hv_pmos w=10u l=0.5u
 .ends summing_stage

@@ -1112,3 +1112,54 @@ of the drawn stage gave XMPA a second moment along the row of 2567 um2
 against 2171 um2 for XMPB, and no order of twelve paired groups makes them
 equal. With single fingers, XMPA takes places 11, 9, 6, 4, 1 and 0 (counted
 from the centre) on each side, and both devices then have the same moments.
+
+Deep steps through the drawn summing stage
+------------------------------------------
+
+With the summing stage simulated from its extraction, the deep step from
+the top at gain 50 went 120.5 mV below its level at ss_3v0_125 and
+118.4 mV at ff_3v6_125 (``signoff run signoff/bitshuntamp.toml`` on commit
+da5486c, where the schematic stage had given 5.1 and 13.1 mV). The
+stage's wiring puts 169 fF on PF, 265 fF on NF1 and 246 fF on NF2, where the
+schematic had none. The floor's 4 uA tail and its 1:2 mirrors then pulled PF
+down too slowly, the boost came late, and T2 alone steered OUT past its
+level, as before the boost existed. Taking the wiring off PF alone in a copy
+of the extracted netlist removed the undershoot, which placed the cause.
+
+Three repairs were tried on that copy (the deep step from the top at gain
+50, ss_3v0_125): twice the floor's tail left 84 mV, 1:4 mirrors alone
+29.5 mV, and both together 2.5 mV. Both went into the stage (commit
+338d2cd). Its run then failed the step from the floor at gain 50 by
+89.8 mV (ss_3v0_m40) and 95.1 mV (ss_3v0_125). The faster floor now held
+the boost on after T1 had returned. In that step at tt (XMBST 10u or 12u
+wide), TAIL1 rose to 1.73 V against its 1.52 V, both fold nodes climbed to
+0.6 V past XL, both catches fired, and their uneven release left OUT
+50 mV high near the end of the slew. A sweep of XMBST's width on the
+extracted netlist gave the worst deep-step overshoot over the four corners
+as 122.8 mV at 7u, 63.5 mV at 9u, 13.8 mV at 10u, 59.4 mV at 12u, 19.1 mV
+at 14u and 95.1 mV at 20u. XMBST is now 10u wide. The figure moves this
+much with the width because the overshoot comes from the order in which
+the two catches let go, so the deep-step rows are the ones to watch after
+any change near the fold nodes.
+
+Operating-point guess without the estimated fold loads
+------------------------------------------------------
+
+Once the estimated loads on XA and XB (CWXA and CWXB, 150 fF each) left
+the top level, ``make netlists`` failed: the point with OUT at 2.0 V at
+ss_rbcs_3v0_m40 went through dynamic and true gmin stepping and source
+stepping without converging, and ngspice's transient fallback failed too.
+Capacitors are open at DC, so only the matrix ordering had changed, and
+with them back the point converged at once. ``tools/oppoint.sp`` now guesses
+OUT where the loop puts it (REF plus the gain times the input, kept inside
+the swing), and every point at the seven corners converges by dynamic gmin
+stepping.
+
+Floor row against LU.a
+----------------------
+
+Twice the floor's tail (XMFT 32u in four fingers) lengthened the right
+column's top row, and DRC found three LU.a errors (P+ more than 20 um from
+an n-tap) at the row's inner end, whose well had one n-tap at its outer
+end. Every side row with a well now has an n-tap at both ends, and the
+columns are 2.2 um wider.

@@ -109,7 +109,7 @@ OTHER_ROWS = {
                  ("XMFS", False, 10, 4, 1, "XF", "LD", "VSS"))),
          (None, (("XMLC", False, 8, 1, 1, "VDD", "VBNC", "XL"), ("XMFC", False, 4, 1, 1, "VDD", "VBNC", "XF")))),
     1: (("VDD", (("XMFT", True, 32, 4, 4, "TF", "VBP", "VDD"), ("XMF8", True, 4, 2, 1, "PF2", "PF2", "VDD"),
-                 ("XMF9", True, 4, 2, 1, "PF", "PF2", "VDD"), ("XMBST", True, 20, 0.5, 1, "TAIL1", "PF", "VDD"))),
+                 ("XMF9", True, 4, 2, 1, "PF", "PF2", "VDD"), ("XMBST", True, 10, 0.5, 1, "TAIL1", "PF", "VDD"))),
         (None, (("XMF4", False, 2, 2, 1, "NF1", "NF1", "VSS"), ("XMF5", False, 2, 2, 1, "NF2", "NF2", "VSS"),
                 ("XMF6", False, 8, 2, 1, "PF", "NF1", "VSS"), ("XMF7", False, 8, 2, 1, "PF2", "NF2", "VSS")))),
 }
