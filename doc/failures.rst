@@ -948,7 +948,7 @@ rise past XF and PF turns it off. The core gained TAIL1 as a port; its
 drawing already labelled TAIL1 on Metal2, and LVS matches
 (``signoff extract signoff/gm_core.toml``). In range PF stays 0.11 to 0.14 V
 below VDD and XMBST leaks 16.5 nA into TAIL1 at ff_3v6_125, a common-mode
-current. ``tests/faults/boost_removed.patch`` leaves it out again.
+current. ``tests/faults/boost_tied_off.patch`` ties its gate to VDD.
 
 The step testbenches, before and after, on the extracted core at tt,
 ss_3v0_m40, ss_3v0_125 and ff_3v6_125 (``signoff sim`` of step_deep, step
