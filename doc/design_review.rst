@@ -526,20 +526,52 @@ names samples), unless a row names another run.
        XM1N's gate and 16 % of XM2R's lie under metal, none of XM1P's or
        XM2F's.
      - serious
-     - Left for the repair of the core's layout, the next work.
-     - not covered yet
+     - Every row has a 27 um channel between its inner and outer groups on
+       each side, and the trunks run there. The lower half is the upper
+       half turned by 180 degrees with P and N (F and R) exchanged.
+     - ``tests/test_layout.py`` measures the gate area under each metal
+       layer of XM1P and XM1N, XM2F and XM2R, XMT1 and XMT2 on the GDS and
+       fails beyond 1 % of a gate (a Metal3 box over one XM1N group makes
+       it fail). Metal3 now covers no matched gate (before 1,883 um2 of
+       XM1N and 2,366 um2 of XM2R); Metal2 covers 5,760 um2 of each pair
+       device. The summing stage's tests do the same for the sinks and
+       the mirror.
    * - 23
      - INP carries 71 fF less than INN, FBP 81 fF less than REF, and
        S1P-TAIL1 88 fF against S1N-TAIL1 48 fF.
      - minor
-     - Left for the repair of the core's layout, the next work.
-     - not covered yet
+     - The turned lower half carries its gate lines and straps in the
+       partner order, the tail rows are padded with dummies to the pair
+       rows' width in one ring-shaped well with a spine on each side, and
+       every pair row has the same neighbours. Rows alternate P N N P and
+       N P P N, so the second moments match too.
+     - A test sums the extracted capacitance of each net
+       (``make extracted``) and fails beyond 1 %: INP/INN 2410.8/2410.9 fF,
+       FBP/REF 2402.8/2402.8 fF, S1P/S1N 534.3/534.5 fF, S2F/S2R
+       533.7/533.6 fF (2.96, 3.35, 2.47 and 3.08 % before). The centroid
+       test adds the second moments of the T1 and T2 devices: XM1P and
+       XM1N 16,645 um2 in x each (21,933 against 3,115 before).
    * - 24
      - The extraction gives TAIL1 25 fF to VSS although its well is
        48,000 um2, and counts about 1.5 pF from each gate to its own well.
      - serious
-     - Left for the repair of the core's layout, the next work.
-     - not covered yet
+     - ``tools/extracted.py`` writes the netlist that the testbenches
+       simulate: Magic's extraction with each well's junction added from
+       the kit's ddnwpsub data (area and perimeter on the GDS, at the
+       lowest reverse bias of the well), the gate over each channel taken
+       out of the gate-to-bulk wiring, and the fingers of each drawn
+       transistor joined into one device. TAIL1 now carries 5,239 fF
+       (4,371 fF of it the junction) and INP 938 fF instead of 2,411 fF.
+     - Old core drawing (commit acc880e), no mismatch, Magic's netlist
+       against the project's (``signoff sim`` of startup, step, step_deep,
+       switch and cmrr at the four corners): start-up 2.325 against
+       2.303 us (ss_3v0_125), AC CMRR at -0.1 V 107.09 against 107.09 dB at
+       1 kHz and 106.34 against 105.54 dB at 10 kHz (ff_3v6_125), switch
+       settling 2.250 against 2.253 us (ff_3v6_125) and excursion 40.7
+       against 39.0 mV (ss_3v0_125), step delay 0.267 against 0.264 us and
+       overshoot 33.3 against 31.1 mV, deep-step delay 0.335 against 0.335 us
+       and overshoot 22.7 against 21.8 mV. The whole set took 400 s on three
+       cores with Magic's netlist and 92 s with the project's.
    * - 25
      - Every operating point took about 1000 gmin steps, on the schematic
        too.
