@@ -93,17 +93,19 @@ def test_flat_terms_are_dropped_and_equal_values_merged():
     assert nodeset.expression(per_corner) == "{1.000 + 1.000 * (ref - 1)}"
 
 
-# the guess on the drawn core
+# the guess on the drawn blocks
 
-def test_every_guess_names_a_node_of_the_extracted_core(tmp_path):
+def test_every_guess_names_a_node_of_the_drawn_blocks(tmp_path):
     # ngspice only warns about a guess on a node that doesn't exist, so a
     # renamed net would lose its guess without an error.
-    assert (ROOT / "build" / "gds" / "gm_core.gds").is_file(), "run make layout first"
+    for cell in ("gm_core", "summing_stage"):
+        assert (ROOT / "build" / "extracted" / f"{cell}.wells.spice").is_file(), "run make extracted first"
     result = subprocess.run(["signoff", "sim", "signoff/bitshuntamp.toml", "offset", "--corner", "tt",
                              "--samples", "0", "--out", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "Schematic of summing_stage" in result.stdout and "gm_core" not in result.stdout.split("Schematic of")[1]
+    schematics = result.stdout.split("Schematic of")[1].split(";")[0]
+    assert "output_stage" in schematics and "gm_core" not in schematics and "summing_stage" not in schematics
     log = (tmp_path / "spec" / "offset" / "tt" / "run.log").read_text()
     assert "vos_mv" in log
     assert "non-existent node" not in log

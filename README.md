@@ -294,17 +294,17 @@ The small devices sit in two columns beside the Metal3 tracks: the catch on
 XA on the left and its copy on XB on the right, at the same heights and
 mirrored, the levels XL and XF below on the left and the floor's drivers
 and XMBST on the right. The PMOS devices on TA, TB and TF have wells of
-their own with an n-tap on that net. XA and XB each have one track, between
+their own, and every row with a well has an n-tap at each end (LU.a). XA and XB each have one track, between
 the tracks that the rows reach and those that the small devices reach, and
 the wiring of XA mirrors that of XB. Tracks of one net are joined by
-Metal4 over the upper dummy row. The stage is 427.6 um by 473.1 um, and its
+Metal4 over the upper dummy row. The stage is 449.5 um by 473.1 um, and its
 ports and the inner nets SA and SB are labelled on Metal2, VSS on the ring.
 
 `tests/test_summing_layout.py` checks the centroids and second moments, the
 metal over the sink and mirror gates, the drawn W L of the sinks, their
 resistors, the mirror and the cascodes, and the capacitance of XA against XB
-in the C-only extraction that `make extracted` writes (878.7 fF against
-881.3 fF). `signoff/summing_stage.toml` holds the stage's DRC, LVS and
+in the C-only extraction that `make extracted` writes (883.8 fF against
+886.4 fF at commit 0b2f63e). `signoff/summing_stage.toml` holds the stage's DRC, LVS and
 extraction, the sinks row and the planted fault `sink_source_crossed`, which
 puts one XRSA bar on SB and which LVS refuses. The sinks testbench holds XA
 and XB at their level, sets the biases to the amplifier's levels at each
@@ -335,8 +335,9 @@ capacitance. It differs from Magic's netlist in three ways.
 - It takes out the gate over each channel, which Magic counts as
   poly-over-well wiring (87.4 aF/um2 over W L and 44.5 aF/um along both
   sides of every finger, read from the kit's Magic tech file) on top of the
-  model's own gate capacitance. That is 6.73 pF in the core, from the
-  capacitance between each gate net and its transistor's bulk.
+  model's own gate capacitance. That is 6.73 pF in the core and 5.24 pF
+  in the summing stage, mostly on VBN, from the capacitance between each
+  gate net and its transistor's bulk.
 - It joins the fingers of every drawn transistor (one PCell of ng fingers)
   into one device of ng fingers, named after its schematic device
   (XM1P_1 to XM1P_8) with its summed junction areas, and drops the shorted
@@ -345,17 +346,24 @@ capacitance. It differs from Magic's netlist in three ways.
   for a gain testbench at tt against 0.7 s, with the same figures to four
   digits.
 
-| Net of the core | Magic (fF) | Simulated (fF) |
+| Net | Magic (fF) | Simulated (fF) |
 |---|---|---|
 | INP, INN | 2410.8, 2410.9 | 938.0, 938.1 |
 | FBP, REF | 2402.8, 2402.8 | 930.0, 930.0 |
-| VBP | 1223.7 | 381.1 |
-| TAIL1 (well 54,227 um2, 4,483 um, 0.56 V) | 3814.0 | 5239.1 |
+| VBP (core) | 1223.7 | 381.1 |
+| TAIL1 in the core (well 54,227 um2, 4,483 um, 0.56 V) | 3814.0 | 5239.1 |
 | TAIL2 (well 54,047 um2, 4,363 um, 0.66 V) | 3763.5 | 4989.7 |
-| all nets | 12,104 | 16,646 |
+| all nets of the core | 12,104 | 16,646 |
+| VBN (summing stage) | 6910.7 | 2080.9 |
+| VDD in the summing stage (well 7,330 um2, 741 um, 3.0 V) | 764.0 | 839.6 |
+| all nets of the summing stage | 10,545 | 5,794 |
 
 The figures are the totals of every capacitor on each net, from `make
-extracted` at commit e7dd070.
+extracted` at commits e7dd070 (core) and 0b2f63e (summing stage). The
+summing stage's own wells on TA, TB and TF add 21, 21 and 33 fF. Its
+netlist keeps 55 % of Magic's capacitance, above the half that signoff
+asks for, since most of what it takes out is the sinks' 48,000 um2 of gate
+over the substrate.
 
 ## Error and noise model
 
@@ -374,9 +382,9 @@ The project needs ngspice 45, KLayout 0.30, the IHP SG13G2 PDK under
 that judges every row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
-On a fresh machine, the release proof at typical (the core drawn, then the
-function testbench through `signoff sim` on its extraction, printing the
-gain):
+On a fresh machine, the release proof at typical (the core and the summing
+stage drawn and extracted, then the function testbench through `signoff sim`
+on their simulated netlists, printing the gain):
 
     make proof
 
