@@ -34,8 +34,8 @@ layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/summing_stage.py
 
 picture: layout
-	$(KLAYOUT) -zz -r layout/gm_core_png.py
-	$(KLAYOUT) -zz -r layout/summing_stage_png.py
+	$(KLAYOUT) -zz -rd cell=gm_core -r layout/picture.py
+	$(KLAYOUT) -zz -rd cell=summing_stage -r layout/picture.py
 
 # Magic's extraction of each drawn block, build/extracted/CELL.spice, whose
 # matched nets the layout tests compare, and the project's netlist from it,

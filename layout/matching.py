@@ -1,5 +1,7 @@
 # Matching measures of a drawn block: centroids, second moments and the
 # metal over the gates of each matched group
+import sys
+
 import klayout.db as db
 
 ACTIV, POLY, POLY_RESISTOR = (1, 0), (5, 0), (128, 0)
@@ -100,3 +102,37 @@ def coverage_differences(layout, cell, pairs):
         difference = abs(covered[first][worst] - covered[second][worst]) / covered[first]["gate"]
         result[(first, second)] = (difference, worst)
     return result
+
+
+def report(layout, cell, groups, limit):
+    """Print each group's offset; return the names of those beyond the limit."""
+    failed = []
+    box = cell.dbbox()
+    print(f"{cell.name} {box.width():.2f} um x {box.height():.2f} um, "
+          f"centre ({box.center().x:.3f}, {box.center().y:.3f})")
+    for group, (dx, dy) in centroid_offsets(layout, cell, groups).items():
+        distance = (dx * dx + dy * dy) ** 0.5
+        verdict = "ok" if distance <= limit else "OFF"
+        dx, dy = round(dx, 4) or 0.0, round(dy, 4) or 0.0
+        print(f"  {group:<20} dx={dx:+.4f} dy={dy:+.4f} um  {verdict}")
+        if distance > limit:
+            failed.append(group)
+    return failed
+
+
+def write_block(draw, gds, groups, limit):
+    """Draw a block with the kit's PCells, write its GDS and fail on an off-centre group."""
+    if db.Library.library_by_name("SG13_dev") is None:
+        print("the SG13_dev PCells are not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout", file=sys.stderr)
+        sys.exit(1)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = draw(layout)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    print(f"wrote {gds.relative_to(gds.parents[2])}")
+    failed = report(layout, top, groups, limit)
+    if failed:
+        print("centroid off by more than %.1f um: %s" % (limit, ", ".join(failed)), file=sys.stderr)
+        sys.exit(1)

@@ -682,35 +682,11 @@ def centroid_offsets(layout, cell):
 
 def report(layout, cell):
     """Print each group's offset; return the names of those beyond the limit."""
-    failed = []
-    box = cell.dbbox()
-    print(f"summing_stage {box.width():.2f} um x {box.height():.2f} um, "
-          f"centre ({box.center().x:.3f}, {box.center().y:.3f})")
-    for group, (dx, dy) in centroid_offsets(layout, cell).items():
-        distance = (dx * dx + dy * dy) ** 0.5
-        verdict = "ok" if distance <= LIMIT_UM else "OFF"
-        dx, dy = round(dx, 4) or 0.0, round(dy, 4) or 0.0
-        print(f"  {group:<20} dx={dx:+.4f} dy={dy:+.4f} um  {verdict}")
-        if distance > LIMIT_UM:
-            failed.append(group)
-    return failed
+    return matching.report(layout, cell, GROUPS, LIMIT_UM)
 
 
 def main():
-    if db.Library.library_by_name("SG13_dev") is None:
-        print("the SG13_dev PCells are not loaded: set KLAYOUT_PATH to the kit's libs.tech/klayout", file=sys.stderr)
-        sys.exit(1)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = draw(layout)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    print(f"wrote {GDS.relative_to(ROOT)}")
-    failed = report(layout, top)
-    if failed:
-        print("centroid off by more than %.1f um: %s" % (LIMIT_UM, ", ".join(failed)), file=sys.stderr)
-        sys.exit(1)
+    matching.write_block(draw, GDS, GROUPS, LIMIT_UM)
 
 
 if __name__ == "__main__":

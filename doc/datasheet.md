@@ -172,7 +172,7 @@ the crossover and the bandwidth stay a little below those at gain 50.
 
 Gain error against 50, the worst of the three input and REF cases of the gain
 testbench, for each of the 30 fixed-seed mismatch samples at each corner
-(extracted core, one mismatch draw for each finger of the core).
+(drawn core and summing stage, one mismatch draw for each drawn transistor).
 
 ### Output near ground
 
@@ -320,11 +320,14 @@ current gains into Y). Device sizes are read from `cells/`.
 | sheet resistance, over sqrt(W L) | | | 1.5 % um |
 
 Note that the 3 nm is drawn once for each instance, whatever its size. The
-sinks are simulated from the schematic as one instance of 432 fingers, so
-each takes the whole shift of its 2.8 um length. In a model run at typical
-made before the second cascode (`signoff sim signoff/bitshuntamp.toml model
---corner tt`), that term alone was 0.23 mV of the model's 0.33 mV offset
-sigma. The drawn core, one device a finger, averages it away.
+testbenches simulate each drawn transistor (one PCell of ng fingers) as one
+device, as the kit simulates a schematic device of ng fingers. Each sink is
+drawn as 12 transistors of 20 fingers, so it takes 12 draws of that shift
+where the schematic's one device took one, and the model counts the same
+devices in the simulated netlist. In a model run at typical made before the
+second cascode, with the sinks from the schematic (`signoff sim
+signoff/bitshuntamp.toml model --corner tt`), that term alone was 0.23 mV of
+the model's 0.33 mV offset sigma.
 
 ### Model figures per corner
 
