@@ -1006,6 +1006,11 @@ steps just after the edge). A cheaper
 simulated core, the project's own extracted netlist without the dummy
 fingers, is the next lever, with the layout repair of the core.
 
+Dropping the dummies alone gained little: a gain testbench at tt took 3.4 s
+against 4.1 s. Joining each drawn transistor's fingers into one device took
+it to 0.7 s with the same figures to four digits, and CI then took 927 s on
+commit 94de25a with the summing stage drawn too (``tools/extracted.py``).
+
 Metal3 trunks over the inner groups of the core
 -----------------------------------------------
 

@@ -92,6 +92,13 @@ def test_draws_every_plot(tmp_path, capsys):
     assert "model: left out" in output
 
 
+def test_names_both_drawn_blocks(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    (run / "netlists" / "summing_stage.spice").write_text("*\n")
+    assert draw(run, tmp_path / "doc") == 0
+    assert "extracted core and summing stage, from signoff run" in capsys.readouterr().out
+
+
 def test_draws_the_model_when_present(tmp_path, capsys):
     run = make_run(tmp_path / "run", model=True, g20=True)
     assert draw(run, tmp_path / "doc") == 0

@@ -59,6 +59,9 @@ class Run:
         if (netlists / "gm_core.schematic.spice").is_file():
             return "schematic"
         if (netlists / "gm_core.spice").is_file():
+            # a drawn block's netlist has no .schematic in its name
+            if (netlists / "summing_stage.spice").is_file():
+                return "extracted core and summing stage"
             return "extracted core"
         raise DatasheetError(f"{netlists}: no gm_core netlist, so the source of the figures is unknown")
 

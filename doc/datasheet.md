@@ -41,81 +41,82 @@ common-centroid core and simulated from its extraction.
 Every row of the specification and the project's own rows, with the worst
 figure over the corners the row names and, where a row has samples, over 30
 fixed-seed mismatch samples. A row is judged on the transistors, with gm_core
-from its C-only extraction and the other blocks from their schematics
-("extracted core"), or by the model from its own block runs. A stretch row
+and the summing stage from the project's netlists of their C-only
+extractions and the other blocks from their schematics ("extracted core and
+summing stage"), or by the model from its own block runs. A stretch row
 gates nothing.
 
 <!-- rows: written by tools/datasheet.py from a signoff run, not by hand -->
-Figures from signoff run signoff/bitshuntamp.toml, commit 7bf2479. Transistor rows: extracted core (the other blocks from their schematics). Model rows: the model's own block runs.
+Figures from signoff run signoff/bitshuntamp.toml, commit 94de25a. Transistor rows: extracted core and summing stage (the other blocks from their schematics). Model rows: the model's own block runs.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| function_tt: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 49 to 51 | 49.985 | tt | extracted core | met |
-| function: the same proof at every corner | 49 to 51 | 49.908 | ff_3v6_125 | extracted core | met |
-| function_g20_tt: gain 20 selected by its pins: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 19.6 to 20.4 | 19.995 | tt | extracted core | met |
-| function_g20: the gain-20 proof at every corner | 19.6 to 20.4 | 19.965 | ff_3v6_125 | extracted core | met |
-| gain_error: gain error against 50, untrimmed, worst of the mismatch run, every corner | at most 2 % | 0.59479 | ff_3v6_125 sample 21 | extracted core | met |
-| offset: input offset voltage, magnitude, untrimmed, worst of the mismatch run | at most 5 mV | 0.97249 | tt sample 22 | extracted core | met |
-| noise: input noise density at 10 kHz from .noise, source resistors excluded, every corner, extracted | at most 30 nV/rtHz | 20.529 | ss_3v0_125 | extracted core | met |
-| cmrr: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 70 dB | 117.93 | tt sample 22 | extracted core | met |
-| bandwidth: closed-loop -3 dB bandwidth at gain 50, every corner, extracted | at least 100 kHz | 230.56 | ss_3v0_125 | extracted core | met |
-| phase_margin: loop phase margin, every corner, extracted | at least 50 deg | 64.324 | ff_3v6_125 | extracted core | met |
-| supply_current: supply current at typical, 3.3 V and 27 C | at most 1.3 mA | 0.77332 | tt | extracted core | met |
-| noise_100hz: input noise density at 100 Hz, every corner | at most 80 nV/rtHz | 75.344 | ss_3v0_125 | extracted core | met, stretch |
-| cmrr_85: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 85 dB | 117.93 | tt sample 22 | extracted core | met, stretch |
-| startup: time from the end of the supply ramp until the output stays within 10 mV of its final value, every corner | at most 100 us | 2.3251 | ss_3v0_125 | extracted core | met |
-| model_noise: model's input noise density at 10 kHz against the transistors' .noise, every corner | at most 15 % | 0.16776 | ss_3v0_125 | model | met |
-| gain_error_cm_low: gain error with inputs at -0.1 V and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.59479 | ff_3v6_125 sample 21 | extracted core | met |
-| gain_error_cm_high: gain error with inputs at 1.485 V (INP up to 1.5 V) and REF at 0 V, where the T1 tail has the least voltage across it | at most 2 % | 0.56108 | ss_3v0_m40 sample 21 | extracted core | met |
-| gain_error_ref_high: gain error with inputs at -0.1 V and REF at 1.5 V, where the T2 tail has the least voltage across it | at most 2 % | 0.56543 | ff_3v6_125 sample 21 | extracted core | met |
-| cmrr_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 105.4 | ff_3v6_125 sample 22 | extracted core | met |
-| cmrr_85_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 105.4 | ff_3v6_125 sample 22 | extracted core | met, stretch |
-| cmrr_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 70 dB | 80.723 | ff_3v6_125 sample 22 | extracted core | met |
-| cmrr_85_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 85 dB | 80.723 | ff_3v6_125 sample 22 | extracted core | missed, stretch |
-| cmrr_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 107.43 | ss_3v0_m40 sample 17 | extracted core | met |
-| cmrr_85_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 107.43 | ss_3v0_m40 sample 17 | extracted core | met, stretch |
-| cmrr_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 73.278 | ff_3v6_125 sample 22 | extracted core | met |
-| cmrr_85_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 73.278 | ff_3v6_125 sample 22 | extracted core | missed, stretch |
-| cmrr_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 73.291 | ff_3v6_125 sample 22 | extracted core | met |
-| cmrr_85_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 73.291 | ff_3v6_125 sample 22 | extracted core | missed, stretch |
-| offset_corners: input offset voltage, magnitude, untrimmed, worst of the mismatch run, every corner | at most 5 mV | 1.0788 | ss_3v0_125 sample 22 | extracted core | met |
-| t1_margin: T1 source-drain voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 63.064 | ff_3v6_125 | extracted core | met |
-| sink_margin: sink drain-source voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 64.829 | ss_3v0_m40 | extracted core | met |
-| bias_margin: drain-source voltage of the VBO and VBPC leg mirrors XMN2 and XMN3 above their saturation voltage | at least 30 mV | 52.18 | ss_3v0_m40 | extracted core | met |
-| vol: lowest output with REF at 1.5 V and 100 mV of overdrive | at most 50 mV | 15.789 | ss_3v0_125 | extracted core | met |
-| voh_drop: VDD minus the highest output with REF at 0 V and 100 mV of overdrive | at most 300 mV | 152.05 | ff_3v6_125 | extracted core | met |
-| vlin: lowest output above which the incremental gain stays within 2% of 50, REF at 0 V | at most 50 mV | 30.34 | ss_3v0_125 | extracted core | met, stretch |
-| startup_state: final output against REF + G x 10 mV after the supply ramp, worse of gain 50 (inputs at -0.1 V, REF 1.0 V, OUT to 1.5 V) and gain 20 (inputs at 1.4 V, REF 0 V, OUT to 0.2 V) | at most 50 mV | 0.92875 | ff_3v6_125 | extracted core | met |
-| cm_depth: depth below ground to which the input common mode can go with the incremental gain within 2% of 50 at every 5 mV step from 0 V, REF 1.0 V | at least 150 mV | 169.24 | ff_3v6_125 | extracted core | met, stretch |
-| psrr_dc: input-referred shift of (OUT - REF) / 50 as VDD goes from 3.0 to 3.6 V, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 106.82 | ff_3v6_125 | extracted core | met, stretch |
-| psrr_1k: 1 kHz ripple on VDD against the output ripple over 50, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 102.02 | ff_3v6_125 | extracted core | met, stretch |
-| offset_sigma: sigma of the signed input offset over the mismatch run, inputs at 0 V | at most 1.67 mV | 0.33524 | tt, sigma of 30 samples | extracted core | met |
-| model_offset_sigma: the model's random input offset, one sigma, from the kit's mismatch parameters and the sensitivities of the block runs | at most 1.67 mV | 0.32745 | tt | model | met |
-| gain_error_g20_cm_low: gain error against 20 with inputs at -0.0975 V (the lower pin down to -0.11 V) and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.33587 | ss_3v0_m40 sample 26 | extracted core | met |
-| gain_error_g20_cm_high: gain error against 20 with inputs at 1.4625 V (INP up to 1.5 V) and REF at 0 V, worst of the mismatch run | at most 2 % | 0.30142 | ff_3v6_125 sample 26 | extracted core | met |
-| gain_error_g20_ref_high: gain error against 20 with inputs at -0.0975 V and REF at 1.5 V, worst of the mismatch run | at most 2 % | 0.41079 | ss_3v0_m40 sample 26 | extracted core | met |
-| noise_g20: input noise density at 10 kHz at gain 20, source resistors excluded, every corner | at most 30 nV/rtHz | 22.146 | ss_3v0_125 | extracted core | met |
-| bandwidth_g20: closed-loop -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 184.68 | ss_3v0_125 | extracted core | met |
-| phase_margin_g20: loop phase margin at gain 20, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 66.44 | ff_3v6_125 | extracted core | met |
-| voh_drop_g20: VDD minus the highest output at gain 20, REF at 0 V and an input asking for VDD + 0.1 V, pins at 0 V and up to 0.185 V | at most 300 mV | 152.34 | ff_3v6_125 | extracted core | met |
-| switch_settle: G20 toggled through 1 kOhm with 20 ns edges: at the peak of the proof's sine (raised and lowered), with REF at 0 V and OUT at 0.1 V and at VDD - 0.3 V (raised and lowered at each), and raised 1.5 us after an input step (5 ns, through 1 kOhm) that takes OUT from VDD - 0.3 V to 0.1 V or back at gain 50, with REF at 0 V and at 1.5 V. Time from each edge until OUT stays within 20 mV of REF + G (INP - INN) at the new gain plus OUT's own offset there, which is taken at the end of the segment, worst edge. The band holds the 5 mV that the output lags at 1 kHz with the minimum 100 kHz bandwidth. The limit is the time a single pole at 100 kHz takes to settle the 0.3 V jump of the sine case into 20 mV, ln(15) / (2 pi 100 kHz), and it holds the larger jumps at REF 0 V as well. | at most 4.3 us | 2.2504 | ff_3v6_125 | extracted core | met |
-| switch_excursion: the same edges: how far OUT goes outside the span between its levels at the old and the new gain after each edge, worst edge. Each level is REF + G (INP - INN) plus OUT's own offset at that gain, the old one taken where OUT was last settled before the edge (for the cases after an input step, the DC start). | at most 50 mV | 40.664 | ss_3v0_125 | extracted core | met |
-| switch_settle_mismatch: switch_settle over 10 mismatch samples, worst sample | at most 4.3 us | 1.6037 | ss_3v0_m40 sample 7 | extracted core | met |
-| switch_excursion_mismatch: switch_excursion over 10 mismatch samples, worst sample | at most 50 mV | 31.622 | ss_3v0_m40 sample 4 | extracted core | met |
-| switch_park_low: lowest level of the gain-20 bank's node YC or its park node YP over every switch case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 885.31 | ff_3v6_125 | extracted core | met |
-| switch_park_top: VDD minus the highest level of YC or YP over every switch case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1236.6 | ss_3v0_m40 | extracted core | met |
-| step_delay: time from the edge of the differential source, ahead of the 1 kOhm resistors, until OUT has moved 10 % of the way to REF + G (INP - INN), from OUT at its floor (REF 0 V, -20 mV at the input) to 1.0 V and from OUT at its top (REF 1.5 V, an input asking for VDD + 2.0 V) to 2.0 V, common mode 0 V, 5 ns input edges, at gain 50 and 20, worst case | at most 0.3 us | 0.26653 | ss_3v0_125 | extracted core | met |
-| step_overshoot: the same steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 33.34 | tt | extracted core | met |
-| step_kick: the same steps: how far OUT first moves away from REF + G (INP - INN) after the edge, before it has moved 10 % of the way, worst case | at most 50 mV | 9.0083 | ss_3v0_125 | extracted core | met |
-| step_deep_delay: as step_delay, from the largest differential that keeps each pin within -0.11 to 1.5 V (INP 1.5 V and INN -0.11 V at the top, the reverse at the floor, common mode 0.695 V throughout). T1's tail must slew about 0.8 V back as well. | at most 0.5 us | 0.33486 | ff_3v6_125 | extracted core | met |
-| step_deep_overshoot: the same deep steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 22.675 | ff_3v6_125 | extracted core | met |
-| step_deep_kick: the same deep steps: how far OUT first moves away from REF + G (INP - INN) after the edge, worst case | at most 50 mV | 19.142 | ss_3v0_125 | extracted core | met |
-| step_end: the same steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, so that the overshoot and kick are read on a finished step, worst case | at most 20 mV | 0.67112 | ss_3v0_m40 | extracted core | met |
-| step_deep_end: the same deep steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, worst case | at most 20 mV | 1.1462 | ss_3v0_125 | extracted core | met |
-| step_park_low: lowest level of YC or YP over every step case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 992.07 | ff_3v6_125 | extracted core | met |
-| step_park_top: VDD minus the highest level of YC or YP over every step case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1269.5 | ss_3v0_m40 | extracted core | met |
-| step_deep_park_low: lowest level of YC or YP over every deep step case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 772.43 | ff_3v6_125 | extracted core | met |
-| step_deep_park_top: VDD minus the highest level of YC or YP over every deep step case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1276.3 | ss_3v0_m40 | extracted core | met |
+| function_tt: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 49 to 51 | 49.985 | tt | extracted core and summing stage | met |
+| function: the same proof at every corner | 49 to 51 | 49.929 | ff_3v6_125 | extracted core and summing stage | met |
+| function_g20_tt: gain 20 selected by its pins: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 19.6 to 20.4 | 19.995 | tt | extracted core and summing stage | met |
+| function_g20: the gain-20 proof at every corner | 19.6 to 20.4 | 19.974 | ff_3v6_125 | extracted core and summing stage | met |
+| gain_error: gain error against 50, untrimmed, worst of the mismatch run, every corner | at most 2 % | 0.46144 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
+| offset: input offset voltage, magnitude, untrimmed, worst of the mismatch run | at most 5 mV | 0.84199 | tt sample 12 | extracted core and summing stage | met |
+| noise: input noise density at 10 kHz from .noise, source resistors excluded, every corner, extracted | at most 30 nV/rtHz | 20.186 | ss_3v0_125 | extracted core and summing stage | met |
+| cmrr: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 70 dB | 117.32 | tt sample 6 | extracted core and summing stage | met |
+| bandwidth: closed-loop -3 dB bandwidth at gain 50, every corner, extracted | at least 100 kHz | 229.36 | ss_3v0_125 | extracted core and summing stage | met |
+| phase_margin: loop phase margin, every corner, extracted | at least 50 deg | 64.199 | ff_3v6_125 | extracted core and summing stage | met |
+| supply_current: supply current at typical, 3.3 V and 27 C | at most 1.3 mA | 0.79997 | tt | extracted core and summing stage | met |
+| noise_100hz: input noise density at 100 Hz, every corner | at most 80 nV/rtHz | 74.91 | ss_3v0_125 | extracted core and summing stage | met, stretch |
+| cmrr_85: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 85 dB | 117.32 | tt sample 6 | extracted core and summing stage | met, stretch |
+| startup: time from the end of the supply ramp until the output stays within 10 mV of its final value, every corner | at most 100 us | 2.2782 | ss_3v0_125 | extracted core and summing stage | met |
+| model_noise: model's input noise density at 10 kHz against the transistors' .noise, every corner | at most 15 % | 0.22379 | ff_3v6_125 | model | met |
+| gain_error_cm_low: gain error with inputs at -0.1 V and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.41927 | ff_3v6_125 sample 3 | extracted core and summing stage | met |
+| gain_error_cm_high: gain error with inputs at 1.485 V (INP up to 1.5 V) and REF at 0 V, where the T1 tail has the least voltage across it | at most 2 % | 0.46144 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
+| gain_error_ref_high: gain error with inputs at -0.1 V and REF at 1.5 V, where the T2 tail has the least voltage across it | at most 2 % | 0.40734 | ss_3v0_m40 sample 13 | extracted core and summing stage | met |
+| cmrr_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 109.43 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
+| cmrr_85_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 109.43 | ff_3v6_125 sample 17 | extracted core and summing stage | met, stretch |
+| cmrr_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 70 dB | 83.261 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
+| cmrr_85_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 85 dB | 83.261 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
+| cmrr_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 107.88 | ss_3v0_m40 sample 6 | extracted core and summing stage | met |
+| cmrr_85_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 107.88 | ss_3v0_m40 sample 6 | extracted core and summing stage | met, stretch |
+| cmrr_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 75.635 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
+| cmrr_85_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 75.635 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
+| cmrr_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 75.585 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
+| cmrr_85_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 75.585 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
+| offset_corners: input offset voltage, magnitude, untrimmed, worst of the mismatch run, every corner | at most 5 mV | 0.94439 | ss_3v0_125 sample 12 | extracted core and summing stage | met |
+| t1_margin: T1 source-drain voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 60.556 | ff_3v6_125 | extracted core and summing stage | met |
+| sink_margin: sink drain-source voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 67.782 | ss_3v0_m40 | extracted core and summing stage | met |
+| bias_margin: drain-source voltage of the VBO and VBPC leg mirrors XMN2 and XMN3 above their saturation voltage | at least 30 mV | 52.18 | ss_3v0_m40 | extracted core and summing stage | met |
+| vol: lowest output with REF at 1.5 V and 100 mV of overdrive | at most 50 mV | 15.792 | ss_3v0_125 | extracted core and summing stage | met |
+| voh_drop: VDD minus the highest output with REF at 0 V and 100 mV of overdrive | at most 300 mV | 152.05 | ff_3v6_125 | extracted core and summing stage | met |
+| vlin: lowest output above which the incremental gain stays within 2% of 50, REF at 0 V | at most 50 mV | 30.312 | ss_3v0_125 | extracted core and summing stage | met, stretch |
+| startup_state: final output against REF + G x 10 mV after the supply ramp, worse of gain 50 (inputs at -0.1 V, REF 1.0 V, OUT to 1.5 V) and gain 20 (inputs at 1.4 V, REF 0 V, OUT to 0.2 V) | at most 50 mV | 0.72879 | ff_3v6_125 | extracted core and summing stage | met |
+| cm_depth: depth below ground to which the input common mode can go with the incremental gain within 2% of 50 at every 5 mV step from 0 V, REF 1.0 V | at least 150 mV | 167.32 | ff_3v6_125 | extracted core and summing stage | met, stretch |
+| psrr_dc: input-referred shift of (OUT - REF) / 50 as VDD goes from 3.0 to 3.6 V, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 107.06 | ff_3v6_125 | extracted core and summing stage | met, stretch |
+| psrr_1k: 1 kHz ripple on VDD against the output ripple over 50, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 101.92 | ff_3v6_125 | extracted core and summing stage | met, stretch |
+| offset_sigma: sigma of the signed input offset over the mismatch run, inputs at 0 V | at most 1.67 mV | 0.26942 | tt, sigma of 30 samples | extracted core and summing stage | met |
+| model_offset_sigma: the model's random input offset, one sigma, from the kit's mismatch parameters and the sensitivities of the block runs | at most 1.67 mV | 0.24373 | tt | model | met |
+| gain_error_g20_cm_low: gain error against 20 with inputs at -0.0975 V (the lower pin down to -0.11 V) and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.34598 | ff_3v6_125 sample 1 | extracted core and summing stage | met |
+| gain_error_g20_cm_high: gain error against 20 with inputs at 1.4625 V (INP up to 1.5 V) and REF at 0 V, worst of the mismatch run | at most 2 % | 0.37046 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
+| gain_error_g20_ref_high: gain error against 20 with inputs at -0.0975 V and REF at 1.5 V, worst of the mismatch run | at most 2 % | 0.35011 | ss_3v0_m40 sample 29 | extracted core and summing stage | met |
+| noise_g20: input noise density at 10 kHz at gain 20, source resistors excluded, every corner | at most 30 nV/rtHz | 21.828 | ss_3v0_125 | extracted core and summing stage | met |
+| bandwidth_g20: closed-loop -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 183.84 | ss_3v0_125 | extracted core and summing stage | met |
+| phase_margin_g20: loop phase margin at gain 20, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 66.564 | ff_3v6_125 | extracted core and summing stage | met |
+| voh_drop_g20: VDD minus the highest output at gain 20, REF at 0 V and an input asking for VDD + 0.1 V, pins at 0 V and up to 0.185 V | at most 300 mV | 152.33 | ff_3v6_125 | extracted core and summing stage | met |
+| switch_settle: G20 toggled through 1 kOhm with 20 ns edges: at the peak of the proof's sine (raised and lowered), with REF at 0 V and OUT at 0.1 V and at VDD - 0.3 V (raised and lowered at each), and raised 1.5 us after an input step (5 ns, through 1 kOhm) that takes OUT from VDD - 0.3 V to 0.1 V or back at gain 50, with REF at 0 V and at 1.5 V. Time from each edge until OUT stays within 20 mV of REF + G (INP - INN) at the new gain plus OUT's own offset there, which is taken at the end of the segment, worst edge. The band holds the 5 mV that the output lags at 1 kHz with the minimum 100 kHz bandwidth. The limit is the time a single pole at 100 kHz takes to settle the 0.3 V jump of the sine case into 20 mV, ln(15) / (2 pi 100 kHz), and it holds the larger jumps at REF 0 V as well. | at most 4.3 us | 2.2554 | ff_3v6_125 | extracted core and summing stage | met |
+| switch_excursion: the same edges: how far OUT goes outside the span between its levels at the old and the new gain after each edge, worst edge. Each level is REF + G (INP - INN) plus OUT's own offset at that gain, the old one taken where OUT was last settled before the edge (for the cases after an input step, the DC start). | at most 50 mV | 37.329 | ss_3v0_125 | extracted core and summing stage | met |
+| switch_settle_mismatch: switch_settle over 10 mismatch samples, worst sample | at most 4.3 us | 1.4718 | ss_3v0_m40 sample 7 | extracted core and summing stage | met |
+| switch_excursion_mismatch: switch_excursion over 10 mismatch samples, worst sample | at most 50 mV | 24.974 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
+| switch_park_low: lowest level of the gain-20 bank's node YC or its park node YP over every switch case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 884.64 | ff_3v6_125 | extracted core and summing stage | met |
+| switch_park_top: VDD minus the highest level of YC or YP over every switch case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1236.8 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_delay: time from the edge of the differential source, ahead of the 1 kOhm resistors, until OUT has moved 10 % of the way to REF + G (INP - INN), from OUT at its floor (REF 0 V, -20 mV at the input) to 1.0 V and from OUT at its top (REF 1.5 V, an input asking for VDD + 2.0 V) to 2.0 V, common mode 0 V, 5 ns input edges, at gain 50 and 20, worst case | at most 0.3 us | 0.25907 | ss_3v0_125 | extracted core and summing stage | met |
+| step_overshoot: the same steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 34.363 | tt | extracted core and summing stage | met |
+| step_kick: the same steps: how far OUT first moves away from REF + G (INP - INN) after the edge, before it has moved 10 % of the way, worst case | at most 50 mV | 9.8482 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_delay: as step_delay, from the largest differential that keeps each pin within -0.11 to 1.5 V (INP 1.5 V and INN -0.11 V at the top, the reverse at the floor, common mode 0.695 V throughout). T1's tail must slew about 0.8 V back as well. | at most 0.5 us | 0.36873 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_overshoot: the same deep steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 14.166 | ff_3v6_125 | extracted core and summing stage | met |
+| step_deep_kick: the same deep steps: how far OUT first moves away from REF + G (INP - INN) after the edge, worst case | at most 50 mV | 21.45 | ss_3v0_125 | extracted core and summing stage | met |
+| step_end: the same steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, so that the overshoot and kick are read on a finished step, worst case | at most 20 mV | 0.64377 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_deep_end: the same deep steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, worst case | at most 20 mV | 0.91039 | ss_3v0_125 | extracted core and summing stage | met |
+| step_park_low: lowest level of YC or YP over every step case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 991.68 | ff_3v6_125 | extracted core and summing stage | met |
+| step_park_top: VDD minus the highest level of YC or YP over every step case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1269.5 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_deep_park_low: lowest level of YC or YP over every deep step case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 766.34 | ff_3v6_125 | extracted core and summing stage | met |
+| step_deep_park_top: VDD minus the highest level of YC or YP over every deep step case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1252.1 | ss_3v0_m40 | extracted core and summing stage | met |
 <!-- end of rows -->
 
 ## Curves
@@ -154,7 +155,7 @@ sensitivities measured in the block runs.
 
 Loop gain and phase by Tian's probe between OUT and SENSE, at the corner of
 the lowest phase margin, with OUT servoed to each level of the loop
-testbench (extracted core). The margin is lowest with OUT near VDD - 0.3 V,
+testbench (extracted core and summing stage). The margin is lowest with OUT near VDD - 0.3 V,
 where the output driver carries the least current.
 
 ### Closed-loop response
@@ -163,7 +164,7 @@ where the output driver carries the least current.
 
 Closed-loop response at gain 50 (solid) and gain 20 (dashed), at the corner
 of the lowest bandwidth and at each output level of the ac testbench
-(extracted core). With G20 high 13.5 pF more Miller capacitance joins Y, so
+(extracted core and summing stage). With G20 high 13.5 pF more Miller capacitance joins Y, so
 the crossover and the bandwidth stay a little below those at gain 50.
 
 ### Gain error over the mismatch run
@@ -179,17 +180,27 @@ testbench, for each of the 30 fixed-seed mismatch samples at each corner
 ![output linearity](linearity.png)
 
 Incremental gain against OUT with REF at 0 V, from a slow input ramp
-(extracted core). The wide driver stays near weak inversion, so the gain is
+(extracted core and summing stage). The wide driver stays near weak inversion, so the gain is
 within 2 % of 50 from a few tens of millivolts up.
 
-### Drawn core
+### Drawn blocks
 
 ![gm_core](gm_core.png)
 
 The T1/T2 core as drawn by `layout/gm_core.py` (`make picture`): both pairs
-in interlocking comb wells, their split degeneration resistors on the centre
-line and the two tails interleaved in one VDD well, every group on the
-core's centre.
+in interlocking comb wells, their split degeneration resistors in two bar
+rows on the centre line, the two tails interleaved in one ring-shaped VDD
+well, and the Metal3 trunks in channels clear of every gate. The lower half
+is the upper half turned with each pair's halves exchanged, so every group
+sits on the core's centre with the same second moments and each matched
+pair of nets carries the same capacitance.
+
+![summing_stage](summing_stage.png)
+
+The summing stage as drawn by `layout/summing_stage.py`: the sinks in ABBA
+rows with their rppd bars interleaved in two rows, the mirror interdigitated
+on the centre line, and the catches, levels, floor and boost in two side
+columns.
 
 ## Gain selection
 
@@ -210,11 +221,11 @@ so that the offset of a mismatch sample does not count. The 20 mV band
 holds the 5 mV by which the output lags at 1 kHz with the minimum
 bandwidth, and 15 mV of output offset.
 
-In the run of the table above (extracted core) OUT settles within 2.25 us
-at worst (ff_3v6_125, G20 lowered so that OUT rises to VDD - 0.3 V) and
-goes at most 40.7 mV outside the span (ss_3v0_125, G20 raised 1.5 us after
-a step down at REF 0 V). Over 10 mismatch samples at ss_3v0_m40 the worst
-is 1.60 us and 31.6 mV. Under the sine it settles within 0.87 to 1.27 us,
+In the run of the table above (extracted core and summing stage) OUT
+settles within 2.26 us at worst (ff_3v6_125, G20 lowered so that OUT rises
+to VDD - 0.3 V) and goes at most 37.3 mV outside the span (ss_3v0_125, G20
+raised 1.5 us after a step down at REF 0 V). Over 10 mismatch samples at
+ss_3v0_m40 the worst is 1.47 us and 25.0 mV. Under the sine it settles within 0.87 to 1.27 us,
 the slowest at ss_3v0_125.
 
 ## Output at its rails
@@ -332,53 +343,54 @@ the model's 0.33 mV offset sigma.
 ### Model figures per corner
 
 <!-- model: written by tools/datasheet.py from the model testbench's logs, not by hand -->
-From the model testbench of signoff run signoff/bitshuntamp.toml, commit 7bf2479, with its block runs on the extracted core and the other blocks' schematics.
+From the model testbench of signoff run signoff/bitshuntamp.toml, commit 94de25a, with its block runs on the extracted core and summing stage and the other blocks' schematics.
 
 | Figure | tt | ss_3v0_m40 | ss_3v0_125 | ff_3v6_125 |
 |---|---|---|---|---|
-| input noise at 10 kHz, model (nV/rtHz) | 16.03 | 13.82 | 20.56 | 19.43 |
-| input noise at 10 kHz, transistors (nV/rtHz) | 16 | 13.81 | 20.53 | 19.4 |
-| model against transistors at 10 kHz (%) | 0.1484 | 0.09796 | 0.1678 | 0.1648 |
-| input noise at 100 Hz, model (nV/rtHz) | 60.82 | 54.18 | 75.3 | 70.69 |
-| input noise at 100 Hz, transistors (nV/rtHz) | 60.82 | 54.16 | 75.34 | 70.79 |
-| noise 0.1 Hz to 10 kHz, model (uV rms) | 2.604 | 2.297 | 3.266 | 3.069 |
-| noise 0.1 Hz to 10 kHz, transistors (uV rms) | 2.609 | 2.301 | 3.272 | 3.076 |
-| share of the core at 10 kHz (%) | 34.68 | 35.52 | 34.9 | 34.09 |
-| share of the summing stage at 10 kHz (%) | 52.03 | 49.42 | 52.72 | 54.72 |
-| share of the divider at 10 kHz (%) | 13.3 | 15.07 | 12.38 | 11.18 |
-| Gm1 (mS) | 0.8957 | 0.9518 | 0.7267 | 0.7991 |
-| Gm1 / Gm2 | 0.9998 | 1 | 0.9996 | 0.9983 |
-| loop gain T0, model (dB) | 81.26 | 81.89 | 79.63 | 78.93 |
-| loop gain T0, transistors (dB) | 80.83 | 81.62 | 78.8 | 76.15 |
-| crossover, model (kHz) | 457.4 | 441.5 | 337.5 | 453.6 |
-| crossover, transistors (kHz) | 441.9 | 428.6 | 325.3 | 433.6 |
-| gain error, systematic (%) | -0.02989 | 0.007328 | -0.04568 | -0.1824 |
-| gain error, one sigma (%) | 0.1543 | 0.1567 | 0.1523 | 0.1517 |
-| offset, systematic, model (mV) | 0.001015 | 0.002074 | 0.002321 | -0.00063 |
-| offset, systematic, transistors (mV) | 0.001019 | 0.002077 | 0.001002 | -0.000386 |
-| offset, one sigma (mV) | 0.3275 | 0.3053 | 0.3926 | 0.3753 |
-| CMRR, systematic (dB) | 150.2 | 144.9 | 144.4 | 141 |
-| output error for 10 mV in, systematic (mV) | -0.09821 | 0.1406 | -0.1084 | -0.9378 |
-| output error, one sigma (mV) | 16.39 | 15.28 | 19.64 | 18.78 |
+| input noise at 10 kHz, model (nV/rtHz) | 15.75 | 13.6 | 20.22 | 19.06 |
+| input noise at 10 kHz, transistors (nV/rtHz) | 15.72 | 13.59 | 20.19 | 19.01 |
+| model against transistors at 10 kHz (%) | 0.1609 | 0.1098 | 0.1798 | 0.2238 |
+| input noise at 100 Hz, model (nV/rtHz) | 60.43 | 53.81 | 74.88 | 70.29 |
+| input noise at 100 Hz, transistors (nV/rtHz) | 60.44 | 53.79 | 74.91 | 70.34 |
+| noise 0.1 Hz to 10 kHz, model (uV rms) | 2.577 | 2.273 | 3.234 | 3.036 |
+| noise 0.1 Hz to 10 kHz, transistors (uV rms) | 2.581 | 2.278 | 3.24 | 3.04 |
+| share of the core at 10 kHz (%) | 36.04 | 36.77 | 36.18 | 35.58 |
+| share of the summing stage at 10 kHz (%) | 50.19 | 47.68 | 51.02 | 52.79 |
+| share of the divider at 10 kHz (%) | 13.78 | 15.55 | 12.8 | 11.63 |
+| Gm1 (mS) | 0.8965 | 0.9529 | 0.7273 | 0.7997 |
+| Gm1 / Gm2 | 0.9998 | 1 | 0.9996 | 0.9982 |
+| loop gain T0, model (dB) | 81.66 | 82.26 | 80.03 | 79.33 |
+| loop gain T0, transistors (dB) | 81.22 | 81.98 | 79.17 | 76.4 |
+| crossover, model (kHz) | 457.9 | 442 | 337.9 | 454.1 |
+| crossover, transistors (kHz) | 442.7 | 429.4 | 325.9 | 434.2 |
+| gain error, systematic (%) | -0.02994 | 0.007416 | -0.04618 | -0.1911 |
+| gain error, one sigma (%) | 0.1558 | 0.1579 | 0.154 | 0.1537 |
+| offset, systematic, model (mV) | 0.0007486 | 0.001748 | 0.001992 | -0.0008047 |
+| offset, systematic, transistors (mV) | 0.000752 | 0.00175 | 0.0006668 | -0.0005831 |
+| offset, one sigma (mV) | 0.2437 | 0.2413 | 0.267 | 0.2517 |
+| CMRR, systematic (dB) | 150.2 | 145.1 | 145 | 142.9 |
+| output error for 10 mV in, systematic (mV) | -0.1119 | 0.1247 | -0.1276 | -0.991 |
+| output error, one sigma (mV) | 12.21 | 12.09 | 13.37 | 12.61 |
 <!-- end of model -->
 
 The systematic offset is under 0.06 mV at every corner, since the second
 cascode on the mirror's diode side holds both cascode drains near the level
 of Y. Before that cascode, the diode node sat about 1 V above Y and the
-summing stage alone gave -0.10 mV at typical. The random offset, about
-0.33 mV at one sigma, is mostly the sinks'. Its largest term is the kit's
-per-instance W and L shift, which the simulated schematic takes once for each
-432-finger sink (see the note under the mismatch table). The gain error at ff_3v6_125 is almost all Gm1 / Gm2, since
-T1 runs closer to its saturation voltage than T2. One corner of the model testbench takes about 2 minutes on
-one core, 30 s of which is the core's extraction.
+summing stage alone gave -0.10 mV at typical. The random offset, 0.24 to
+0.27 mV at one sigma, is mostly the sinks'. It was 0.33 mV while the sinks
+were simulated from the schematic, each taking the kit's per-instance W and
+L shift once (see the note under the mismatch table). The gain error at
+ff_3v6_125 is almost all Gm1 / Gm2, since T1 runs closer to its saturation
+voltage than T2. One corner of the model testbench took 114 to 134 s on one
+core in the run of the table above.
 
 The offset sigma is checked against the transistors at typical by two rows
 and a goal: `offset_sigma` is the sigma of the offset testbench's signed
 offset over its 30 mismatch samples, `model_offset_sigma` is the model's, and
 the goal `offset_sigma_ratio` holds their ratio between 0.6 and 1.4, the
 three-sigma spread of a sigma taken from 30 samples (13 % at one sigma). In
-the run of the table above, the samples gave 0.333 mV, the model 0.327 mV,
-and the ratio 1.02.
+the run of the table above, the samples gave 0.269 mV, the model 0.244 mV,
+and the ratio 1.11.
 
 Each run leaves two tables in its folder (`spec/model/CORNER/`) for the
 datasheet: `model_noise.dat` (the model's input noise density and each
