@@ -232,7 +232,11 @@ and VDD), so no metal other than the row's own Metal2 lies over a gate.
 | resistors (on the centre line) | none | two rows of ten rppd bars, w=2u l=7.45u: dummy, 1P, 2F, 1N, 2R, 2R, 1N, 2F, 1P, dummy above, the same turned with P and N exchanged below |
 
 Each degeneration resistor is four bars in parallel, which LVS merges back
-to w=8u. The source lines run between the two bar rows and the tail lines
+to w=8u. The bars are 2 um wide, narrower than the 4 um that the design
+review asks of a ratio-setting rppd unit. By the kit's rppd mismatch
+parameters each resistor's sigma is 0.22 %, against 0.21 % for the two
+4 um bars it had before, because four bars average their own W and L
+shifts. The source lines run between the two bar rows and the tail lines
 outside them. The T1 rows with a spine on the left form one comb-shaped well
 on TAIL1, and the T2 rows with a spine on the right form its interlocking
 twin on TAIL2. Both tail rows, padded with dummies to the pair rows' width,
