@@ -12,6 +12,7 @@ into one device of ng fingers, with their summed junctions, and shorted
 dummy fingers are dropped.
 """
 import argparse
+import functools
 import math
 import os
 import re
@@ -20,12 +21,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
-MAGIC_TECH = KIT / "magic" / "ihp-sg13g2-extract.tech"
-DIODES = KIT / "ngspice" / "models" / "diodes.lib"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from matching import ACTIV, DEVICE_PROPERTY, POLY, POLY_RESISTOR, device_areas  # noqa: E402
 
-NWELL, ACTIV, PSD, POLY, POLY_RESISTOR = (31, 0), (1, 0), (14, 0), (5, 0), (128, 0)
-DEVICE_PROPERTY = 1
+NWELL, PSD = (31, 0), (14, 0)
 CONDUCTORS = ((6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0))
 TEXTS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0), (50, 25): (50, 0)}
 
@@ -38,8 +37,16 @@ BIAS = {"tail1": 0.56, "tail2": 0.66, "ta": 0.97, "tb": 0.97, "tf": 0.91, "vdd":
 SUBSTRATE = "VSS"
 
 
-def magic_gate_caps(path=MAGIC_TECH):
+def kit(*parts):
+    """A file of the kit's libs.tech under $PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", *parts)
+
+
+def magic_gate_caps():
     """Magic's gate poly over well, area (F/um2) and edge (F/um), from its nominal capacitance table."""
+    path = kit("magic", "ihp-sg13g2-extract.tech")
     text = path.read_text()
     nominal = text[text.index("\nvariants ()\n# Nominal capacitances"):]
     area = re.search(r"defaultoverlap\s+allpoly\s+active\s+nwell\s+well\s+([0-9.]+)", nominal)
@@ -49,15 +56,17 @@ def magic_gate_caps(path=MAGIC_TECH):
     return float(area.group(1)) * 1e-18, float(edge.group(1)) * 1e-18
 
 
-def kit_model(name, path=DIODES):
+@functools.lru_cache(maxsize=None)
+def kit_model(name):
     """Parameters of one .model of the kit's diode library, expressions evaluated at xds = 0."""
+    path = kit("ngspice", "models", "diodes.lib")
     text = path.read_text()
     match = re.search(rf"^\.model\s+{name}\s+d\b(.*?)(?=^\s*$|^\.)", text, re.M | re.S)
     if not match:
         raise SystemExit(f"no model {name} in {path}")
     values = {}
     for key, value in re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)", match.group(1), re.M):
-        expression = value.strip("'").replace("**", "^").replace("^", "**")
+        expression = value.strip("'").replace("^", "**")
         expression = re.sub(r"\bxds\b", "0.0", expression)
         expression = re.sub(r"\bsqrt\b", "math.sqrt", expression)
         values[key.lower()] = eval(expression, {"math": math, "__builtins__": {}})
@@ -75,18 +84,14 @@ def junction(area_um2, perimeter_um, bias):
     return capacitance
 
 
-def wells(gds, top_name, bulks=None):
+def wells(layout, top_name, bulks):
     """Area (um2) and perimeter (um) of the n-well on each net.
 
     A well takes the net of a label that its taps reach through metal, or
     else the bulk net (from `bulks`, by schematic name) of the transistors
     drawn in it.
     """
-    layout = db.Layout()
-    layout.read(str(gds))
     top = layout.cell(top_name)
-    if top is None:
-        raise SystemExit(f"no cell {top_name} in {gds}")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     region = lambda layer: l2n.make_layer(layout.layer(*layer), "%d_%d" % layer)
     nwell, activ, psd = region(NWELL), region(ACTIV), region(PSD)
@@ -105,12 +110,9 @@ def wells(gds, top_name, bulks=None):
     l2n.extract_netlist()
 
     gates = {}
-    for instance in top.each_inst():
-        name = instance.property(DEVICE_PROPERTY)
-        if name and name in (bulks or {}):
-            shapes = lambda layer: db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(
-                instance.cplx_trans)
-            gates.setdefault(bulks[name], db.Region()).insert(shapes(POLY) & shapes(ACTIV))
+    for name, region in device_areas(layout, top).items():
+        if name in bulks:
+            gates.setdefault(bulks[name], db.Region()).insert(region)
 
     result = {}
     circuit = l2n.netlist().circuit_by_name(top_name)
@@ -149,10 +151,8 @@ def schematic_devices(path, top_name):
     return devices
 
 
-def drawn_groups(gds, top_name):
+def drawn_groups(layout, top_name):
     """Finger count of every placed transistor, by its schematic name (GDS property 1)."""
-    layout = db.Layout()
-    layout.read(str(gds))
     groups = {}
     for instance in layout.cell(top_name).each_inst():
         name = instance.property(DEVICE_PROPERTY)
@@ -216,10 +216,16 @@ def write(cell, extracted, gds, schematic, out):
         gate_caps[key] = gate_caps.get(key, 0.0) + (finger["w"] * finger["l"] * area_coefficient
                                                      + 2 * finger["w"] * edge_coefficient)
 
+    layout = db.Layout()
+    layout.read(str(gds))
+    if layout.cell(cell) is None:
+        raise SystemExit(f"no cell {cell} in {gds}")
+    transistors = schematic_devices(schematic, cell)
+
     # each drawn transistor as one device
     devices, left = [], list(fingers)
-    groups = drawn_groups(gds, cell)
-    for name, (nets, model, length) in schematic_devices(schematic, cell).items():
+    groups = drawn_groups(layout, cell)
+    for name, (nets, model, length) in transistors.items():
         drain, gate, source, bulk = nets
         mine = [finger for finger in left if finger["model"] == model and abs(finger["l"] - length) < 1e-3
                 and finger["nets"][1] == gate and finger["nets"][3] == bulk
@@ -228,7 +234,8 @@ def write(cell, extracted, gds, schematic, out):
         if len(mine) != sum(counts):
             raise SystemExit(f"{cell}: {name} has {len(mine)} fingers in Magic's extraction, "
                              f"{sum(counts)} drawn in {len(counts)} transistors")
-        left = [finger for finger in left if not any(finger is taken for taken in mine)]
+        used = {id(finger) for finger in mine}
+        left = [finger for finger in left if id(finger) not in used]
         for index, count in enumerate(counts):
             part, mine = mine[:count], mine[count:]
             suffix = f"_{index + 1}" if len(counts) > 1 else ""
@@ -253,8 +260,8 @@ def write(cell, extracted, gds, schematic, out):
     # well junctions
     spelled = {word.lower(): word for line in lines[start:ends] for word in line.split()[1:5]}
     added = []
-    bulks = {name: nets[3] for name, (nets, model, length) in schematic_devices(schematic, cell).items()}
-    for net, (area, perimeter) in sorted(wells(gds, cell, bulks).items()):
+    bulks = {name: nets[3] for name, (nets, model, length) in transistors.items()}
+    for net, (area, perimeter) in sorted(wells(layout, cell, bulks).items()):
         if net not in BIAS:
             raise SystemExit(f"no bias for the well on {net}: add it to BIAS")
         capacitance = junction(area, perimeter, BIAS[net])
