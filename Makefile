@@ -29,19 +29,19 @@ build/netlists.stamp: $(NETLIST_INPUTS)
 	@touch $@
 
 # drawn blocks in build/gds, each with its centroid check
+DRAWN := gm_core summing_stage
+
 layout:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/gm_core.py
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/summing_stage.py
+	@for cell in $(DRAWN); do \
+		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
+	done
 
 picture: layout
-	$(KLAYOUT) -zz -rd cell=gm_core -r layout/picture.py
-	$(KLAYOUT) -zz -rd cell=summing_stage -r layout/picture.py
+	@for cell in $(DRAWN); do $(KLAYOUT) -zz -rd cell=$$cell -r layout/picture.py || exit 1; done
 
 # Magic's extraction of each drawn block, build/extracted/CELL.spice, whose
 # matched nets the layout tests compare, and the project's netlist from it,
 # build/extracted/CELL.wells.spice, which every testbench simulates
-DRAWN := gm_core summing_stage
-
 extracted: deps layout
 	@for cell in $(DRAWN); do \
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
@@ -92,8 +92,7 @@ xa-sweep: deps netlists
 
 # the project's own LU.b, wide-line spacing and NW.b1 on the drawn blocks
 rules: deps layout
-	$(PYTHON) layout/rules.py build/gds/gm_core.gds gm_core
-	$(PYTHON) layout/rules.py build/gds/summing_stage.gds summing_stage
+	@for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done
 
 # datasheet plots and row table from a finished signoff run
 # The model's lines and the gain-20 response are required. A folder made by

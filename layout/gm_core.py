@@ -7,6 +7,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import matching  # noqa: E402
 from matching import DEVICE_PROPERTY, device_areas  # noqa: E402,F401
+from drawing import Drawing, snap  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "gm_core.gds"
@@ -120,47 +121,15 @@ RESISTOR_TIE_X = 17.5
 LABELS = ("VDD", "INP", "INN", "FBP", "REF", "XA", "XB", "VBP", "S1P", "S1N", "S2F", "S2R", "TAIL1", "TAIL2")
 
 
-class Core:
+class Core(Drawing):
     def __init__(self, layout):
-        self.layout = layout
-        self.top = layout.create_cell("gm_core")
+        super().__init__(layout, "gm_core")
         self.metal2 = []  # (net, box) for the trunk vias
-        self.variants = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
-
-    def vias(self, layer, x1, y1, x2, y2, size=0.19, space=0.29):
-        # as many cuts as fit in the box, centred
-        pitch = size + space
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
-        y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
 
     def strap(self, net, x1, y1, x2, y2):
         self.box(METAL2, x1, y1, x2, y2)
         self.metal2.append((net, db.DBox(x1, y1, x2, y2)))
 
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            self.variants[key] = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-        return self.variants[key]
-
-    def place(self, cell, trans, device=None):
-        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        if device:
-            instance.set_property(DEVICE_PROPERTY, device)
-        return instance
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def span(y1, y2, sign, base):
@@ -374,16 +343,6 @@ GROUPS = {
     "XR1P": ("XR1P",), "XR1N": ("XR1N",), "XR2F": ("XR2F",), "XR2R": ("XR2R",),
     "tails (XMT1, XMT2)": ("XMT1", "XMT2"), "XMT1": ("XMT1",), "XMT2": ("XMT2",),
 }
-
-
-def centroid_offsets(layout, cell):
-    """Offset (dx, dy) in um of each group's centroid from the core's centre (its bounding box's)."""
-    return matching.centroid_offsets(layout, cell, GROUPS)
-
-
-def report(layout, cell):
-    """Print each group's offset; return the names of those beyond the limit."""
-    return matching.report(layout, cell, GROUPS, LIMIT_UM)
 
 
 def main():

@@ -7,6 +7,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import matching  # noqa: E402
 from matching import DEVICE_PROPERTY, device_areas  # noqa: E402,F401
+from drawing import Drawing, snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "summing_stage.gds"
@@ -25,10 +26,6 @@ GROUP_GAP = 1.0
 
 def active_width(fingers, length):
     return fingers * length + (fingers - 1) * SD_INNER + 2 * SD_END
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 # Sink rows. A unit is one row from its own tie strip up to the next one:
@@ -121,50 +118,22 @@ FLOOR_DEVICES = (("XMF1", True, 4, 2, 1, "NF1", "XA", "TF"), ("XMF3", True, 8, 2
 LABELS = ("VDD", "XA", "XB", "Y", "VBN", "VBNC", "VBPC", "VBD", "VBP", "TAIL1", "SA", "SB")
 
 
-class Stage:
+class Stage(Drawing):
     def __init__(self, layout):
-        self.layout = layout
-        self.top = layout.create_cell("summing_stage")
-        self.variants = {}
+        super().__init__(layout, "summing_stage")
         self.metal2 = []  # (net, box), for the labels
         self.tracks = {}  # x -> (net, lowest y, highest y)
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-    def vias(self, layer, x1, y1, x2, y2, size=0.19, space=0.29):
-        # as many cuts as fit in the box, centred
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        pitch = size + space
-        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
-        y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
-        for i in range(columns):
-            for j in range(rows):
-                x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
+        super().box(layer, snap(x1), snap(y1), snap(x2), snap(y2))
 
     def line(self, net, x1, y1, x2, y2):
         self.box(METAL2, x1, y1, x2, y2)
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         self.metal2.append((net, db.DBox(x1, y1, x2, y2)))
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            self.variants[key] = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-        return self.variants[key]
-
-    def place(self, cell, trans, device=None):
-        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        if device:
-            instance.set_property(DEVICE_PROPERTY, device)
-        return instance
 
     def mos(self, pmos, w, l, ng):
         return self.pcell("pmosHV" if pmos else "nmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=ng)
@@ -673,16 +642,6 @@ GROUPS = {
     "sink resistors": ("XRSA", "XRSB"), "XRSA": ("XRSA",), "XRSB": ("XRSB",),
     "mirror (XMPA, XMPB)": ("XMPA", "XMPB"), "XMPA": ("XMPA",), "XMPB": ("XMPB",),
 }
-
-
-def centroid_offsets(layout, cell):
-    """Offset (dx, dy) in um of each group's centroid from the stage's centre (its bounding box's)."""
-    return matching.centroid_offsets(layout, cell, GROUPS)
-
-
-def report(layout, cell):
-    """Print each group's offset; return the names of those beyond the limit."""
-    return matching.report(layout, cell, GROUPS, LIMIT_UM)
 
 
 def main():

@@ -35,10 +35,10 @@ def worst(offsets):
 
 def test_every_group_sits_on_the_core_centre():
     layout, top = load()
-    offsets = gm_core.centroid_offsets(layout, top)
+    offsets = matching.centroid_offsets(layout, top, gm_core.GROUPS)
     assert set(offsets) == set(gm_core.GROUPS)
     assert worst(offsets) <= gm_core.LIMIT_UM
-    assert gm_core.report(layout, top) == []
+    assert matching.report(layout, top, gm_core.GROUPS, gm_core.LIMIT_UM) == []
 
     # second moments in x and in y, P against N and F against R
     moments = matching.second_moments(layout, top, ("XM1P", "XM1N", "XM2F", "XM2R"))
@@ -54,9 +54,9 @@ def test_a_moved_finger_group_fails():
                  if instance.property(gm_core.DEVICE_PROPERTY) == "XM1P")
     group.transform(db.Trans(0, 2000))
 
-    offsets = gm_core.centroid_offsets(layout, top)
+    offsets = matching.centroid_offsets(layout, top, gm_core.GROUPS)
     assert math.hypot(*offsets["XM1P"]) > gm_core.LIMIT_UM
-    failed = gm_core.report(layout, top)
+    failed = matching.report(layout, top, gm_core.GROUPS, gm_core.LIMIT_UM)
     assert "XM1P" in failed and "T1 (XM1P, XM1N)" in failed
     assert "XM1N" not in failed
 

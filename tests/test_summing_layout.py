@@ -30,10 +30,10 @@ def load():
 
 def test_every_group_sits_on_the_stage_centre():
     layout, top = load()
-    offsets = summing_stage.centroid_offsets(layout, top)
+    offsets = matching.centroid_offsets(layout, top, summing_stage.GROUPS)
     assert set(offsets) == set(summing_stage.GROUPS)
     assert max(math.hypot(dx, dy) for dx, dy in offsets.values()) <= summing_stage.LIMIT_UM
-    assert summing_stage.report(layout, top) == []
+    assert matching.report(layout, top, summing_stage.GROUPS, summing_stage.LIMIT_UM) == []
 
 
 def test_a_moved_sink_group_fails():
@@ -42,7 +42,7 @@ def test_a_moved_sink_group_fails():
                  if instance.property(summing_stage.DEVICE_PROPERTY) == "XMSB")
     group.transform(db.Trans(0, 20000))
 
-    failed = summing_stage.report(layout, top)
+    failed = matching.report(layout, top, summing_stage.GROUPS, summing_stage.LIMIT_UM)
     assert "XMSB" in failed and "sinks (XMSA, XMSB)" in failed
     assert "XMSA" not in failed
 

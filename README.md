@@ -478,6 +478,6 @@ prints the gain error at ff_3v6_125 against the level of XA and XB.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `model/` | the error and noise model and its command testbench, `python3 -m model.bench` |
 | `tools/` | `divider.py`, which writes `cells/divider.spice`, `nodeset.py` with `oppoint.sp` and `nodeset.toml`, which write `benches/nodeset.inc`, `extracted.py`, which writes the simulated netlists of the drawn blocks, `crossings.py`, which lists the testbenches for `make crossings`, `datasheet.py`, which draws the datasheet plots, and the configurations run outside CI (crossing corners, the XA sweep) |
-| `layout/` | `gm_core.py` and `summing_stage.py`, which draw the two blocks, `picture.py`, their pictures, `matching.py` and `balance.py`, the matching measures on the GDS and the extraction, and `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS |
+| `layout/` | `gm_core.py` and `summing_stage.py`, which draw the two blocks with `drawing.py`, `picture.py`, their pictures, `matching.py` and `balance.py`, the matching measures on the GDS and the extraction, and `rules.py`, which measures LU.b, the wide-line spacing rules and NW.b1 on a drawn GDS |
 | `tests/` | pytest tests of the measurement, guess, rule and datasheet scripts and of the drawn core, and the planted faults |
 | `doc/` | design review, failure notes, datasheet and the pictures of the drawn blocks |
