@@ -58,12 +58,19 @@ test: deps netlists layout extracted rules
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
-		$(SIGNOFF) run -v $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+		( $(SIGNOFF) run -v $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+		  echo $$? > build/$$(basename $$config .toml).signoff.status ) & pids="$$pids $$!"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for pid in $$pids; do wait $$pid; done; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	status=0; echo "== exit status of each signoff run"; \
+	for config in $(CONFIGS); do \
+		code=$$(cat build/$$(basename $$config .toml).signoff.status 2>/dev/null || echo missing); \
+		echo "$$config: $$code, $$(grep '^SIGNOFF' build/$$(basename $$config .toml).signoff.log || echo 'no verdict line')"; \
+		[ "$$code" = 0 ] || status=1; \
 	done; \
 	exit $$status
 	@echo "== signoff/pending"
@@ -95,11 +102,11 @@ rules: deps layout
 	@for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done
 
 # datasheet plots and row table from a finished signoff run
-# The model's lines and the gain-20 response are required. A folder made by
-# signoff sim has no report.json, so name its command, e.g.
+# The model's lines and the responses at gains 20, 100 and 200 are required.
+# A folder made by signoff sim has no report.json, so name its command, e.g.
 # DATASHEET_FLAGS='--command "signoff sim signoff/bitshuntamp.toml noise"'.
 DATASHEET_RUN ?= build/signoff/bitshuntamp
-DATASHEET_FLAGS ?= --model yes --g20 yes --table doc/datasheet.md
+DATASHEET_FLAGS ?= --model yes --gains yes --table doc/datasheet.md
 
 datasheet: deps
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --out doc $(DATASHEET_FLAGS)

@@ -12,7 +12,7 @@
 .include ../cells/bitshuntamp.spice
 
 VD D SV dc 0 ac 1
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 set wr_singlescale

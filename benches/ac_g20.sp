@@ -1,5 +1,5 @@
 * bitshuntamp closed-loop response at gain 20
-* The gain-50 deck with G20 high. Its .end is dropped with the include.
+* The gain-50 deck with G0 high. Its .end is dropped with the include.
 .include ac.sp
-.param g20=1
+.param g1=0 g0=1
 .end

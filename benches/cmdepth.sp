@@ -5,7 +5,7 @@
 .include ../cells/bitshuntamp.spice
 
 VD D 0 5m
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 set wr_singlescale

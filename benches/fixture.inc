@@ -6,13 +6,15 @@ RREF REFS REF 1
 IBIAS 0 IBIAS 10u
 RBIAS IBIAS 0 10meg
 
-* gain select, G20 through 1 kOhm from VSS or VDD
-* A gain-20 deck sets g20=1 after including this file, because ngspice takes
-* the last definition of a parameter everywhere in the deck.
-.param g20=0
-.param gain={g20 == 1 ? 20 : 50}
-VG20 G20S 0 {g20 * vdd}
-RG20 G20S G20 1k noisy=0
+* gain pins, each through 1 kOhm from VSS or VDD
+* A deck for another gain sets g1 and g0 after including this file, because
+* ngspice takes the last definition of a parameter everywhere in the deck.
+.param g1=0 g0=0
+.param gain={g1 == 1 ? (g0 == 1 ? 200 : 100) : (g0 == 1 ? 20 : 50)}
+VG1 G1S 0 {g1 * vdd}
+RG1 G1S G1 1k noisy=0
+VG0 G0S 0 {g0 * vdd}
+RG0 G0S G0 1k noisy=0
 
 * differential input from the deck's own VD, VCM at the middle
 * The source resistors are noiseless, so .noise counts the amplifier alone.

@@ -4,9 +4,10 @@
 .include nodeset.inc
 .include ../cells/bitshuntamp.spice
 
-* 1 kHz, 10 mV peak differential
-VD D 0 sin(0 10m 1k)
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+* 1 kHz, 10 mV peak differential, and 50 / G times that at gains 100 and 200
+* so that OUT stays inside its range
+VD D 0 sin(0 {gain > 50 ? 500m / gain : 10m} 1k)
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 save v(out) v(ref) v(inp) v(inn)

@@ -1,4 +1,4 @@
-* bitshuntamp gain testbench: 20 mV differential sweeps at three input and REF levels
+* bitshuntamp gain testbench: differential sweeps over 1 V of OUT at three input and REF levels
 .param ref=1.0 cm=-0.1
 .include fixture.inc
 .include nodeset.inc
@@ -7,20 +7,24 @@
 
 * one sweep along a path through the three cases
 * The pwl lists hold both ends, since a pwl of a B source extrapolates
-* beyond its last points.
+* beyond its last points. ngspice takes only literal points in such a pwl, so
+* the input and common-mode paths are scaled outside it.
 * Points 0 to 20, 40 to 60 and 80 to 100 are the cases, and the points
 * between them move REF, the common mode and the input together so that OUT
-* stays inside its range.
+* stays inside its range. The input spans 20 mV at gain 50 and 50 / G times
+* that at gain G, so that OUT covers the same 1 V in every case.
 * case 1: inputs at -0.1 V, REF 1.0 V, OUT from 0.5 to 1.5 V
-* case 2: inputs at 1.485 V, REF 0 V, from +10 mV so that OUT covers the same
-*   0.5 to 1.5 V span with REF at 0 V. INP ends at 1.5 V.
+* case 2: inputs near 1.5 V, REF 0 V, from +10 mV (at gain 50) so that OUT
+*   covers the same 0.5 to 1.5 V span with REF at 0 V. INP ends at 1.5 V.
 * case 3: inputs at -0.1 V, REF 1.5 V, OUT from 1.0 to 2.0 V
 .param path=1
+.param span={10m * 50 / gain}
+.param cm_high={1.5 - 1.5 * span - cm}
 VPATH P 0 0
-BD D 0 V=pwl(v(P), 0,-10m, 20,10m, 40,10m, 60,30m, 80,-10m, 100,10m)
-BCMSHIFT CMSHIFT 0 V=pwl(v(P), 0,0, 20,0, 40,1.585, 60,1.585, 80,0, 100,0)
+BD D 0 V={span} * pwl(v(P), 0,-1, 20,1, 40,1, 60,3, 80,-1, 100,1)
+BCMSHIFT CMSHIFT 0 V={cm_high} * pwl(v(P), 0,0, 20,0, 40,1, 60,1, 80,0, 100,0)
 BREFSHIFT REFSHIFT 0 V=pwl(v(P), 0,0, 20,0, 40,-1.0, 60,-1.0, 80,0.5, 100,0.5)
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@
 .include ../cells/bitshuntamp.spice
 
 VD D 0 10m
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 * replicas
 * Each replica copies one device's size and is driven from the net voltages

@@ -13,7 +13,7 @@
 .include ../cells/bitshuntamp.spice
 
 VD D SV 0
-XDUT VDD 0 INP INN REF OUT SENSE G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT SENSE G1 G0 IBIAS bitshuntamp
 
 * probe: VT in series, IT into the SENSE side
 VT SENSE OUT dc 0 ac 0

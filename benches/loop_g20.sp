@@ -1,5 +1,5 @@
 * bitshuntamp loop gain at gain 20
-* The gain-50 deck with G20 high. Its .end is dropped with the include.
+* The gain-50 deck with G0 high. Its .end is dropped with the include.
 .include loop.sp
-.param g20=1
+.param g1=0 g0=1
 .end

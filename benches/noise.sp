@@ -5,7 +5,7 @@
 .include ../cells/bitshuntamp.spice
 
 VD D 0 dc 0 ac 1
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 noise v(out) VD lin 1 10k 10k

@@ -5,7 +5,7 @@
 .include ../cells/bitshuntamp.spice
 
 VD D 0 0
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 save v(out) v(ref)

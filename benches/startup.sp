@@ -1,15 +1,17 @@
-* bitshuntamp start-up: VDD ramp in 10 us with 10 mV at the input, at gain 50 and gain 20
+* bitshuntamp start-up: VDD ramp in 10 us with 10 mV at the input, at gains 50, 20 and 200
 .param ref=1.0 cm=-0.1
 .include fixture.inc
 .include ../cells/bitshuntamp.spice
 
-* VDD and G20 start from 0 V through the ramp instead of the fixture's DC levels
-* G20 high is a pin tied to VDD, so it rises with the supply.
+* VDD and the gain pins start from 0 V through the ramp instead of the fixture's DC levels
+* A gain pin held high is tied to VDD, so it rises with the supply.
 VD D 0 10m
-XDUT VDDR 0 INP INN REF OUT OUT G20R IBIAS bitshuntamp
+XDUT VDDR 0 INP INN REF OUT OUT G1R G0R IBIAS bitshuntamp
 VRAMP VDDR 0 pwl(0 0 10u {vdd})
-VG20R G20RS 0 pwl(0 0 10u {g20 * vdd})
-RG20R G20RS G20R 1k
+VG1R G1RS 0 pwl(0 0 10u {g1 * vdd})
+RG1R G1RS G1R 1k
+VG0R G0RS 0 pwl(0 0 10u {g0 * vdd})
+RG0R G0RS G0R 1k
 
 .control
 set wr_singlescale
@@ -27,7 +29,7 @@ let vref = v(ref)
 wrdata startup_g50.dat vout vref
 
 * gain 20, inputs at 1.4 V, REF 0 V
-alterparam g20=1
+alterparam g0=1
 alterparam cm=1.4
 alterparam ref=0
 reset
@@ -35,5 +37,13 @@ tran 0.1u 140u
 let vout = v(out)
 let vref = v(ref)
 wrdata startup_g20.dat vout vref
+
+* gain 200, inputs at 1.4 V, REF 0 V
+alterparam g1=1
+reset
+tran 0.1u 140u
+let vout = v(out)
+let vref = v(ref)
+wrdata startup_g200.dat vout vref
 .endc
 .end

@@ -7,7 +7,7 @@
 .csparam supply={vdd}
 
 VD D 0 {vd}
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 * low end, REF 1.5 V and 100 mV overdrive

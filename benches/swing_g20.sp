@@ -4,11 +4,11 @@
 .include fixture.inc
 .include nodeset.inc
 .include ../cells/bitshuntamp.spice
-.param g20=1
+.param g1=0 g0=1
 .param vout={vdd} rail=1
 
 VD D 0 {vd}
-XDUT VDD 0 INP INN REF OUT OUT G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT OUT G1 G0 IBIAS bitshuntamp
 
 .control
 op

@@ -1,10 +1,10 @@
-* bitshuntamp: indirect current feedback instrumentation amplifier, gain 50
-.subckt bitshuntamp VDD VSS INP INN REF OUT SENSE G20 IBIAS
+* bitshuntamp: indirect current feedback instrumentation amplifier, gain 20, 50, 100 or 200 on G1 and G0
+.subckt bitshuntamp VDD VSS INP INN REF OUT SENSE G1 G0 IBIAS
 
 XCORE VDD VSS INP INN FBP REF XA XB VBP TAIL1 gm_core
 XSUM VDD VSS XA XB Y VBN VBNC VBPC VBD VBP TAIL1 summing_stage
-XOUT VDD VSS Y OUT VBO IBIAS G20 output_stage
-XDIV SENSE REF FBP G20 VDD VSS divider
+XOUT VDD VSS Y OUT VBO IBIAS G1 G0 output_stage
+XDIV SENSE REF FBP G1 G0 VDD VSS divider
 XBIAS VDD VSS IBIAS VBP VBN VBNC VBPC VBO VBD bias
 
 * estimated wire loads between blocks

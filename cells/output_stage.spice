@@ -1,5 +1,5 @@
 * output_stage: class-A common-source driver with Miller compensation
-.subckt output_stage VDD VSS Y OUT VBO IBIAS G20
+.subckt output_stage VDD VSS Y OUT VBO IBIAS G1 G0
 
 * level shift, 20 uA (2x the IBIAS diode)
 * The follower holds Y 0.7 to 1 V above the driver's gate. The wide driver's
@@ -17,35 +17,67 @@ XMN OUT G VSS VSS sg13_hv_nmos w=2560u l=1u ng=128
 * at OUT = 3.3 V with the driver still conducting
 XMP OUT VBO VDD VDD sg13_hv_pmos w=220u l=2u ng=11
 
-* Miller capacitors, 2 x 3 pF, bottom plates on OUT
-XC1 Y OUT cap_cmim w=45u l=45u
-XC2 Y OUT cap_cmim w=45u l=45u
+* Miller capacitance, 2 pF on Y at every gain
+* The feedback factor grows as the gain falls, so each gain switches in
+* about as much capacitance as keeps the crossover near gain 50's: 2 pF at
+* gain 200, 3.75 pF at 100, 6 pF at 50 and 19.5 pF at 20. The scaling alone
+* gives 1.5 and 3 pF, with which a 1 V step from the floor overshot by 111 mV
+* at gain 200 (typical) and by 49 mV at gain 100 (ss_3v0_m40). With 2.25 pF
+* the step from the top at gain 200 took 0.301 us at ss_3v0_125.
+XC1 Y OUT cap_cmim w=45u l=30u
 
-* gain-20 Miller capacitors, 4 x 3 pF and 1.5 pF
-* The feedback factor at gain 20 is 2.5 times that at gain 50, so Cm grows by
-* 3.25 times with G20 high and the crossover sits a little below gain 50's.
-* With 2.5 times (15 pF) a 1 V step overshot by 67 to 79 mV, and with 3 times
-* by 52 mV at slow MOS with fast passives.
-XC3 YC OUT cap_cmim w=45u l=45u
-XC4 YC OUT cap_cmim w=45u l=45u
-XC5 YC OUT cap_cmim w=45u l=45u
-XC6 YC OUT cap_cmim w=45u l=45u
-XC7 YC OUT cap_cmim w=45u l=22.5u
+* bank 1, 1.75 pF, on below gain 200
+XC2 YC1 OUT cap_cmim w=45u l=26.25u
 
-* G20 inverter
-XMIN G20B G20 VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMIP G20B G20 VDD VDD sg13_hv_pmos w=2u l=0.4u
+* bank 2, 2.25 pF, on at gains 50 and 20
+XC3 YC2 OUT cap_cmim w=45u l=33.75u
 
-* YC onto Y with G20 high
-* Y sits 1.0 to 1.7 V above VSS, so one NMOS passes it, under 1 kOhm in
-* series with 13.5 pF (zero above 12 MHz).
-XMSY Y G20 YC VSS sg13_hv_nmos w=20u l=0.45u
+* bank 3, 4 x 3 pF and 1.5 pF, on at gain 20
+* Gain 20 takes 3.25 times gain 50's capacitance, a little more than its
+* feedback factor. With 2.5 times (15 pF) a 1 V step overshot by 67 to 79 mV,
+* and with 3 times by 52 mV at slow MOS with fast passives.
+XC4 YC3 OUT cap_cmim w=45u l=45u
+XC5 YC3 OUT cap_cmim w=45u l=45u
+XC6 YC3 OUT cap_cmim w=45u l=45u
+XC7 YC3 OUT cap_cmim w=45u l=45u
+XC8 YC3 OUT cap_cmim w=45u l=22.5u
 
-* YC parked at YP with G20 low
-* YP follows YR, a replica of Y's level, so closing XMSY finds the bank
+* bank decoder
+* E1 = not (G1 and G0), E2 = not G1, E3 = not G1 and G0; EnB is the inverse.
+XMI1N G1B G1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMI1P G1B G1 VDD VDD sg13_hv_pmos w=2u l=0.4u
+XMI0N G0B G0 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMI0P G0B G0 VDD VDD sg13_hv_pmos w=2u l=0.4u
+XME1NA E1 G1 E1M VSS sg13_hv_nmos w=2u l=0.45u
+XME1NB E1M G0 VSS VSS sg13_hv_nmos w=2u l=0.45u
+XME1PA E1 G1 VDD VDD sg13_hv_pmos w=2u l=0.4u
+XME1PB E1 G0 VDD VDD sg13_hv_pmos w=2u l=0.4u
+XME1IN E1B E1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XME1IP E1B E1 VDD VDD sg13_hv_pmos w=2u l=0.4u
+XME3NA E3 G1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XME3NB E3 G0B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XME3PA E3M G1 VDD VDD sg13_hv_pmos w=4u l=0.4u
+XME3PB E3 G0B E3M VDD sg13_hv_pmos w=4u l=0.4u
+XME3IN E3B E3 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XME3IP E3B E3 VDD VDD sg13_hv_pmos w=2u l=0.4u
+
+* banks onto Y
+* Y sits 1.0 to 1.7 V above VSS, so one NMOS passes it. Bank 3's switch is
+* under 1 kOhm in series with 13.5 pF, a zero above 12 MHz, and the smaller
+* banks' switches are wider for their capacitance than that.
+XMSY1 Y E1 YC1 VSS sg13_hv_nmos w=4u l=0.45u
+XMSY2 Y G1B YC2 VSS sg13_hv_nmos w=8u l=0.45u
+XMSY3 Y E3 YC3 VSS sg13_hv_nmos w=20u l=0.45u
+
+* banks that are off parked at YP
+* YP follows YR, a replica of Y's level, so closing a bank's switch finds it
 * already charged to Y - OUT and moves no charge onto Y.
-XMSN YC G20B YP VSS sg13_hv_nmos w=10u l=0.45u
-XMSP YC G20 YP VDD sg13_hv_pmos w=20u l=0.4u
+XMSN1 YC1 E1B YP VSS sg13_hv_nmos w=2u l=0.45u
+XMSP1 YC1 E1 YP VDD sg13_hv_pmos w=4u l=0.4u
+XMSN2 YC2 G1 YP VSS sg13_hv_nmos w=4u l=0.45u
+XMSP2 YC2 G1B YP VDD sg13_hv_pmos w=8u l=0.4u
+XMSN3 YC3 E3B YP VSS sg13_hv_nmos w=10u l=0.45u
+XMSP3 YC3 E3 YP VDD sg13_hv_pmos w=20u l=0.4u
 
 * park level YR, with the buffer's gate diodes above and below it
 * YR stacks a follower copy on a driver copy at the driver's mid-range

@@ -622,8 +622,10 @@ names samples), unless a row names another run.
      - A 200-unit string of 1 kOhm units doubles the resistance at FBP and
        costs the gain-20 phase margin.
      - serious
-     - Left for the gains of 100 and 200, the next work.
-     - not covered yet
+     - The string stays 100 units of 1 kOhm, with the bottom unit split
+       into two halves of two whole units in parallel (section on the
+       gains below).
+     - phase_margin_g20, on the extracted core and summing stage
    * - 31
      - Crossings need their own corner_index, a guess on a missing node
        only warns, the proof and the gain sweep clip at gains 100 and 200,
@@ -730,3 +732,41 @@ names samples), unless a row names another run.
        the floor and TAIL1 so that it converges at every corner.
      - every testbench; a test on a recorded log
        (``tests/cases/fallback.log``)
+
+
+Gains of 100 and 200
+--------------------
+
+Cases 38 and 39 come from a reading of the plan for the four gains after
+release 0.4's first part. The runs named here are ``signoff sim
+signoff/bitshuntamp.toml BENCH --corner ...`` without mismatch, on the
+extracted core and summing stage, and CI below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The park buffer was first sized for gain 50's bank. At gain 200
+       about 18 pF of banks wait on YP while OUT falls at up to 20 V/us,
+       about 360 uA, so YP would fall below ground again as in case 32.
+     - serious
+     - The class-AB park follower is sized for 360 uA peak, and the
+       switch testbench changes the gain 1.5 us after a full-range step
+       into gain 20 from every other gain and out of gain 200 into every
+       other gain, both ways.
+     - switch_park_low, switch_park_top, gain_change_park_low and
+       gain_change_park_top, and the park rows of the step testbenches
+   * - 39
+     - The gains draft gave gain 20 about 15 pF of Miller capacitance,
+       which overshot a 1 V step by 67 to 79 mV.
+     - serious
+     - Gain 20 keeps 19.5 pF. Gains 100 and 200 got 3.75 and 2 pF instead
+       of the scaled 3 and 1.5 pF, from their step rows (failure notes).
+     - step_high_gain, phase_margin_g100 and phase_margin_g200, and the
+       gain-50 and gain-20 step and phase-margin rows

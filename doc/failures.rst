@@ -1168,3 +1168,64 @@ column's top row, and DRC found three LU.a errors (P+ more than 20 um from
 an n-tap) at the row's inner end, whose well had one n-tap at its outer
 end. Every side row with a well now has an n-tap at both ends, and the
 columns are 2.2 um wider.
+
+Miller capacitance at gains 100 and 200
+---------------------------------------
+
+Scaled with the feedback factor alone, the Miller capacitance would be 3 pF
+at gain 100 and 1.5 pF at gain 200. Both left at least 64 deg of phase
+margin at the five output levels (loop_g100 and loop_g200 at ff_3v6_125 and
+ss_3v0_m40), but the step from the floor to 1.0 V overshot by 111 mV at gain
+200 (tt) and by 49.3 mV at gain 100 (ss_3v0_m40), in the step_high_gain
+testbench on the extracted core and summing stage. The overshoot is not the
+small-signal loop's. With less capacitance the output slews faster out of
+the clamp, and it jumped from 111 mV to under 1 mV (tt) between 1.5 and
+2.25 pF at gain 200. With 2.25 pF the step from the top took 0.301 us at
+ss_3v0_125, 1 ns over the delay row, and with 1.875 pF it overshot by
+45.6 mV at ss_3v0_m40. The stage now has 2 pF at gain 200 (0.287 us and
+32.4 mV at worst over the four corners) and 3.75 pF at gain 100 (4.8 mV at
+ss_3v0_m40). Gain 50 keeps its 6 pF, now split between 2 pF on Y and two
+switched banks of 1.75 and 2.25 pF.
+
+Gain-change deck stopped by a B source
+--------------------------------------
+
+The first gain-change testbench drove each pin from a B source scaled by VDD
+from a 0-to-1 pwl, and its run at tt stopped at 11.2 us with "Timestep too
+small", at the first rising edge of G1. Driving the pins from pwl voltage
+sources with VDD in their points ran the whole 66 us record at every corner.
+
+Gain sweep at gains 100 and 200
+-------------------------------
+
+The gain testbench scales its input and common-mode paths by 50 / G. Written
+as parameters inside the pwl of a B source, ngspice stopped with "PWL(expr,
+points...) only *literal* points are supported". The paths now multiply a
+pwl of literal points by the parameter.
+
+Deep steps at gains 100 and 200
+-------------------------------
+
+From the largest differential the pins allow at OUT's top (INP 1.5 V, INN
+-0.11 V, REF 1.5 V), the step to 2.0 V undershot by 1263 mV at gain 200 and
+322 mV at gain 100 (step_deep_high_gain, ss_3v0_125, extracted core and
+summing stage), against at most 22.7 mV at gains 50 and 20. A run of that
+case with OUT, Y, XA, XB and TAIL1 written out showed the cause. The pins
+settle through the 1 kOhm sources onto T1's gates for about 0.15 us, and
+TAIL1 then overshoots its level by 0.21 V (1.68 against 1.47 V) with the
+boost on. Both fold nodes rise to 0.6 V past XL, both catches fire, and
+their uneven release is the same few millivolts at the input as at gain 50
+(failure note on the floor's wiring). At gain 200 that is four times the
+output error, and 2 pF lets OUT slew at over 20 V/us, so it fell to 0.82 V
+before the loop took it back. Three attempts on that case's deck at
+ss_3v0_125, changing only the capacitance on Y at gain 200:
+
+- 2 pF, the design: OUT down to 0.82 V (1263 mV past 2.0 V).
+- 3.75 pF: down to 1.758 V (242 mV).
+- 6 pF: no undershoot, but OUT was still 157 mV above 2.0 V after 1.9 us,
+  and that much capacitance costs the 20-times step its delay row.
+
+Capacitance alone does not reach the row, and the repair belongs in the
+catches and the boost of the drawn summing stage, so that TAIL1 does not
+overshoot and the two catches let go together. The deep-step overshoot row
+at gains 100 and 200 stays in the pending list with its best figure.

@@ -1,4 +1,4 @@
-"""Command bench of the model: block runs at the corner, the model, and the whole amplifier's .noise."""
+"""Command bench of the model: block runs at the corner, the model, and the whole amplifier's .noise at each gain."""
 import math
 import os
 import sys
@@ -7,12 +7,21 @@ from pathlib import Path
 import numpy as np
 
 from . import noise as nz
-from .amplifier import ModelError
-from .blocks import run_amplifier, run_blocks
+from .amplifier import NOMINAL_GAIN, ModelError
+from .blocks import at_gain, run_amplifier, run_blocks
 from .budget import block_density, budget, model_density, noise_model
+from .decks import PINS
 from .spice import Deck
 
 TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
+
+# figures that move with the gain, printed for every other gain with its suffix
+BY_GAIN = ("noise_error_pct", "en_10k_nv", "en_10k_tr_nv", "en_100_nv", "en_100_tr_nv",
+           "vn_int_uv", "vn_int_tr_uv", "divider_white_nv",
+           "share_core_pct", "share_summing_pct", "share_divider_pct",
+           "divider_ratio", "t0_db", "t0_tr_db", "fc_khz", "fc_tr_khz", "vos_tr_mv",
+           "gain_error_pct", "gain_error_divider_pct", "gain_error_loop_pct", "gain_error_sigma_pct")
+UNITS = ("pct", "nv", "uv", "mv", "khz", "db", "ms")
 
 
 def figure_lines(corner, tr, fits):
@@ -70,6 +79,18 @@ def figure_lines(corner, tr, fits):
     return lines
 
 
+def suffixed(name, gain):
+    """A figure's name at another gain: en_10k_nv at gain 200 is en_10k_g200_nv."""
+    stem, _, unit = name.rpartition("_")
+    if unit in UNITS:
+        return f"{stem}_g{gain:g}_{unit}"
+    return f"{name}_g{gain:g}"
+
+
+def noise_table_name(gain):
+    return "model_noise.dat" if gain == NOMINAL_GAIN else f"model_noise_g{gain:g}.dat"
+
+
 def write_noise_table(path, fits, tr):
     frequency = np.asarray(tr["frequency"], dtype=float)
     columns = {"en_nv": 1e9 * model_density(fits, frequency)}
@@ -109,18 +130,29 @@ def environment():
 def main():
     try:
         deck, corner_temp = environment()
+
+        # gain 50 over temperature
         temps = sorted(set(TEMPS) | {corner_temp})
         budgets = []
         for temp in temps:
-            blocks = run_blocks(deck, temp, noise=(temp == corner_temp))
+            blocks = run_blocks(deck, temp, NOMINAL_GAIN, noise=(temp == corner_temp))
             budgets.append((temp, budget(blocks)))
             if temp == corner_temp:
-                fits = noise_model(blocks)
-        corner = dict(budgets)[corner_temp]
-        tr = run_amplifier(deck, corner_temp)
-        lines = figure_lines(corner, tr, fits)
-        write_noise_table(deck.folder / "model_noise.dat", fits, tr)
+                corner_blocks = blocks
         write_budget_table(deck.folder / "model_budget.dat", budgets)
+
+        # every gain at the corner
+        lines = []
+        for gain in PINS:
+            blocks = corner_blocks if gain == NOMINAL_GAIN else at_gain(deck, corner_blocks, gain)
+            fits = noise_model(blocks)
+            tr = run_amplifier(deck, corner_temp, gain)
+            write_noise_table(deck.folder / noise_table_name(gain), fits, tr)
+            figures = figure_lines(budget(blocks), tr, fits)
+            if gain == NOMINAL_GAIN:
+                lines += figures
+            else:
+                lines += [(suffixed(name, gain), value) for name, value in figures if name in BY_GAIN]
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

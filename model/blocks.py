@@ -1,5 +1,5 @@
-"""Block runs at one temperature, and the whole amplifier's run at the corner."""
-from dataclasses import dataclass
+"""Block runs at one temperature and gain, and the whole amplifier's run at the corner."""
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -21,8 +21,9 @@ XA_GUESS = 0.25
 
 @dataclass
 class Blocks:
-    """Everything the model takes from the block runs at one temperature."""
+    """Everything the model takes from the block runs at one temperature and gain."""
     temp: float
+    gain: float
     vbp: float
     beta: float
     rth: float
@@ -67,21 +68,42 @@ def _out_crossing(y, out, level):
     return (level - intercept) / slope, abs(slope)
 
 
-def run_stage(deck, temp, noise):
-    output_stage = cells.read_cell("output_stage")
-    # G20 is low, so only the capacitors from Y to OUT compensate the loop
-    miller = [d for d in output_stage.values() if d.model == "cap_cmim" and set(d.nodes[:2]) == {"Y", "OUT"}]
-    if not miller:
-        raise ModelError("output_stage has no cap_cmim from Y to OUT")
-    tag = decks.tag_of(temp)
-    text = deck.run(f"stage_{tag}", f"bitshuntamp model: output stage and divider at {temp:g} C",
-                    temp, decks.stage(temp, REF, miller, noise))
-    vbp, rth, cm = printed(text, "vbp", "rth", "cm")
+def _bank_is_on(level, vdd, node):
+    if level > 0.8 * vdd:
+        return True
+    if level < 0.2 * vdd:
+        return False
+    raise ModelError(f"the switch of the Miller bank on {node} has its gate at {level:.3g} V, "
+                     f"neither low nor high on a {vdd:.3g} V supply")
+
+
+def miller_capacitance(text, banks):
+    """Y's own capacitors and those of every bank whose switch is on."""
+    (vdd,) = printed(text, "vdd_level")
+    total = 0.0
+    for bank in banks:
+        (capacitance,) = printed(text, f"cm_{bank.node}")
+        if bank.gate is None:
+            total += capacitance
+            continue
+        (level,) = printed(text, f"gate_{bank.node}")
+        if _bank_is_on(level, vdd, bank.node):
+            total += capacitance
+    return total
+
+
+def run_stage(deck, temp, gain, noise, sweep=True):
+    banks = cells.miller_banks()
+    tag = decks.tag_of(temp, gain)
+    text = deck.run(f"stage_{tag}", f"bitshuntamp model: output stage and divider at {temp:g} C, gain {gain:g}",
+                    temp, decks.stage(temp, REF, gain, banks, cells.pins("output_stage"), noise, sweep))
+    vbp, rth = printed(text, "vbp", "rth")
     sense, fbp = _column(deck, f"divider_{tag}.dat", "fbp")
     beta = amp.slope(fbp[-1], fbp[0], sense[-1] - sense[0])
-    y, out = _column(deck, f"stage_{tag}.dat", "out")
-    y_ref, a_out = _out_crossing(y, out, REF)
-    result = {"vbp": vbp, "beta": beta, "rth": rth, "cm": cm, "y": y_ref, "a_out": a_out}
+    result = {"vbp": vbp, "beta": beta, "rth": rth, "cm": miller_capacitance(text, banks)}
+    if sweep:
+        y, out = _column(deck, f"stage_{tag}.dat", "out")
+        result["y"], result["a_out"] = _out_crossing(y, out, REF)
     if noise:
         frequency, density = _column(deck, f"divider_noise_{tag}.dat", "onoise_spectrum")
         result["divider_noise"] = (frequency, density)
@@ -161,8 +183,8 @@ def run_core(deck, temp, vbp, rth, xa, xb, a_xa, a_xb, noise):
     return result
 
 
-def run_blocks(deck, temp, noise):
-    stage = run_stage(deck, temp, noise)
+def run_blocks(deck, temp, gain, noise):
+    stage = run_stage(deck, temp, gain, noise)
     ia, ib = run_core_op(deck, temp, stage["vbp"], stage["rth"])
     feed = (ia + ib) / 2
     summing = run_summing(deck, temp, feed, stage["y"], noise)
@@ -176,18 +198,37 @@ def run_blocks(deck, temp, noise):
                 spectra[name] = part.pop(key)
     instances = {device: cells.drawn_instances(deck.netlist, cell, device)
                  for cell, device in MISMATCHED}
-    return Blocks(temp=temp, feed=feed, instances=instances, noise=spectra, **stage, **summing, **core)
+    return Blocks(temp=temp, gain=gain, feed=feed, instances=instances, noise=spectra,
+                  **stage, **summing, **core)
 
 
-def run_amplifier(deck, temp):
-    text = deck.run("amplifier", f"bitshuntamp model: whole amplifier at {temp:g} C", temp,
-                    decks.amplifier(ROOT, REF, CM_PROOF))
+def at_gain(deck, blocks, gain):
+    """The blocks at another gain: the divider and Miller banks are run again, the rest is kept.
+
+    The pins move the tap and the Miller banks. The divider is 100 kOhm at
+    every gain, so OUT's load and the Y sweep stay as they are. Of the core
+    run's inputs only the resistance at FBP changes, and T2's gate draws no
+    current. Run at tt with gain 20's 4.8 kOhm in place of gain 50's
+    2.1 kOhm, the core's sweeps came out the same and its noise at 10 kHz
+    moved by 1e-5.
+    """
+    stage = run_stage(deck, blocks.temp, gain, noise=bool(blocks.noise), sweep=False)
+    spectra = dict(blocks.noise)
+    if "divider_noise" in stage:
+        spectra["divider"] = stage.pop("divider_noise")
+    return replace(blocks, gain=gain, noise=spectra, **stage)
+
+
+def run_amplifier(deck, temp, gain):
+    tag = f"g{gain:g}"
+    text = deck.run(f"amplifier_{tag}", f"bitshuntamp model: whole amplifier at {temp:g} C, gain {gain:g}", temp,
+                    decks.amplifier(ROOT, REF, CM_PROOF, gain))
     (vos,) = printed(text, "vos_tr")
-    frequency, density = _column(deck, "amp_noise.dat", "inoise_spectrum")
-    loop_frequency, loop = deck.table("amp_loop.dat", "t")
+    frequency, density = _column(deck, f"amp_noise_{tag}.dat", "inoise_spectrum")
+    loop_frequency, loop = deck.table(f"amp_loop_{tag}.dat", "t")
     try:
         margin, crossover, t0_db = measure.loop_margin(loop_frequency, loop)
     except measure.MeasureError as error:
-        raise ModelError(f"amp_loop.dat: {error}") from None
+        raise ModelError(f"amp_loop_{tag}.dat: {error}") from None
     return {"vos": vos, "frequency": frequency, "density": density,
             "pm_deg": margin, "fc": crossover, "t0_db": t0_db}

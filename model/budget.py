@@ -1,4 +1,4 @@
-"""Gain error, offset, CMRR and noise at one temperature, from its block runs."""
+"""Gain error, offset, CMRR and noise at one temperature and gain, from its block runs."""
 import math
 
 import numpy as np
@@ -46,8 +46,8 @@ def gain(blocks):
         "gm2": amp.gm2(blocks.slopes["xa_fb"], blocks.slopes["xb_fb"]),
         "g_in": g_in, "g_fb": g_fb, "gm_ratio": ratio, "beta": blocks.beta, "t0": t0,
         "fc": amp.crossover(blocks.beta, g_fb, blocks.cm),
-        "gain_error": amp.gain_error_pct(closed),
-        "gain_parts": amp.gain_error_parts_pct(ratio, blocks.beta, t0),
+        "gain_error": amp.gain_error_pct(closed, blocks.gain),
+        "gain_parts": amp.gain_error_parts_pct(ratio, blocks.beta, t0, blocks.gain),
     }
 
 
@@ -113,11 +113,11 @@ def offset_terms(blocks):
 def gain_terms(blocks):
     """Relative sigma of the gain from each mismatch."""
     core = cells.read_cell("gm_core")
-    units_r3, units_r4, unit = cells.divider_units()
+    divider = cells.divider_units(blocks.gain)
     current, drop, _ = pair_operating_point(blocks)
     gm1 = amp.gm1(blocks.slopes["xa_in"], blocks.slopes["xb_in"])
     return {
-        "divider": mismatch.divider_gain_sigma(units_r3, units_r4, mismatch.sigma_resistor(unit)),
+        "divider": mismatch.divider_gain_sigma(divider, mismatch.sigma_resistor(divider.unit)),
         "tails": abs(blocks.gm_over_tail) * mismatch.sigma_difference(math.hypot(
             blocks.tail_gm_over_i * mismatch.sigma_vth(core["XMT1"]), current_sigma(blocks, core["XMT1"]))),
         # R1 against R2, each the mean of two halves: d ln Gm / d ln R = -R Gm
@@ -148,7 +148,7 @@ def common_mode_terms(blocks):
 
 
 def budget(blocks):
-    """Systematic figures and one-sigma random ones at the blocks' temperature."""
+    """Systematic figures and one-sigma random ones at the blocks' temperature and gain."""
     result = {**gain(blocks), **offsets(blocks)}
     result["offset_terms"] = offset_terms(blocks)
     result["gain_terms"] = gain_terms(blocks)
@@ -156,9 +156,9 @@ def budget(blocks):
     result["gain_sigma"] = 100.0 * mismatch.rss(result["gain_terms"].values())
     cm_sigma = mismatch.rss(common_mode_terms(blocks).values())
     result["cmrr_3sigma"] = amp.cmrr_db(result["cm_span"], result["offset_span"] + 3 * cm_sigma)
-    result["out_error"] = amp.output_error(VIN_BUDGET, result["gain_error"], result["vos_proof"])
-    result["out_error_sigma"] = amp.NOMINAL_GAIN * math.hypot(VIN_BUDGET * result["gain_sigma"] / 100.0,
-                                                              result["vos_sigma"])
+    result["out_error"] = amp.output_error(VIN_BUDGET, result["gain_error"], result["vos_proof"], blocks.gain)
+    result["out_error_sigma"] = blocks.gain * math.hypot(VIN_BUDGET * result["gain_sigma"] / 100.0,
+                                                         result["vos_sigma"])
     return result
 
 

@@ -71,26 +71,74 @@ def device(cell, name, folder=CELLS):
     return devices[name]
 
 
-def divider_units(folder=CELLS, tap_gate="G20B"):
-    """Units of R3 and R4 with the tap that the G20-low switch joins to FBP.
+@dataclass(frozen=True)
+class Divider:
+    """The string at one tap, in units of one resistor.
 
-    The string is walked from REF to SENSE. The tap is the string node that an
-    NMOS switch gated by `tap_gate` connects to FBP.
+    Each side's variance is in units squared for a unit whose own variance
+    is 1, so its relative sigma is the unit's times sqrt(variance) / units.
+    """
+    units_r3: float
+    units_r4: float
+    variance_r3: float
+    variance_r4: float
+    unit: Device
+
+
+@dataclass(frozen=True)
+class Bank:
+    """Miller capacitors from one node to OUT, and the gate of that node's switch to Y (None on Y)."""
+    node: str
+    gate: str | None
+    capacitors: tuple
+
+
+def pins(name, folder=CELLS):
+    path = Path(folder) / f"{name}.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return tuple(words[2:])
+    raise ModelError(f"{path}: no subcircuit {name}")
+
+
+def divider_units(gain, folder=CELLS):
+    """R3 and R4 at the tap that the switch of `gain` joins to FBP.
+
+    The switch is the NMOS on FBP gated by the decoder line S<gain>. The
+    string is walked from REF to SENSE. Resistors between the same two nodes
+    are in parallel, so k of them make 1/k of a unit, with a variance of
+    1/k**3 (each carries 1/k**2 of its own change into the section).
     """
     devices = read_cell("divider", folder)
     resistors = [d for d in devices.values() if d.model == "rppd"]
+    if len({(d.w, d.l) for d in resistors}) != 1:
+        raise ModelError("divider: the string's resistors are not all one size")
+    line = f"S{gain:g}"
     switches = [d for d in devices.values()
-                if d.model == "sg13_hv_nmos" and d.nodes[1] == tap_gate and "FBP" in (d.nodes[0], d.nodes[2])]
+                if d.model == "sg13_hv_nmos" and d.nodes[1] == line and "FBP" in (d.nodes[0], d.nodes[2])]
     if len(switches) != 1:
-        raise ModelError(f"divider: {len(switches)} NMOS switches gated by {tap_gate} on FBP, one expected")
+        raise ModelError(f"divider: {len(switches)} NMOS switches gated by {line} on FBP, one expected")
     switch = switches[0]
     tap = switch.nodes[0] if switch.nodes[2] == "FBP" else switch.nodes[2]
 
-    neighbours = {}
+    # sections: resistors in parallel between two nodes
+    sections = {}
     for resistor in resistors:
-        a, b = resistor.nodes[:2]
+        ends = frozenset(resistor.nodes[:2])
+        if len(ends) != 2:
+            raise ModelError(f"divider: {resistor.name} has both ends on one node")
+        sections[ends] = sections.get(ends, 0) + 1
+    neighbours = {}
+    for ends in sections:
+        a, b = ends
         neighbours.setdefault(a, []).append(b)
         neighbours.setdefault(b, []).append(a)
+
     chain = ["REF"]
     while chain[-1] != "SENSE":
         ahead = [node for node in neighbours.get(chain[-1], []) if node not in chain]
@@ -99,8 +147,39 @@ def divider_units(folder=CELLS, tap_gate="G20B"):
         chain.append(ahead[0])
     if tap not in chain:
         raise ModelError(f"divider: tap {tap} is not on the string")
-    units_r4 = chain.index(tap)
-    return len(chain) - 1 - units_r4, units_r4, resistors[0]
+    counts = [sections[frozenset(ends)] for ends in zip(chain, chain[1:])]
+    below, above = counts[:chain.index(tap)], counts[chain.index(tap):]
+    return Divider(units_r3=sum(1 / k for k in above), units_r4=sum(1 / k for k in below),
+                   variance_r3=sum(k ** -3 for k in above), variance_r4=sum(k ** -3 for k in below),
+                   unit=resistors[0])
+
+
+def miller_banks(folder=CELLS):
+    """Miller capacitors of the output stage, grouped by the node they hang on from OUT.
+
+    Y's own group has no gate. Every other node is a bank that an NMOS
+    switch joins to Y, and its gate is that switch's gate net.
+    """
+    devices = read_cell("output_stage", folder)
+    groups = {}
+    for d in devices.values():
+        if d.model == "cap_cmim" and "OUT" in d.nodes[:2]:
+            node = d.nodes[0] if d.nodes[1] == "OUT" else d.nodes[1]
+            groups.setdefault(node, []).append(d)
+    if "Y" not in groups:
+        raise ModelError("output_stage has no cap_cmim from Y to OUT")
+
+    banks = []
+    for node, capacitors in groups.items():
+        gate = None
+        if node != "Y":
+            switches = [d for d in devices.values()
+                        if d.model == "sg13_hv_nmos" and {d.nodes[0], d.nodes[2]} == {"Y", node}]
+            if len(switches) != 1:
+                raise ModelError(f"output_stage: {len(switches)} NMOS switches from Y to {node}, one expected")
+            gate = switches[0].nodes[1]
+        banks.append(Bank(node, gate, tuple(capacitors)))
+    return banks
 
 
 def drawn_instances(netlist, cell, device, folder=CELLS):

@@ -1,4 +1,5 @@
 """ngspice decks of the model's block runs, after the corner's header and netlist."""
+from .amplifier import ModelError
 
 SUPPLY = """
 VDD VDD 0 {vdd}
@@ -12,6 +13,9 @@ set wr_vecnames
 """
 
 NOISE_SWEEP = "dec 5 0.1 1meg"
+
+# G1 and G0 of each gain
+PINS = {50: (0, 0), 20: (0, 1), 100: (1, 0), 200: (1, 1)}
 
 
 def _noise(output, source, table):
@@ -28,60 +32,39 @@ def _size(device):
     return text + (f" ng={device.ng}" if device.ng > 1 else "")
 
 
-def tag_of(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+def tag_of(temp, gain=None):
+    tag = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return tag if gain is None else f"g{gain:g}_{tag}"
 
 
-def stage(temp, ref, miller, noise):
-    tag = tag_of(temp)
-    capacitors = "\n".join(f"{c.name} CMT 0 cap_cmim {_size(c)}" for c in miller)
+def _pins(gain):
+    if gain not in PINS:
+        raise ModelError(f"no gain {gain:g}; the pins give {', '.join(f'{g:g}' for g in PINS)}")
+    return PINS[gain]
+
+
+def _stage_node(node, pins):
+    # the stage's pins carry the deck's own net names, VSS being 0
+    if node == "VSS":
+        return "0"
+    return node if node in pins else f"xout.{node}"
+
+
+def stage(temp, ref, gain, banks, pins, noise, sweep=True):
+    tag = tag_of(temp, gain)
+    g1, g0 = ("{vdd}" if level else "0" for level in _pins(gain))
+    groups, gates, miller = [], [], []
+    for bank in banks:
+        name = bank.node.lower()
+        groups.append(f"VCM{bank.node} CM{bank.node} 0 dc 0 ac 1")
+        groups += [f"{c.name} CM{bank.node} 0 cap_cmim {_size(c)}" for c in bank.capacitors]
+        miller.append(f"let cm_{name} = -imag(i(VCM{bank.node})) / (2 * pi * 100e3)\nprint cm_{name}")
+        if bank.gate:
+            gates.append(f"let gate_{name} = v({_stage_node(bank.gate, pins)})\nprint gate_{name}")
+    groups, gates, miller = ("\n".join(lines) for lines in (groups, gates, miller))
     noise_lines = ("alter VSENSE acmag=1" + _noise("v(FBPD)", "VSENSE", f"divider_noise_{tag}.dat")
                    if noise else "")
-    return f"""
-{SUPPLY}
-XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO VBD bias
-
-* output stage with its load and the divider on OUT, Y swept
-VY Y 0 1.4
-XOUT VDD 0 Y OUT VBO IBIAS 0 output_stage
-RL OUT 0 100k
-CL OUT 0 20p
-VREF REFS 0 {ref}
-RREF REFS REF 1
-XDIV OUT REF FBP 0 VDD 0 divider
-
-* divider alone, SENSE and REF held
-VSENSE SENSED 0 dc {ref} ac 0
-VREFD REFD 0 {ref}
-XDIVD SENSED REFD FBPD 0 VDD 0 divider
-IFBP 0 FBPD dc 0 ac 0
-
-* Miller capacitors
-VCM CMT 0 dc 0 ac 0
-{capacitors}
-
-.control
-{WRDATA}
-op
-let vbp = v(vbp)
-print vbp
-
-alter IFBP acmag=1
-ac lin 1 10 10
-let rth = real(v(fbpd))
-print rth
-alter IFBP acmag=0
-
-alter VCM acmag=1
-ac lin 1 100k 100k
-let cm = -imag(i(VCM)) / (2 * pi * 100e3)
-print cm
-alter VCM acmag=0
-{noise_lines}
-dc VSENSE {ref - 0.5:g} {ref + 0.5:g} 0.5
-let fbp = v(fbpd)
-wrdata divider_{tag}.dat fbp
-
+    sweep_lines = f"""
 * Y where OUT sits at REF, then a fine sweep around it
 dc VY 0.4 2.4 10m
 meas dc y_ref when v(out)={ref}
@@ -90,6 +73,55 @@ let y_high = y_ref + 10m
 dc VY $&y_low $&y_high 0.5m
 let out = v(out)
 wrdata stage_{tag}.dat out
+""" if sweep else ""
+    return f"""
+{SUPPLY}
+XBIAS VDD 0 IBIAS VBP VBN VBNC VBPC VBO VBD bias
+
+* gain pins
+VG1 G1 0 {g1}
+VG0 G0 0 {g0}
+
+* output stage with its load and the divider on OUT, Y swept
+VY Y 0 1.4
+XOUT VDD 0 Y OUT VBO IBIAS G1 G0 output_stage
+RL OUT 0 100k
+CL OUT 0 20p
+VREF REFS 0 {ref}
+RREF REFS REF 1
+XDIV OUT REF FBP G1 G0 VDD 0 divider
+
+* divider alone, SENSE and REF held
+VSENSE SENSED 0 dc {ref} ac 0
+VREFD REFD 0 {ref}
+XDIVD SENSED REFD FBPD G1 G0 VDD 0 divider
+IFBP 0 FBPD dc 0 ac 0
+
+* Miller capacitors, a source for each node's group
+{groups}
+
+.control
+{WRDATA}
+op
+let vbp = v(vbp)
+print vbp
+let vdd_level = v(vdd)
+print vdd_level
+{gates}
+
+alter IFBP acmag=1
+ac lin 1 10 10
+let rth = real(v(fbpd))
+print rth
+alter IFBP acmag=0
+
+ac lin 1 100k 100k
+{miller}
+{noise_lines}
+dc VSENSE {ref - 0.5:g} {ref + 0.5:g} 0.5
+let fbp = v(fbpd)
+wrdata divider_{tag}.dat fbp
+{sweep_lines}
 .endc
 """
 
@@ -235,15 +267,18 @@ alter VY acmag=0
 """
 
 
-def amplifier(root, ref, cm):
+def amplifier(root, ref, cm, gain):
+    g1, g0 = _pins(gain)
+    tag = f"g{gain:g}"
     return f"""
 .param ref={ref} cm={cm}
 .include {root}/benches/fixture.inc
+.param g1={g1} g0={g0}
 .include {root}/benches/nodeset.inc
 .include {root}/cells/bitshuntamp.spice
 
 VD D 0 dc 0 ac 1
-XDUT VDD 0 INP INN REF OUT SENSE G20 IBIAS bitshuntamp
+XDUT VDD 0 INP INN REF OUT SENSE G1 G0 IBIAS bitshuntamp
 
 * Tian's probe between OUT and SENSE
 VT SENSE OUT dc 0 ac 0
@@ -254,13 +289,13 @@ IT 0 SENSE dc 0 ac 0
 * offset as the offset testbench takes it, inputs at 0 V
 alter VCM dc=0
 op
-let vos_tr = (v(out) - v(ref)) / 50
+let vos_tr = (v(out) - v(ref)) / {gain:g}
 print vos_tr
 alter VCM dc={cm}
 
 noise v(out) VD {NOISE_SWEEP}
 setplot previous
-wrdata amp_noise.dat inoise_spectrum
+wrdata amp_noise_{tag}.dat inoise_spectrum
 
 alter VD acmag=0
 alter VT acmag=1
@@ -272,6 +307,6 @@ alter IT acmag=1
 ac dec 10 0.1 1g
 let ti = i(VT) / (1 - i(VT))
 let t = ({{$vplot}}.tv * ti - 1) / ({{$vplot}}.tv + ti + 2)
-wrdata amp_loop.dat t
+wrdata amp_loop_{tag}.dat t
 .endc
 """

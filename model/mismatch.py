@@ -61,12 +61,14 @@ def sigma_difference(sigma):
     return math.sqrt(2.0) * sigma
 
 
-def divider_gain_sigma(units_r3, units_r4, unit_sigma):
-    """Relative sigma of 1 + R3/R4 for strings of independent units."""
-    if units_r3 < 1 or units_r4 < 1:
+def divider_gain_sigma(divider, unit_sigma):
+    """Relative sigma of 1 + R3/R4 for a string of independent units."""
+    if divider.units_r3 <= 0 or divider.units_r4 <= 0:
         raise ModelError("each side of the divider needs a unit")
-    share = units_r3 / (units_r3 + units_r4)
-    return share * unit_sigma * math.sqrt(1.0 / units_r3 + 1.0 / units_r4)
+    sigma_r3 = unit_sigma * math.sqrt(divider.variance_r3) / divider.units_r3
+    sigma_r4 = unit_sigma * math.sqrt(divider.variance_r4) / divider.units_r4
+    share = divider.units_r3 / (divider.units_r3 + divider.units_r4)
+    return share * math.hypot(sigma_r3, sigma_r4)
 
 
 def rss(terms):

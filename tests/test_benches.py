@@ -30,36 +30,43 @@ def test_size_of_finds_a_missing_device():
         size_of(ROOT / "cells" / "gm_core.spice", "XNOSUCH")
 
 
-# gain-20 decks
-# ngspice keeps the last definition of a parameter, so g20=1 must come after
-# the fixture's default of 0.
+# decks at the other gains
+# ngspice keeps the last definition of a parameter, so a deck's pins must come
+# after the fixture's default of 00 (gain 50) and after the body it includes.
 
-GAIN20_DECKS = ["function_g20", "gain_g20", "noise_g20", "ac_g20", "loop_g20", "swing_g20"]
+PINS = {"g20": ("0", "1"), "g100": ("1", "0"), "g200": ("1", "1")}
+KINDS = ["function", "gain", "noise", "ac", "loop", "swing"]
+GAIN_DECKS = [(f"{kind}_{gain}", gain) for gain in PINS for kind in KINDS]
 
 
 def statements(path):
     return [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
 
 
-@pytest.mark.parametrize("deck", GAIN20_DECKS)
-def test_gain20_deck_sets_g20_last(deck):
+@pytest.mark.parametrize("deck, gain", GAIN_DECKS)
+def test_gain_deck_sets_its_pins_last(deck, gain):
     lines = statements(ROOT / "benches" / f"{deck}.sp")
     includes = [index for index, words in enumerate(lines) if words[0].lower() == ".include"]
-    selects = [index for index, words in enumerate(lines) if words == [".param", "g20=1"]]
+    g1, g0 = PINS[gain]
+    selects = [index for index, words in enumerate(lines)
+               if words[0] == ".param" and f"g1={g1}" in words and f"g0={g0}" in words]
+    pins = [index for index, words in enumerate(lines)
+            if words[0] == ".param" and any(word.startswith(("g1=", "g0=")) for word in words)]
     assert includes and selects
     assert selects[-1] > includes[-1]
+    assert pins[-1] == selects[-1]
 
 
 def test_fixture_defaults_to_gain50():
     lines = statements(ROOT / "benches" / "fixture.inc")
-    assert [".param", "g20=0"] in lines
+    assert [".param", "g1=0", "g0=0"] in lines
 
 
 # decks that hold OUT away from REF
 # The operating-point guess follows vout, which the fixture sets to REF, so a
 # deck's own value must come after the fixture's.
 
-VOUT_DECKS = ["gain.sp", "gain_g20.sp", "step.inc", "switch.sp"]
+VOUT_DECKS = ["gain.sp", "step.inc", "switch.sp", "gain_change.sp"]
 
 
 @pytest.mark.parametrize("deck", VOUT_DECKS)
@@ -76,7 +83,7 @@ def test_deck_sets_vout_after_the_fixture(deck):
 # The fixture's zero shifts are left out once a deck sets path=1, so such a
 # deck must drive both shift nodes itself, from the ends of its sweep.
 
-PATH_DECKS = ["gain", "gain_g20"]
+PATH_DECKS = ["gain"]
 
 
 def test_fixture_defaults_to_no_path():
@@ -98,10 +105,16 @@ def test_path_deck_drives_both_shifts(deck):
             assert points[0].startswith("0,") and points[-1].startswith("100,")
 
 
-# the step testbenches share one body and differ in deep alone, set after it
+# the step testbenches share one body and differ in deep and the level of G1
+# alone, set after it
 
-@pytest.mark.parametrize("deck, deep", [("step", "0"), ("step_deep", "1")])
-def test_step_deck_sets_deep_after_its_body(deck, deep):
+@pytest.mark.parametrize("deck, settings", [
+    ("step", ["deep=0"]),
+    ("step_deep", ["deep=1"]),
+    ("step_high_gain", ["deep=0", "pins_g1=1"]),
+    ("step_deep_high_gain", ["deep=1", "pins_g1=1"]),
+])
+def test_step_deck_sets_deep_after_its_body(deck, settings):
     lines = statements(ROOT / "benches" / f"{deck}.sp")
     assert lines[0] == [".include", "step.inc"]
-    assert lines[1] == [".param", f"deep={deep}"]
+    assert lines[1] == [".param", *settings]

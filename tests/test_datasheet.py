@@ -25,7 +25,7 @@ def level_table(path, scale, name, response, level):
                 [scale, response, np.full(count, level), np.full(count, level)])
 
 
-def make_run(folder, model=False, g20=False, extracted=True):
+def make_run(folder, model=False, gains=(), extracted=True):
     (folder / "netlists").mkdir(parents=True)
     (folder / "netlists" / ("gm_core.spice" if extracted else "gm_core.schematic.spice")).write_text("*\n")
     (folder / "report.json").write_text("{}\n")
@@ -43,7 +43,7 @@ def make_run(folder, model=False, g20=False, extracted=True):
             level_table(loop / f"loop_{name}.dat", FREQUENCY, "T",
                         1e4 / (1 + s / 60) / (1 + s / 2e6), level)
 
-        benches = [("ac", 50.0)] + ([("ac_g20", 20.0)] if g20 else [])
+        benches = [("ac", 50.0)] + [(f"ac_g{gain}", gain) for gain in gains]
         for bench, gain in benches:
             ac = spec / bench / corner
             ac.mkdir(parents=True)
@@ -58,8 +58,11 @@ def make_run(folder, model=False, g20=False, extracted=True):
         if model:
             model_folder = spec / "model" / corner
             model_folder.mkdir(parents=True)
-            write_table(model_folder / "model_noise.dat", ["frequency", "en_nv"],
-                        [FREQUENCY, 21 * np.sqrt(1 + 100 / FREQUENCY)])
+            for gain in (50, *gains):
+                name = "model_noise.dat" if gain == 50 else f"model_noise_g{gain}.dat"
+                density = (20 + 100 / gain) * np.sqrt(1 + 100 / FREQUENCY)
+                write_table(model_folder / name, ["frequency", "en_nv", "en_tr_nv"],
+                            [FREQUENCY, 1.01 * density, density])
             temp = np.linspace(-40, 125, 12)
             write_table(model_folder / "model_budget.dat", list(datasheet.BUDGET_COLUMNS),
                         [temp, 0.3 + 0 * temp, 0.2 + 0 * temp, 0.1 + 0 * temp, 0.3 + 0 * temp,
@@ -100,10 +103,30 @@ def test_names_both_drawn_blocks(tmp_path, capsys):
 
 
 def test_draws_the_model_when_present(tmp_path, capsys):
-    run = make_run(tmp_path / "run", model=True, g20=True)
+    run = make_run(tmp_path / "run", model=True, gains=(20, 100, 200))
     assert draw(run, tmp_path / "doc") == 0
     assert (tmp_path / "doc" / "error_budget.png").is_file()
-    assert "model: drawn, gain 20: drawn" in capsys.readouterr().out
+    assert (tmp_path / "doc" / "noise_gains.png").is_file()
+    assert "model: drawn, other gains: 20, 100, 200" in capsys.readouterr().out
+
+
+def test_other_gains_follow_their_testbenches(tmp_path, capsys):
+    run = make_run(tmp_path / "run", gains=(20, 200))
+    assert draw(run, tmp_path / "doc") == 0
+    assert "model: left out, other gains: 20, 200" in capsys.readouterr().out
+    assert not (tmp_path / "doc" / "noise_gains.png").exists()
+    assert draw(run, tmp_path / "doc", "--gains", "no") == 0
+    assert "other gains: left out" in capsys.readouterr().out
+    assert draw(run, tmp_path / "doc", "--gains", "yes") == 1
+    assert "ac_g100" in capsys.readouterr().err
+
+
+def test_model_noise_of_each_gain_is_required(tmp_path, capsys):
+    run = make_run(tmp_path / "run", model=True, gains=(20, 100, 200))
+    remove(run / "spec" / "model" / "tt" / "model_noise_g100.dat")
+    assert draw(run, tmp_path / "doc") == 1
+    assert "model_noise_g100.dat" in capsys.readouterr().err
+    assert draw(run, tmp_path / "doc", "--gains", "no") == 0
 
 
 def test_schematic_run_and_its_command(tmp_path, capsys):
@@ -136,7 +159,7 @@ def remove(path):
     (lambda run: remove(run / "spec" / "values.csv"), []),
     (lambda run: remove(run / "netlists" / "gm_core.spice"), []),
     (lambda run: None, ["--model", "yes"]),
-    (lambda run: None, ["--g20", "yes"]),
+    (lambda run: None, ["--gains", "yes"]),
     (lambda run: (run / "spec" / "values.csv").write_text("row,where,value\noffset,tt sample 1,1\n"), []),
     (lambda run: (run / "spec" / "values.csv").write_text(
         "row,where,value\ngain_error,tt sample 1,abc\n"), []),
@@ -146,7 +169,7 @@ def remove(path):
         " frequency en_nv\n 1.0 2.0\n 10.0 2.0\n"), []),
     (lambda run: (run / "spec" / "ac" / "ff_3v6_125" / "ac_ref.dat").write_text(
         " frequency vout vout out_dc out_set\n 1.0 50.0 0.0 0.5 1.0\n 10.0 50.0 0.0 0.5 1.0\n"), []),
-], ids=["noise", "swing", "loop", "values", "netlist", "model", "g20", "no_gain_rows", "text_value",
+], ids=["noise", "swing", "loop", "values", "netlist", "model", "gains", "no_gain_rows", "text_value",
         "garbled", "wrong_column", "level"])
 def test_missing_or_garbled_table_fails(tmp_path, capsys, damage, options):
     run = make_run(tmp_path / "run")

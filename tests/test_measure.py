@@ -181,14 +181,18 @@ def cmdepth_table(folder, levels, gains, vcm=None):
 
 
 
-# YC and YP at rest, then at their lowest at 1 us and their highest at 2 us
+# One bank's node and YP at rest, then at their lowest at 1 us and their
+# highest at 2 us; the other two banks' nodes stay at the bank's rest level
 PARK_YC = (1.40, 1.30, 1.55)
 PARK_YP = (1.45, 1.35, 1.50)
+PARK_NAMES = ["yc1", "yc2", "yc3", "yp"]
 
 
-def park_columns(time, yc=PARK_YC, yp=PARK_YP):
+def park_columns(time, yc=PARK_YC, yp=PARK_YP, bank=1):
     knots = [0.0, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6]
-    return [np.interp(time, knots, [rest, rest, low, rest, high, rest]) for rest, low, high in (yc, yp)]
+    moving, park = (np.interp(time, knots, [rest, rest, low, rest, high, rest]) for rest, low, high in (yc, yp))
+    banks = [moving if index == bank else np.full_like(time, yc[0]) for index in (1, 2, 3)]
+    return [*banks, park]
 
 
 SWITCH_EDGES = (0.25e-3, 0.75e-3)
@@ -197,14 +201,14 @@ SWITCH_RAMP = 20e-9
 
 def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=False,
                  gains=(50.0, 20.0), supply=3.3, edges=SWITCH_EDGES, name="sine", dc=None,
-                 vos=(0.0, 0.0), vdd=3.3, yc=PARK_YC, yp=PARK_YP):
+                 vos=(0.0, 0.0), vdd=3.3, yc=PARK_YC, yp=PARK_YP, g1=0.0, bank=1):
     # 1 us steps, 10 ns steps for 20 us after each edge, and each edge's middle
     time = [np.arange(0, 1.25e-3, 1e-6)]
     for edge in edges:
         time += [np.arange(edge, edge + 20e-6, 10e-9), [edge + SWITCH_RAMP / 2]]
     time = np.unique(np.concatenate(time))
 
-    # G20 toggles through linear edges; the gain follows it with an exponential
+    # G0 toggles through linear edges with G1 held; the gain follows it with an exponential
     # tail that starts at the edge's middle. The tail starts kick times the jump
     # away from the new level, so a kick above 1 goes past the old level and a
     # negative one past the new level. OUT sits at gain (vin + vos), with the
@@ -215,12 +219,12 @@ def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=Fal
         vin = np.full_like(time, dc)
     gain_low, gain_high = gains
     high = start_high
-    g20 = np.full_like(time, supply if high else 0.0)
+    g0 = np.full_like(time, supply if high else 0.0)
     offset = vos[0]
     vout = (gain_high if high else gain_low) * (vin + offset)
     for edge, tau, kick in zip(edges, taus, kicks):
         ramp = np.clip((time - edge) / SWITCH_RAMP, 0, 1)
-        g20 = np.where(time >= edge, supply * (1 - ramp if high else ramp), g20)
+        g0 = np.where(time >= edge, supply * (1 - ramp if high else ramp), g0)
         middle = edge + SWITCH_RAMP / 2
         old, new = (gain_high, gain_low) if high else (gain_low, gain_high)
         level = np.interp(middle, time, vin)
@@ -230,11 +234,13 @@ def switch_table(folder, taus=(0.4e-6, 0.8e-6), kicks=(1.0, 1.0), start_high=Fal
         vout = np.where(after, new * (vin + vos[1]) + jump * tail, vout)
         high = not high
         offset = vos[1]
-    columns = [time, vout, vin, g20, np.full_like(time, vdd), *park_columns(time, yc, yp)]
-    write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g20", "vsupply", "yc", "yp"], columns)
+    columns = [time, vout, vin, np.full_like(time, g1), g0, np.full_like(time, vdd),
+               *park_columns(time, yc, yp, bank)]
+    write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g1", "g0", "vsupply", *PARK_NAMES],
+                columns)
 
 
-# input step at 0.2 us, G20 raised 1.5 us later
+# input step at 0.2 us, G0 raised 1.5 us later
 AFTER_STEP_INPUT = 0.2e-6
 AFTER_STEP_EDGE = 1.7e-6
 AFTER_STEP_RAMP = 5e-9
@@ -243,7 +249,7 @@ AFTER_STEP_RAMP = 5e-9
 def switch_after_step_table(folder, name="step_down", before=2.95 / 50, after=0.1 / 50, follow=50e-9,
                             tau=0.4e-6, kick=1.0, vos=0.0):
     # OUT follows the input step at gain 50 with the time constant follow,
-    # starting at the end of its 5 ns ramp, and that tail goes on after G20
+    # starting at the end of its 5 ns ramp, and that tail goes on after G0
     # rises. The gain then changes as in switch_table.
     end = 7.2e-6
     middle = AFTER_STEP_EDGE + SWITCH_RAMP / 2
@@ -254,12 +260,13 @@ def switch_after_step_table(folder, name="step_down", before=2.95 / 50, after=0.
     follower = 50.0 * (before - after) * np.where(time > AFTER_STEP_INPUT + AFTER_STEP_RAMP,
                                                   np.exp(-moving / follow), 1.0)
     ramp = np.clip((time - AFTER_STEP_EDGE) / SWITCH_RAMP, 0, 1)
-    g20 = 3.3 * ramp
+    g0 = 3.3 * ramp
     jump = kick * (50.0 - 20.0) * (after + vos)
     tail = np.exp(-np.clip(time - middle, 0, None) / tau)
     vout = np.where(time >= middle, 20.0 * (after + vos) + jump * tail, 50.0 * (after + vos)) + follower
-    columns = [time, vout, vin, g20, np.full_like(time, 3.3), *park_columns(time)]
-    write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g20", "vsupply", "yc", "yp"], columns)
+    columns = [time, vout, vin, np.zeros_like(time), g0, np.full_like(time, 3.3), *park_columns(time)]
+    write_table(folder / f"switch_{name}.dat", ["time", "vout", "vin", "g1", "g0", "vsupply", *PARK_NAMES],
+                columns)
 
 
 STEP_EDGE = 0.1e-6
@@ -269,7 +276,8 @@ STEP_BUMP = 0.4e-6
 
 def step_table(folder, name="floor_g50", ref=0.0, before=-1e-3, after=0.02, gain=50.0, pin=0.0,
                start=2e-4, dead=0.8e-6, rise=0.5e-6, overshoot=0.0, kick=0.0, settle_at=None,
-               end=4.1e-6, drift=0.0, vdd=3.3, yc=PARK_YC, yp=PARK_YP):
+               end=4.1e-6, drift=0.0, vdd=3.3, yc=PARK_YC, yp=PARK_YP, g1=0.0, bank=1):
+    # pin is G0's level, g1 G1's
     # 10 ns steps with both ends of the input edge on the grid
     time = np.unique(np.concatenate((np.arange(0, end, 10e-9), [STEP_EDGE, STEP_EDGE + STEP_RAMP, end])))
     vin = before + (after - before) * np.clip((time - STEP_EDGE) / STEP_RAMP, 0, 1)
@@ -286,9 +294,9 @@ def step_table(folder, name="floor_g50", ref=0.0, before=-1e-3, after=0.02, gain
     bump = (since >= rise) & (since <= rise + STEP_BUMP)
     vout += np.where(bump, sign * overshoot * np.sin(np.pi * (since - rise) / STEP_BUMP), 0.0)
     vout += drift * (np.clip(time / STEP_EDGE, 0, 1) - 1)
-    columns = [time, vout, vin, np.full_like(time, ref), np.full_like(time, pin), np.full_like(time, vdd),
-               *park_columns(time, yc, yp)]
-    write_table(folder / f"step_{name}.dat", ["time", "vout", "vin", "vref", "g20", "vsupply", "yc", "yp"],
+    columns = [time, vout, vin, np.full_like(time, ref), np.full_like(time, g1), np.full_like(time, pin),
+               np.full_like(time, vdd), *park_columns(time, yc, yp, bank)]
+    write_table(folder / f"step_{name}.dat", ["time", "vout", "vin", "vref", "g1", "g0", "vsupply", *PARK_NAMES],
                 columns)
 
 
@@ -842,11 +850,11 @@ def test_switch_settles(tmp_path, capsys, taus):
     code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
     assert code == 0
     rise, fall = (switch_settle_us(tau) for tau in taus)
-    assert figures["settle_rise_us"] == pytest.approx(rise, rel=1e-3)
-    assert figures["settle_fall_us"] == pytest.approx(fall, rel=1e-3)
+    assert figures["settle_down_us"] == pytest.approx(rise, rel=1e-3)
+    assert figures["settle_up_us"] == pytest.approx(fall, rel=1e-3)
     assert figures["settle_us"] == pytest.approx(max(rise, fall), rel=1e-3)
-    assert figures["step_rise_mv"] == pytest.approx(300.0, rel=1e-6)
-    assert figures["step_fall_mv"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["step_down_mv"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["step_up_mv"] == pytest.approx(300.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("kicks", [(1.3, 1.0), (1.0, 1.3)])
@@ -854,8 +862,8 @@ def test_switch_worst_step(tmp_path, capsys, kicks):
     switch_table(tmp_path, kicks=kicks)
     code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
     assert code == 0
-    assert figures["step_rise_mv"] == pytest.approx(300.0 * kicks[0], rel=1e-6)
-    assert figures["step_fall_mv"] == pytest.approx(300.0 * kicks[1], rel=1e-6)
+    assert figures["step_down_mv"] == pytest.approx(300.0 * kicks[0], rel=1e-6)
+    assert figures["step_up_mv"] == pytest.approx(300.0 * kicks[1], rel=1e-6)
     assert figures["step_mv"] == pytest.approx(390.0, rel=1e-6)
     assert figures["settle_us"] == pytest.approx(switch_settle_us(0.8e-6, kicks[1]), rel=1e-3)
 
@@ -864,7 +872,7 @@ def test_switch_band(tmp_path, capsys):
     switch_table(tmp_path)
     code, figures, _ = run("switch", tmp_path, "--band", "0.005", capsys=capsys)
     assert code == 0
-    assert figures["settle_rise_us"] == pytest.approx(switch_settle_us(0.4e-6, band=0.005), rel=1e-3)
+    assert figures["settle_down_us"] == pytest.approx(switch_settle_us(0.4e-6, band=0.005), rel=1e-3)
 
 
 def test_switch_falling_edge_first(tmp_path, capsys):
@@ -872,18 +880,29 @@ def test_switch_falling_edge_first(tmp_path, capsys):
     switch_table(tmp_path, taus=(0.8e-6, 0.4e-6), start_high=True)
     code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
     assert code == 0
-    assert figures["settle_fall_us"] == pytest.approx(switch_settle_us(0.8e-6), rel=1e-3)
-    assert figures["settle_rise_us"] == pytest.approx(switch_settle_us(0.4e-6), rel=1e-3)
+    assert figures["settle_up_us"] == pytest.approx(switch_settle_us(0.8e-6), rel=1e-3)
+    assert figures["settle_down_us"] == pytest.approx(switch_settle_us(0.4e-6), rel=1e-3)
 
 
-@pytest.mark.parametrize("gains, options", [
-    ((20.0, 50.0), []),
-    ((50.0, 20.0), ["--gain-low", "20", "--gain-high", "50"]),
-    ((50.0, 25.0), []),
-], ids=["swapped_gains", "swapped_options", "half_gain"])
-def test_switch_wrong_gain_fails(tmp_path, capsys, gains, options):
-    switch_table(tmp_path, gains=gains)
-    expect_failure("switch", tmp_path, *options, capsys=capsys)
+@pytest.mark.parametrize("gains, g1", [
+    ((20.0, 50.0), 0.0),
+    ((50.0, 20.0), 3.3),
+    ((50.0, 25.0), 0.0),
+], ids=["swapped_gains", "pins_of_other_gains", "half_gain"])
+def test_switch_wrong_gain_fails(tmp_path, capsys, gains, g1):
+    # with G1 high the pins select gains 100 and 200
+    switch_table(tmp_path, gains=gains, g1=g1)
+    expect_failure("switch", tmp_path, capsys=capsys)
+
+
+def test_switch_at_the_high_gains(tmp_path, capsys):
+    # G1 high, G0 toggled: 100 to 200 and back, a 1 V jump at the sine's peak
+    switch_table(tmp_path, gains=(100.0, 200.0), g1=3.3)
+    code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
+    assert code == 0
+    assert figures["step_up_mv"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["settle_g100_g200_us"] == pytest.approx(1e6 * 0.4e-6 * math.log(1.0 / 0.02), rel=1e-3)
+    assert figures["settle_g200_g100_us"] == pytest.approx(1e6 * 0.8e-6 * math.log(1.0 / 0.02), rel=1e-3)
 
 
 @pytest.mark.parametrize("tau", [200e-6, 166e-6], ids=["outside_at_end", "settles_in_last_fifth"])
@@ -901,7 +920,7 @@ def test_switch_without_both_edges_fails(tmp_path, capsys, change):
     if change == "flat":
         path = tmp_path / "switch_sine.dat"
         names, columns = measure.read_table(path)
-        columns[3] = np.zeros_like(columns[0])
+        columns[4] = np.zeros_like(columns[0])
         write_table(path, names, columns)
     expect_failure("switch", tmp_path, capsys=capsys)
 
@@ -958,7 +977,7 @@ def test_switch_worst_of_files(tmp_path, capsys, order):
     assert figures[f"excursion_{fast}_mv"] == pytest.approx(120.0, abs=0.05)
     assert figures["excursion_mv"] == pytest.approx(120.0, abs=0.05)
     assert figures["settle_us"] == pytest.approx(switch_settle_us(1.6e-6, kick=1.1), rel=1e-3)
-    assert figures["settle_fall_us"] == figures["settle_us"]
+    assert figures["settle_up_us"] == figures["settle_us"]
 
 
 def test_switch_needs_both_directions_over_the_files(tmp_path, capsys):
@@ -999,9 +1018,9 @@ def test_switch_with_its_own_offset(tmp_path, capsys):
     switch_table(tmp_path, kicks=(1.3, -0.2), vos=(0.7e-3, 0.7e-3))
     code, figures, _ = run("switch", tmp_path, "--band", "0.02", capsys=capsys)
     assert code == 0
-    assert figures["settle_rise_us"] == pytest.approx(switch_settle_us(0.4e-6, kick=1.3 * 1.07), rel=1e-3)
-    assert figures["settle_fall_us"] == pytest.approx(switch_settle_us(0.8e-6, kick=0.2 * 0.93), rel=1e-3)
-    assert figures["step_rise_mv"] == pytest.approx(321.0 * 1.3, rel=1e-6)
+    assert figures["settle_down_us"] == pytest.approx(switch_settle_us(0.4e-6, kick=1.3 * 1.07), rel=1e-3)
+    assert figures["settle_up_us"] == pytest.approx(switch_settle_us(0.8e-6, kick=0.2 * 0.93), rel=1e-3)
+    assert figures["step_down_mv"] == pytest.approx(321.0 * 1.3, rel=1e-6)
     assert figures["excursion_mv"] == pytest.approx(0.3 * 321.0, abs=0.05)
 
 
@@ -1018,7 +1037,7 @@ def test_switch_offsets_must_agree(tmp_path, capsys, vos, spread, passes):
     if passes:
         code, figures, _ = run("switch", tmp_path, *options, capsys=capsys)
         assert code == 0
-        assert figures["settle_rise_us"] == pytest.approx(
+        assert figures["settle_down_us"] == pytest.approx(
             switch_settle_us(0.4e-6, kick=(50 * (0.01 + vos[0]) - 20 * (0.01 + vos[1])) / 0.3), rel=1e-3)
     else:
         expect_failure("switch", tmp_path, *options, capsys=capsys)
@@ -1157,13 +1176,22 @@ def test_step_gain_from_the_pin(tmp_path, capsys):
     assert figures["end_mv"] == pytest.approx(0.0, abs=1e-6)
 
     # read at gain 50, OUT ends 1.5 V short of the level asked
-    code, figures, _ = run("step", tmp_path, "--gain-high", "50", capsys=capsys)
-    assert code == 0
-    assert figures["end_mv"] == pytest.approx(1500.0, rel=1e-3)
     step_table(tmp_path, name="floor_g20", after=0.05, gain=20.0, pin=0.0)
     code, figures, _ = run("step", tmp_path, capsys=capsys)
     assert code == 0
     assert figures["end_mv"] == pytest.approx(1500.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("pins, end_mv", [((0.0, 0.0), 500.0), ((3.3, 0.0), 0.0), ((3.3, 3.3), 1000.0)],
+                         ids=["g50", "g100", "g200"])
+def test_step_gain_from_both_pins(tmp_path, capsys, pins, end_mv):
+    # OUT steps to 1.0 V, the level that 10 mV asks for at gain 100 from REF
+    # 0 V; read at gain 50 it asks for 0.5 V and at gain 200 for 2.0 V
+    g1, g0 = pins
+    step_table(tmp_path, name="floor_g100", after=0.01, gain=100.0, g1=g1, pin=g0)
+    code, figures, _ = run("step", tmp_path, capsys=capsys)
+    assert code == 0
+    assert figures["end_mv"] == pytest.approx(end_mv, rel=1e-3, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -1290,7 +1318,7 @@ def test_step_supply_must_be_steady(tmp_path, capsys):
     step_table(tmp_path)
     path = tmp_path / "step_floor_g50.dat"
     names, columns = measure.read_table(path)
-    columns[5] = np.linspace(3.0, 3.6, columns[0].size)
+    columns[6] = np.linspace(3.0, 3.6, columns[0].size)
     write_table(path, names, columns)
     expect_failure("step", tmp_path, capsys=capsys)
 
@@ -1371,7 +1399,7 @@ def test_step_park_levels(tmp_path, capsys, yc, yp, low, top):
 
 
 @pytest.mark.parametrize("kind", ["step", "switch"])
-@pytest.mark.parametrize("column", ["vsupply", "yc", "yp"])
+@pytest.mark.parametrize("column", ["vsupply", "yc1", "yc2", "yc3", "yp"])
 def test_supply_and_park_columns_are_needed(tmp_path, capsys, kind, column):
     path = write_good(kind, tmp_path)
     lines = path.read_text().splitlines()

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 from scipy.integrate import quad
 
 from model import amplifier as amp
-from model import bench, blocks, budget, cells, mismatch
+from model import bench, blocks, budget, cells, decks, mismatch
 from model import noise as nz
 from model.amplifier import ModelError
 from model.spice import Deck, printed
@@ -163,10 +164,32 @@ def test_output_error():
 
 # Sizes and mismatch
 
-def test_divider_units_from_the_cell():
-    units_r3, units_r4, unit = cells.divider_units()
-    assert (units_r3, units_r4) == (98, 2)
-    assert (unit.w, unit.l) == (4.0, 15.15)
+# the bottom unit is two pairs in parallel, each pair half a unit with a variance of 1/8
+@pytest.mark.parametrize("gain, units_r3, units_r4, variance_r3, variance_r4", [
+    (20, 95, 5, 95, 4 + 2 / 8), (50, 98, 2, 98, 1 + 2 / 8), (100, 99, 1, 99, 2 / 8),
+    (200, 99.5, 0.5, 99 + 1 / 8, 1 / 8)])
+def test_divider_units_from_the_cell(gain, units_r3, units_r4, variance_r3, variance_r4):
+    divider = cells.divider_units(gain)
+    assert (divider.units_r3, divider.units_r4) == (units_r3, units_r4)
+    assert (divider.variance_r3, divider.variance_r4) == (pytest.approx(variance_r3), pytest.approx(variance_r4))
+    assert (divider.unit.w, divider.unit.l) == (4.0, 15.15)
+
+
+def test_divider_walk_takes_parallel_resistors_as_a_fraction_of_a_unit(tmp_path):
+    unit = "VSS rppd w=4u l=15.15u b=0"
+    (tmp_path / "divider.spice").write_text(f"""\
+.subckt divider SENSE REF FBP VDD VSS
+XRA N1 REF {unit}
+XRB REF N1 {unit}
+XRC N1 REF {unit}
+XR2 N2 N1 {unit}
+XR3 SENSE N2 {unit}
+XMG N1 S7 FBP VSS sg13_hv_nmos w=20u l=0.45u
+.ends divider
+""")
+    divider = cells.divider_units(7, tmp_path)
+    assert (divider.units_r3, divider.units_r4) == (2, pytest.approx(1 / 3))
+    assert (divider.variance_r3, divider.variance_r4) == (2, pytest.approx(1 / 27))
 
 
 def test_divider_without_its_switch_is_refused(tmp_path):
@@ -174,7 +197,29 @@ def test_divider_without_its_switch_is_refused(tmp_path):
     (tmp_path / "divider.spice").write_text(
         "\n".join(line for line in text.splitlines() if not line.startswith("XMG50N")))
     with pytest.raises(ModelError):
-        cells.divider_units(tmp_path)
+        cells.divider_units(50, tmp_path)
+    assert cells.divider_units(100, tmp_path).units_r4 == 1
+
+
+def test_miller_banks_from_the_cell():
+    banks = {bank.node: bank for bank in cells.miller_banks()}
+    assert banks["Y"].gate is None
+    assert set(banks) == {"Y", "YC1", "YC2", "YC3"}
+    for node in ("YC1", "YC2", "YC3"):
+        assert banks[node].gate not in (None, "VSS", "VDD")
+        assert all(c.model == "cap_cmim" for c in banks[node].capacitors)
+
+
+def test_miller_capacitance_takes_the_banks_whose_switch_is_on():
+    banks = cells.miller_banks()
+    values = {"Y": 1.5e-12, "YC1": 1.5e-12, "YC2": 3e-12, "YC3": 13.5e-12}
+    text = "vdd_level = 3.3\n" + "".join(f"cm_{node.lower()} = {value}\n" for node, value in values.items())
+    gates = "gate_yc1 = 3.3\ngate_yc2 = 3.29\ngate_yc3 = 1e-9\n"
+    assert blocks.miller_capacitance(text + gates, banks) == pytest.approx(6e-12)
+    with pytest.raises(ModelError, match="YC3"):
+        blocks.miller_capacitance(text + gates.replace("1e-9", "1.6"), banks)
+    with pytest.raises(ModelError, match="YC2"):
+        blocks.miller_capacitance(text + "gate_yc1 = 0\ngate_yc3 = 0\n", banks)
 
 
 def test_sizes_and_kit_sigmas():
@@ -230,9 +275,14 @@ def test_drawn_instances_from_the_netlist(tmp_path):
 
 def test_divider_gain_sigma():
     unit = 1e-3
+    string = cells.Divider(98, 2, 98, 2, None)
     expected = 0.98 * unit * math.sqrt(1 / 98 + 1 / 2)
-    assert mismatch.divider_gain_sigma(98, 2, unit) == pytest.approx(expected)
-    assert mismatch.divider_gain_sigma(95, 5, unit) < expected
+    assert mismatch.divider_gain_sigma(string, unit) == pytest.approx(expected)
+    assert mismatch.divider_gain_sigma(cells.Divider(95, 5, 95, 5, None), unit) < expected
+
+    # the cell's split bottom unit: four resistors, two pairs in parallel
+    split = cells.Divider(99, 1, 99, 0.25, None)
+    assert mismatch.divider_gain_sigma(split, unit) == pytest.approx(0.99 * unit * math.sqrt(1 / 99 + 1 / 4))
 
 
 def test_lengths_with_units():
@@ -281,6 +331,18 @@ def test_block_run_refuses_a_transient_operating_point(tmp_path, monkeypatch, lo
 FREQUENCY = np.logspace(-1, 6, 36)
 G_IN = -(0.98 * 0.36e-3 + 0.98 * 0.36e-3)
 CORE_WHITE, SUMMING_WHITE, DIVIDER_WHITE = 10e-9, 12e-9, 6e-9
+MILLER = {"Y": 1.5e-12, "YC1": 1.5e-12, "YC2": 3e-12, "YC3": 13.5e-12}
+BANKS_ON = {20: {"YC1", "YC2", "YC3"}, 50: {"YC1", "YC2"}, 100: {"YC1"}, 200: set()}
+
+
+def tap_resistance(gain):
+    units = 100 / gain
+    return 1e3 * units * (100 - units) / 100
+
+
+def divider_white(gain):
+    # the tap's thermal noise, 6 nV/rtHz at gain 50
+    return DIVIDER_WHITE * math.sqrt(tap_resistance(gain) / tap_resistance(50))
 
 
 class SyntheticDeck(Deck):
@@ -293,21 +355,28 @@ class SyntheticDeck(Deck):
                                         for cell in ("gm_core", "summing_stage")))
         self.garble = garble
         self.i_summing = i_summing
+        self.runs = []
 
     def run(self, name, title, temp, body):
+        self.runs.append(name)
         kind, _, tag = name.partition("_")
         if name.startswith("core_op"):
             kind, tag = "core_op", name[len("core_op_"):]
+        gain = int(tag.split("_")[0][1:]) if kind in ("stage", "amplifier") else None
         table = lambda file, names, columns: write_table(self.folder / file, names, columns)
         text = ""
         if kind == "stage":
             sense = np.array([0.5, 1.0, 1.5])
-            table(f"divider_{tag}.dat", ["v-sweep", "fbp"], [sense, 1.0 + 0.02 * (sense - 1.0)])
-            y = np.linspace(1.0, 1.02, 41)
-            table(f"stage_{tag}.dat", ["v-sweep", "out"], [y, 1.0 - 40 * (y - 1.01)])
+            table(f"divider_{tag}.dat", ["v-sweep", "fbp"], [sense, 1.0 + (sense - 1.0) / gain])
+            if "dc VY" in body:
+                y = np.linspace(1.0, 1.02, 41)
+                table(f"stage_{tag}.dat", ["v-sweep", "out"], [y, 1.0 - 40 * (y - 1.01)])
             table(f"divider_noise_{tag}.dat", ["frequency", "onoise_spectrum"],
-                  [FREQUENCY, np.full(FREQUENCY.size, DIVIDER_WHITE)])
-            text = "vbp = 2.0\nrth = 1960\ncm = 6e-12\n"
+                  [FREQUENCY, np.full(FREQUENCY.size, divider_white(gain))])
+            text = f"vbp = 2.0\nrth = {tap_resistance(gain)}\nvdd_level = 3.3\n"
+            text += "".join(f"cm_{node.lower()} = {value}\n" for node, value in MILLER.items())
+            text += "".join(f"gate_{node.lower()} = {3.3 if node in BANKS_ON[gain] else 0.0}\n"
+                            for node in MILLER if node != "Y")
         elif kind == "core_op":
             table(f"core_op_{tag}.dat", ["v-sweep", "ia", "ib"], [[0.0], [242e-6], [242e-6]])
         elif kind == "summing":
@@ -340,24 +409,24 @@ class SyntheticDeck(Deck):
                 noise[5] = np.nan
             table(f"core_noise_{tag}.dat", ["frequency", "onoise_spectrum"], [FREQUENCY, noise])
         elif kind == "amplifier":
-            table("amp_noise.dat", ["frequency", "inoise_spectrum"], [FREQUENCY, self.transistors()])
+            table(f"amp_noise_{tag}.dat", ["frequency", "inoise_spectrum"], [FREQUENCY, self.transistors(gain)])
             loop_frequency = np.logspace(-1, 9, 101)
             loop = 5600 / (1 + 1j * loop_frequency / 50) / (1 + 1j * loop_frequency / 5e6)
-            table("amp_loop.dat", ["frequency", "t"], [loop_frequency, loop])
+            table(f"amp_loop_{tag}.dat", ["frequency", "t"], [loop_frequency, loop])
             text = "vos_tr = -7e-05\n"
         else:
             raise AssertionError(f"no synthetic run {name}")
         return text
 
     @staticmethod
-    def transistors():
+    def transistors(gain=50):
         return nz.combined([nz.density(FREQUENCY, CORE_WHITE, CORE_WHITE ** 2 * 2e3 ** 1.1, 1.1),
                             nz.density(FREQUENCY, SUMMING_WHITE, SUMMING_WHITE ** 2 * 1e3),
-                            np.full(FREQUENCY.size, DIVIDER_WHITE * 0.72036 / 0.72) * 1.05])
+                            np.full(FREQUENCY.size, divider_white(gain) * 0.72036 / 0.72) * 1.05])
 
 
 def test_budget_from_synthetic_blocks(tmp_path):
-    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path), 27.0, noise=True)
+    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path), 27.0, 50, noise=True)
     result = budget.budget(result_blocks)
 
     g_fb = 0.98 * 0.36036e-3 * 2
@@ -380,12 +449,12 @@ def test_budget_from_synthetic_blocks(tmp_path):
 
 
 def test_budget_offset_follows_the_summing_current_sign(tmp_path):
-    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path, i_summing=-5e-8), 27.0, noise=False)
+    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path, i_summing=-5e-8), 27.0, 50, noise=False)
     assert budget.budget(result_blocks)["vos"] > 0
 
 
 def test_noise_model_refers_each_block_to_the_input(tmp_path):
-    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path), 27.0, noise=True)
+    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path), 27.0, 50, noise=True)
     fits = budget.noise_model(result_blocks)
     assert fits["core"]["white"] == pytest.approx(CORE_WHITE, rel=1e-3)
     assert fits["core"]["exponent"] == pytest.approx(1.1, abs=1e-3)
@@ -395,10 +464,37 @@ def test_noise_model_refers_each_block_to_the_input(tmp_path):
 
 
 def test_noise_model_needs_every_block(tmp_path):
-    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path), 27.0, noise=True)
+    result_blocks = blocks.run_blocks(SyntheticDeck(tmp_path), 27.0, 50, noise=True)
     del result_blocks.noise["summing"]
     with pytest.raises(ModelError):
         budget.noise_model(result_blocks)
+
+
+@pytest.mark.parametrize("gain, miller", [(20, 19.5e-12), (100, 3e-12), (200, 1.5e-12)])
+def test_blocks_at_another_gain_run_the_stage_alone(tmp_path, gain, miller):
+    deck = SyntheticDeck(tmp_path)
+    nominal = blocks.run_blocks(deck, 27.0, 50, noise=True)
+    assert nominal.cm == pytest.approx(6e-12)
+    deck.runs.clear()
+    other = blocks.at_gain(deck, nominal, gain)
+    assert deck.runs == [f"stage_g{gain}_27"]
+    assert (other.gain, other.cm, other.beta) == (gain, pytest.approx(miller), pytest.approx(1 / gain))
+    assert other.noise["core"] is nominal.noise["core"]
+    assert other.noise["divider"][1][0] == pytest.approx(divider_white(gain))
+
+    result = budget.budget(other)
+    g_fb = 0.98 * 0.36036e-3 * 2
+    t0 = g_fb / gain * 1e7 * 40
+    closed = 0.72 / 0.72072 * gain * t0 / (1 + t0)
+    assert result["gain_error"] == pytest.approx(100 * (closed / gain - 1), rel=1e-6)
+    assert result["fc"] == pytest.approx(g_fb / gain / (2 * math.pi * miller))
+
+
+def test_figure_names_at_another_gain():
+    assert bench.suffixed("noise_error_pct", 100) == "noise_error_g100_pct"
+    assert bench.suffixed("en_10k_tr_nv", 200) == "en_10k_tr_g200_nv"
+    assert bench.suffixed("fc_khz", 20) == "fc_g20_khz"
+    assert bench.suffixed("divider_ratio", 100) == "divider_ratio_g100"
 
 
 def run_main(tmp_path, monkeypatch, capsys, deck):
@@ -432,6 +528,34 @@ def test_main_prints_every_figure_once_and_writes_the_tables(tmp_path, monkeypat
     assert budget_table[0].split()[:7] == ["temp", "gain_error_pct", "gain_error_sigma_pct", "vos_sys_mv",
                                            "vos_sigma_mv", "cmrr_db", "out_error_mv"]
     assert [float(row.split()[0]) for row in budget_table[1:]] == [-40.0, 27.0, 125.0]
+
+
+def test_main_prints_the_gain_figures_at_every_other_gain(tmp_path, monkeypatch, capsys):
+    deck = SyntheticDeck(tmp_path)
+    code, figures, error = run_main(tmp_path, monkeypatch, capsys, deck)
+    assert code == 0, error
+
+    others = [gain for gain in decks.PINS if gain != 50]
+    names = [name for name in figures if not re.search(r"_g\d+(_|$)", name)]
+    assert set(figures) == set(names) | {bench.suffixed(name, gain) for name in bench.BY_GAIN for gain in others}
+    assert set(bench.BY_GAIN) <= set(names)
+    for gain in others:
+        tr = SyntheticDeck.transistors(gain)[np.argmin(abs(FREQUENCY - 1e4))]
+        assert figures[f"en_10k_tr_g{gain}_nv"] == pytest.approx(1e9 * tr, rel=1e-5)
+        assert 0.1 < figures[f"noise_error_g{gain}_pct"] < 5
+        assert figures[f"divider_ratio_g{gain}"] == pytest.approx(1 / gain)
+        assert figures[f"vos_tr_g{gain}_mv"] == pytest.approx(-7e-2)
+        assert (tmp_path / f"model_noise_g{gain}.dat").is_file()
+    g_fb = 0.98 * 0.36036e-3 * 2
+    assert figures["fc_g20_khz"] == pytest.approx(g_fb / 20 / (2 * math.pi * 19.5e-12) / 1e3, rel=1e-5)
+    assert figures["share_divider_g200_pct"] < figures["share_divider_pct"] < figures["share_divider_g20_pct"]
+
+    # the core and the summing stage run at gain 50 alone
+    assert sum(name.startswith("core_op") for name in deck.runs) == 3
+    assert sorted(name for name in deck.runs if name.startswith("stage")) == sorted(
+        ["stage_g50_m40", "stage_g50_27", "stage_g50_125", "stage_g20_27", "stage_g100_27", "stage_g200_27"])
+    assert sorted(name for name in deck.runs if name.startswith("amplifier")) == sorted(
+        f"amplifier_g{gain}" for gain in decks.PINS)
 
 
 @pytest.mark.parametrize("garble", ["summing_column", "core_noise_nan"])

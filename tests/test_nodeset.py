@@ -44,20 +44,24 @@ def test_inner_nodes_of_kit_devices_are_left_out():
 def points(value, slopes):
     """Operating points on a known plane, one step along each term from the base."""
     steps = {
-        "base": dict(cm=-0.1, ref=1.0, out=1.0, g20=0),
-        "cm": dict(cm=1.48, ref=1.0, out=1.0, g20=0),
-        "ref_low": dict(cm=-0.09, ref=0.0, out=1.0, g20=0),
-        "ref_high": dict(cm=-0.095, ref=1.5, out=1.0, g20=0),
-        "out_high": dict(cm=-0.08, ref=1.0, out=2.0, g20=0),
-        "out_low": dict(cm=-0.1, ref=1.0, out=0.2, g20=0),
-        "g20": dict(cm=-0.1, ref=1.0, out=1.0, g20=1),
-        "g20_out": dict(cm=-0.075, ref=1.0, out=2.0, g20=1),
-        "floor": dict(cm=0.0, ref=0.0, out=0.01, g20=0),
-        "top": dict(cm=0.0, ref=1.5, out=3.2, g20=0),
+        "base": dict(cm=-0.1, ref=1.0, out=1.0, g1=0, g0=0),
+        "cm": dict(cm=1.48, ref=1.0, out=1.0, g1=0, g0=0),
+        "ref_low": dict(cm=-0.09, ref=0.0, out=1.0, g1=0, g0=0),
+        "ref_high": dict(cm=-0.095, ref=1.5, out=1.0, g1=0, g0=0),
+        "out_high": dict(cm=-0.08, ref=1.0, out=2.0, g1=0, g0=0),
+        "out_low": dict(cm=-0.1, ref=1.0, out=0.2, g1=0, g0=0),
+        "g20": dict(cm=-0.1, ref=1.0, out=1.0, g1=0, g0=1),
+        "g20_out": dict(cm=-0.075, ref=1.0, out=2.0, g1=0, g0=1),
+        "g100": dict(cm=-0.1, ref=1.0, out=1.0, g1=1, g0=0),
+        "g200": dict(cm=-0.1, ref=1.0, out=1.0, g1=1, g0=1),
+        "g200_out": dict(cm=-0.1, ref=1.0, out=1.5, g1=1, g0=1),
+        "floor": dict(cm=0.0, ref=0.0, out=0.01, g1=0, g0=0),
+        "top": dict(cm=0.0, ref=1.5, out=3.2, g1=0, g0=0),
     }
     raws = {}
     for name, at in steps.items():
-        raw = {"cm": at["cm"], "ref": at["ref"], "out": at["out"], "vdd": 3.3, "g20s": 3.3 * at["g20"]}
+        raw = {"cm": at["cm"], "ref": at["ref"], "out": at["out"], "vdd": 3.3,
+               "g1s": 3.3 * at["g1"], "g0s": 3.3 * at["g0"]}
         terms = nodeset.axes(name, raw)
         raw["xdut.y"] = value + sum(slopes[term] * terms[term] for term in terms)
         raws[name] = raw
@@ -65,31 +69,32 @@ def points(value, slopes):
 
 
 def test_fit_recovers_a_plane():
-    slopes = {"(cm + 0.1)": 0.01, "(ref - 1)": -0.2, "(vout - 1)": 0.3, "g20": 0.05, "g20 * (vout - 1)": -1.0,
-              "(rail < 0)": 0.4, "(rail > 0)": -0.3}
+    slopes = {"(cm + 0.1)": 0.01, "(ref - 1)": -0.2, "(vout - 1)": 0.3, "g1": -0.02, "g0": 0.05,
+              "g1 * g0": 0.01, "(50 / gain - 1) * (vout - 1)": -1.0, "(rail < 0)": 0.4, "(rail > 0)": -0.3}
     value, fitted = nodeset.fit(points(1.4, slopes))["xdut.y"]
     assert value == pytest.approx(1.4, abs=1e-9)
     assert fitted == pytest.approx(slopes, abs=1e-9)
 
 
 def test_fit_refuses_points_that_miss_a_term():
-    terms = ["(cm + 0.1)", "(ref - 1)", "(vout - 1)", "g20", "g20 * (vout - 1)", "(rail < 0)", "(rail > 0)"]
+    terms = ["(cm + 0.1)", "(ref - 1)", "(vout - 1)", "g1", "g0", "g1 * g0", "(50 / gain - 1) * (vout - 1)",
+             "(rail < 0)", "(rail > 0)"]
     raws = points(1.4, dict.fromkeys(terms, 0.0))
-    for name in ("g20", "g20_out"):
-        raws[name]["g20s"] = 0.0
+    for name in ("g200", "g200_out"):
+        raws[name]["g0s"] = 0.0
     with pytest.raises(nodeset.NodesetError, match="do not span"):
         nodeset.fit(raws)
 
 
 def test_expression_picks_the_corner_and_defaults_to_the_first():
-    per_corner = [(1, (1.0, {"g20": 0.5})), (2, (2.0, {"g20": 0.0})), (3, (3.0, {"g20": 0.0}))]
+    per_corner = [(1, (1.0, {"g0": 0.5})), (2, (2.0, {"g0": 0.0})), (3, (3.0, {"g0": 0.0}))]
     text = nodeset.expression(per_corner)
     assert text == ("{(corner_index == 2 ? 2.000 : (corner_index == 3 ? 3.000 : 1.000)) + "
-                    "(corner_index == 2 ? 0.000 : (corner_index == 3 ? 0.000 : 0.500)) * g20}")
+                    "(corner_index == 2 ? 0.000 : (corner_index == 3 ? 0.000 : 0.500)) * g0}")
 
 
 def test_flat_terms_are_dropped_and_equal_values_merged():
-    per_corner = [(1, (1.0, {"(ref - 1)": 1.0, "g20": 0.0004})), (2, (1.0, {"(ref - 1)": 1.0, "g20": 0.0}))]
+    per_corner = [(1, (1.0, {"(ref - 1)": 1.0, "g0": 0.0004})), (2, (1.0, {"(ref - 1)": 1.0, "g0": 0.0}))]
     assert nodeset.expression(per_corner) == "{1.000 + 1.000 * (ref - 1)}"
 
 

@@ -26,6 +26,9 @@ CORNER_ORDER = ["tt", "ss_3v0_m40", "ss_3v0_125", "ff_3v6_125"]
 SIZE = (5.0, 3.5)
 DPI = 100
 NOMINAL = 50.0
+# closed-loop testbench of each other gain, and its line in the plots
+GAIN_BENCHES = {20: "ac_g20", 100: "ac_g100", 200: "ac_g200"}
+LINES = {50: "-", 20: "--", 100: "-.", 200: ":"}
 LIMITS = {"noise_10k_nv": 30.0, "gain_error_pct": 2.0, "vlin_mv": 50.0, "within_pct": 2.0}
 BUDGET_COLUMNS = ("temp", "gain_error_pct", "gain_error_sigma_pct", "vos_sys_mv", "vos_sigma_mv",
                   "cmrr_db", "out_error_mv")
@@ -218,18 +221,33 @@ def plot_loop(run, out):
     finish(fig, out / "loop_gain.png")
 
 
-def plot_closed_loop(run, out, g20):
+def plot_closed_loop(run, out, gains):
     corner = run.worst_corner("bandwidth", lowest=True)
-    benches = [("ac", 50, "-")] + ([("ac_g20", 20, "--")] if g20 else [])
+    benches = [("ac", 50)] + [(GAIN_BENCHES[gain], gain) for gain in gains]
     fig, axes = figure(f"Closed-loop response at {corner}, the corner of the lowest bandwidth",
                        run.caption())
-    for bench, gain, line in benches:
+    for bench, gain in benches:
         for index, (level, frequency, vout) in enumerate(run.levels(bench, corner, "vout")):
             axes.semilogx(frequency, 20 * np.log10(np.abs(vout)), color=f"C{index}",
-                          linestyle=line, label=f"gain {gain}, {level_label(level)}")
+                          linestyle=LINES[gain], label=f"gain {gain}, {level_label(level)}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     finish(fig, out / "closed_loop.png")
+
+
+def plot_noise_gains(run, out, gains):
+    corner = run.corners("model")[0]
+    caption = run.caption() + "; solid: transistors, dashed: model"
+    fig, axes = figure(f"Input noise density at each gain, {corner}", caption)
+    for index, gain in enumerate([50] + list(gains)):
+        name = "model_noise.dat" if gain == 50 else f"model_noise_g{gain}.dat"
+        frequency, model, transistors = run.table("model", corner, name, "frequency", "en_nv", "en_tr_nv")
+        axes.loglog(frequency, transistors, color=f"C{index}", label=f"gain {gain}")
+        axes.loglog(frequency, model, color=f"C{index}", linestyle="--")
+    axes.plot([1e4], [LIMITS["noise_10k_nv"]], "kv", markersize=5, label="limit at 10 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    finish(fig, out / "noise_gains.png")
 
 
 def plot_gain_error(run, out):
@@ -435,8 +453,8 @@ def build_parser():
     parser = argparse.ArgumentParser(
         description="Draw the datasheet plots from a signoff run folder: input noise density at each "
                     "corner, loop gain and phase at each corner and output level, closed-loop response "
-                    "at each corner, gain error over the mismatch run, output linearity near ground and, "
-                    "with the model, the error budget over temperature.")
+                    "at each gain, gain error over the mismatch run, output linearity near ground and, "
+                    "with the model, the error budget over temperature and the noise at each gain.")
     parser.add_argument("--run", default="build/signoff/bitshuntamp",
                         help="signoff run folder (default: %(default)s)")
     parser.add_argument("--out", default="doc", help="folder for the PNGs (default: %(default)s)")
@@ -447,10 +465,11 @@ def build_parser():
                         help="yes: draw the model's noise line and the error budget (error_budget.png) "
                              "from spec/model, and fail without them; no: leave both out; auto "
                              "(default): yes when the run has spec/model")
-    parser.add_argument("--g20", choices=["auto", "yes", "no"], default="auto",
-                        help="yes: add the gain-20 response from spec/ac_g20 to each closed-loop plot, "
-                             "and fail without it; no: leave it out; auto (default): yes when the run "
-                             "has spec/ac_g20")
+    parser.add_argument("--gains", choices=["auto", "yes", "no"], default="auto",
+                        help="yes: add the responses at gains 20, 100 and 200 from spec/ac_g20, ac_g100 "
+                             "and ac_g200 to the closed-loop plot and, with the model, draw the model's "
+                             "noise at each gain (noise_gains.png), and fail without any of them; no: "
+                             "leave them out; auto (default): each gain whose ac testbench the run has")
     parser.add_argument("--table", help="markdown file whose row table is written again from the run "
                                         "(between its two markers)")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "bitshuntamp.toml"),
@@ -468,17 +487,20 @@ def main(argv=None):
     try:
         run = Run(options.run, options.command)
         model = wanted(options.model, run.spec / "model")
-        g20 = wanted(options.g20, run.spec / "ac_g20")
+        gains = [gain for gain, bench in GAIN_BENCHES.items() if wanted(options.gains, run.spec / bench)]
         print(f"source: {run.caption()}")
-        print(f"model: {'drawn' if model else 'left out'}, gain 20: {'drawn' if g20 else 'left out'}")
+        print(f"model: {'drawn' if model else 'left out'}, "
+              f"other gains: {', '.join(str(gain) for gain in gains) or 'left out'}")
         out.mkdir(parents=True, exist_ok=True)
         plot_noise(run, out, model)
         plot_loop(run, out)
-        plot_closed_loop(run, out, g20)
+        plot_closed_loop(run, out, gains)
         plot_gain_error(run, out)
         plot_linearity(run, out)
         if model:
             plot_budget(run, out)
+            if gains:
+                plot_noise_gains(run, out, gains)
         if options.table:
             heading = (f"Figures from {run.command}. Transistor rows: {run.netlist} "
                        "(the other blocks from their schematics). Model rows: the model's own block runs.")

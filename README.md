@@ -2,7 +2,7 @@
 
 bitshuntamp is a low-noise instrumentation amplifier IP for automotive and
 battery-powered sensor chips, built on the sg13_hv devices of IHP SG13G2. It
-has a gain of 50, or 20 with its G20 pin high, and an input noise density of
+has a gain of 20, 50, 100 or 200, set by its pins G1 and G0, and an input noise density of
 at most 30 nV/rtHz at 10 kHz, and its inputs work from 0.1 V below ground to
 1.5 V, so it can read a low-side shunt directly. It runs from 3.0 to 3.6 V
 over -40 to 125 C.
@@ -17,23 +17,38 @@ device through a source follower. Near weak inversion that device keeps its
 gain with OUT at 50 mV, so the bandwidth and phase margin hold over the whole
 output range.
 
-With G20 high the divider feeds T2 from its tap at 5 units instead of 2, so
-the gain is 20. The feedback factor is then 2.5 times larger, and so is the
-loop's crossover. With the gain-50 compensation that left 33 to 42 degrees of
-phase margin over the corners (schematic, in the failure notes). The output
-stage therefore switches 13.5 pF more Miller capacitance onto Y at gain 20
-(19.5 pF in all, 3.25 times 6 pF). That puts the crossover a little below
-its gain-50 place, so that a 1 V step overshoots by well under 50 mV. At gain 50
-those capacitors wait between OUT and YP, a replica of Y's level, so closing
-their switch moves almost no charge onto Y. A class-AB follower drives YP
-and supplies the bank's current while OUT moves (sized for 360 uA, 18 pF at
-20 V/us), so the bank is still charged correctly just after a full-range
-step. G20 may change while a signal is applied, with OUT near either end
-of its range, and 1.5 us after a full-range output step. OUT then comes
-within 20 mV of its new settled level within 2.26 us, and goes at most
-37.3 mV outside the span between its old and new levels (ff_3v6_125 and
-ss_3v0_125, extracted core and summing stage, switch testbench). Over 10
-mismatch samples at ss_3v0_m40 the worst is 1.47 us and 25.0 mV.
+The gain pins pick the divider tap that feeds T2. The string is 100 units of
+1 kOhm from SENSE to REF in every gain, with the bottom unit split into two
+halves, so the taps sit at 5, 2, 1 and 0.5 units above REF:
+
+| G1 | G0 | Gain | Tap | Miller capacitance |
+|---|---|---|---|---|
+| 0 | 0 | 50 | 2 units | 6 pF |
+| 0 | 1 | 20 | 5 units | 19.5 pF |
+| 1 | 0 | 100 | 1 unit | 3.75 pF |
+| 1 | 1 | 200 | 0.5 unit | 2 pF |
+
+Each half unit is two whole 1 kOhm units in parallel, so the bottom half,
+which alone sets the gain of 200, has the random error of two whole units
+(about 0.15 % sigma, against 0.3 % for one 500 Ohm bar of the same width). A decoder of sg13_hv gates
+in the divider drives one transmission gate per tap in T2's gate path, which
+carries no DC current. The feedback factor changes by ten times over the
+gains, and so would the loop's crossover. The output stage therefore
+switches banks of Miller capacitance onto Y: 2 pF always, 1.75 pF below gain
+200, 2.25 pF at gains 50 and 20, and 13.5 pF more at gain 20, with its own
+small decoder. Scaled with the feedback factor alone, gains 100 and 200 would
+take 3 and 1.5 pF. A 1 V step from the floor then overshot by 49 mV at gain
+100 and by 111 mV at gain 200, so both got more, and 2.25 pF at gain 200
+made the step from the top 1 ns too slow (failure notes). Gain 20 keeps its
+19.5 pF, since 15 pF overshot by 67 to 79 mV.
+
+A bank that is off waits between OUT and YP, a replica of Y's level, so
+closing its switch moves almost no charge onto Y. A class-AB follower drives
+YP and supplies the parked banks' current while OUT moves (sized for 360 uA,
+18 pF at 20 V/us), so a bank is still charged correctly just after a
+full-range step. The pins may change together or one after the other while
+a signal is applied, with OUT near either end of its range, and 1.5 us after
+a full-range output step.
 
 Y is clamped on both sides, so that an overload at either end of the output
 range leaves nothing to slew back. For each side a comparator holds an NMOS
@@ -85,7 +100,7 @@ stage, step and step_deep testbenches).
        │ gm_core  ├─────┤ sinks, NMOS cascodes,     │    stage     │         │
  FBP ──┤ T2 ──XB──┘     │ mirror, catches, floor    │ follower, CS │ SENSE ──┘
  REF ──┘   ▲                                        └──────────────┘   │
-           └── FBP ◄── divider: 98 units over 2 to REF (G20: 95 over 5) ◄─┘
+           └── FBP ◄── divider: tap at 5, 2, 1 or 0.5 of 100 units (G1, G0) ◄┘
  bias: IBIAS 10 uA ──► VBP, VBN, VBNC, VBPC, VBO, VBD
 ```
 
@@ -98,7 +113,7 @@ stage, step and step_deep testbenches).
 | REF | 0 to 1.5 V | output reference, from a low impedance |
 | OUT | 0.05 V to VDD - 0.3 V | output, for 100 kOhm and 20 pF |
 | SENSE | tied to OUT at the load | top of the feedback divider |
-| G20 | VSS or VDD | low for gain 50, high for gain 20 |
+| G1, G0 | VSS or VDD | gain select: 00 for 50, 01 for 20, 10 for 100, 11 for 200 |
 | IBIAS | about 0.9 V | 10 uA into the pin |
 
 Each input pin may go to -0.11 V, since the proof's 10 mV peak at a -0.1 V
@@ -418,9 +433,10 @@ Both first write `cells/divider.spice` and `benches/nodeset.inc` again, once
 their inputs have changed since the last time (always on a fresh clone), and
 stop if either differs from the committed copy. The second is the
 operating-point guess of every testbench. `tools/nodeset.py` runs the
-schematic's operating point at ten levels of input common mode, REF, OUT and
-G20 (`tools/oppoint.sp`) at every locked corner and crossing, and fits each
-net's guess as a plane in a deck's `cm`, `ref`, `vout` and `g20`, selected by
+schematic's operating point at thirteen levels of input common mode, REF,
+OUT and the gain pins (`tools/oppoint.sp`) at every locked corner and
+crossing, and fits each net's guess as a plane in a deck's `cm`, `ref`,
+`vout`, `g1` and `g0`, selected by
 the corner's `corner_index`. A testbench that holds OUT away from REF sets
 `vout`, and `rail` where OUT rests at its floor or top. With it an operating
 point on the extracted core takes about 10 Newton iterations instead of
