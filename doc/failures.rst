@@ -1229,3 +1229,15 @@ Capacitance alone does not reach the row, and the repair belongs in the
 catches and the boost of the drawn summing stage, so that TAIL1 does not
 overshoot and the two catches let go together. The deep-step overshoot row
 at gains 100 and 200 stays in the pending list with its best figure.
+
+Model's output-stage sweep at slow MOS and -40 C
+------------------------------------------------
+
+With the Miller banks in the output stage, the model testbench failed at
+ss_3v0_m40 and ss_3v0_125 (CI of commit 773078d): the output-stage deck's
+sweep of Y from 0.4 to 2.4 V fell back to ngspice's transient operating
+point at -40 C. Sweeps that stop at 1.9 V converged from any start, and
+those that go on to 2.4 V did not. Near 2 V on Y the banks' NMOS switches,
+whose gates sit at VDD, turn off at slow MOS and -40 C, and the bank nodes
+are then left without a DC path. OUT crosses REF at 1.1 to 1.7 V on Y at
+every corner, so the sweep now stops at 1.9 V.

@@ -31,13 +31,17 @@ def microns(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def read_cell(name, folder=CELLS):
-    """Every sized device of a subcircuit, by instance name."""
+def cell_lines(name, folder=CELLS):
     path = Path(folder) / f"{name}.spice"
     try:
-        lines = path.read_text().splitlines()
+        return path, path.read_text().splitlines()
     except OSError as error:
         raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_cell(name, folder=CELLS):
+    """Every sized device of a subcircuit, by instance name."""
+    path, lines = cell_lines(name, folder)
 
     devices = {}
     inside = False
@@ -94,11 +98,7 @@ class Bank:
 
 
 def pins(name, folder=CELLS):
-    path = Path(folder) / f"{name}.spice"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    path, lines = cell_lines(name, folder)
     for line in lines:
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:

@@ -66,7 +66,10 @@ def stage(temp, ref, gain, banks, pins, noise, sweep=True):
                    if noise else "")
     sweep_lines = f"""
 * Y where OUT sits at REF, then a fine sweep around it
-dc VY 0.4 2.4 10m
+* Y stops at 1.9 V. Above it at slow MOS and -40 C the NMOS switches of the
+* banks turn off and leave their nodes without a DC path, and a sweep to
+* 2.4 V lost its operating point. OUT crosses REF at 1.1 to 1.7 V.
+dc VY 0.4 1.9 10m
 meas dc y_ref when v(out)={ref}
 let y_low = y_ref - 10m
 let y_high = y_ref + 10m
