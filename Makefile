@@ -31,9 +31,15 @@ build/netlists.stamp: $(NETLIST_INPUTS)
 # drawn blocks in build/gds, each with its centroid check
 DRAWN := gm_core summing_stage
 
+# Each drawing runs with a temp folder of its own. The kit's PCell library
+# writes every preprocessed module there under a fixed name and deletes it
+# once loaded, so two builds at once (the fault copies under signoff) took
+# the file from each other and one failed.
 layout:
 	@for cell in $(DRAWN); do \
-		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
+		scratch=$$(mktemp -d); \
+		TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$cell.py; status=$$?; \
+		rm -rf $$scratch; [ $$status = 0 ] || exit 1; \
 	done
 
 picture: layout
@@ -54,12 +60,15 @@ proof: deps netlists layout extracted
 	$(SIGNOFF) sim signoff/bitshuntamp.toml function --corner tt | tee build/proof.log
 	@grep -o 'gain=[-0-9.e+]*' build/proof.log | sed 's/^/bitshuntamp typical /'
 
+# The configurations run at once, each with a temp folder of its own for the
+# kit's PCell library (see layout).
 test: deps netlists layout extracted rules
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
-		( $(SIGNOFF) run -v $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
-		  echo $$? > build/$$(basename $$config .toml).signoff.status ) & pids="$$pids $$!"; \
+		( scratch=$$(mktemp -d); \
+		  TMPDIR=$$scratch $(SIGNOFF) run -v $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+		  echo $$? > build/$$(basename $$config .toml).signoff.status; rm -rf $$scratch ) & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid; done; \
 	for config in $(CONFIGS); do \

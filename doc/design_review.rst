@@ -625,7 +625,9 @@ names samples), unless a row names another run.
      - The string stays 100 units of 1 kOhm, with the bottom unit split
        into two halves of two whole units in parallel (section on the
        gains below).
-     - phase_margin_g20, on the extracted core and summing stage
+     - phase_margin_g20, on the extracted core and summing stage. CI of
+       commit 06f8386: 66.5 deg (ff_3v6_125), against 64.2 deg at gain
+       50.
    * - 31
      - Crossings need their own corner_index, a guess on a missing node
        only warns, the proof and the gain sweep clip at gains 100 and 200,
@@ -740,7 +742,8 @@ Gains of 100 and 200
 Cases 38 and 39 come from a reading of the plan for the four gains after
 release 0.4's first part. The runs named here are ``signoff sim
 signoff/bitshuntamp.toml BENCH --corner ...`` without mismatch, on the
-extracted core and summing stage, and CI below.
+extracted core and summing stage, and CI is ``bash .ci/run`` in a fresh
+clone of commit 06f8386.
 
 .. list-table::
    :header-rows: 1
@@ -761,7 +764,10 @@ extracted core and summing stage, and CI below.
        into gain 20 from every other gain and out of gain 200 into every
        other gain, both ways.
      - switch_park_low, switch_park_top, gain_change_park_low and
-       gain_change_park_top, and the park rows of the step testbenches
+       gain_change_park_top, and the park rows of the step testbenches.
+       CI: YC1 to YC3 and YP at least 428 mV inside the rails (ff_3v6_125,
+       deep step at gain 200), and the switch excursion at most 38.4 mV
+       (ss_3v0_125, gain 50 to 20 after a step down at REF 0 V).
    * - 39
      - The gains draft gave gain 20 about 15 pF of Miller capacitance,
        which overshot a 1 V step by 67 to 79 mV.
@@ -769,4 +775,8 @@ extracted core and summing stage, and CI below.
      - Gain 20 keeps 19.5 pF. Gains 100 and 200 got 3.75 and 2 pF instead
        of the scaled 3 and 1.5 pF, from their step rows (failure notes).
      - step_high_gain, phase_margin_g100 and phase_margin_g200, and the
-       gain-50 and gain-20 step and phase-margin rows
+       gain-50 and gain-20 step and phase-margin rows. CI: step overshoot
+       33.8 mV at gains 50 and 20 (tt) and 32.4 mV at 100 and 200
+       (ss_3v0_m40), phase margin at least 64.2 deg (gain 50,
+       ff_3v6_125). The deep step at gains 100 and 200 stays open
+       (failure notes).

@@ -1241,3 +1241,19 @@ those that go on to 2.4 V did not. Near 2 V on Y the banks' NMOS switches,
 whose gates sit at VDD, turn off at slow MOS and -40 C, and the bank nodes
 are then left without a DC path. OUT crosses REF at 1.1 to 1.7 V on Y at
 every corner, so the sweep now stops at 1.9 V.
+
+Fault build lost the kit's PCell library
+----------------------------------------
+
+In the CI run of commit 06f8386 the fault boost_tied_off failed to build:
+KLayout reported ``FileNotFoundError`` for ``/tmp/bondpad_code_pre.py`` and
+the SG13_dev PCells did not load. The kit's PCell library writes each module
+that it preprocesses into the temp folder under a fixed name, loads it and
+deletes it, and signoff builds the two fault copies with drawings
+(catch_removed and boost_tied_off) at the same time. Four copies of the
+gm_core drawing run at once lost the library once in 12 runs, and none of
+16 runs failed with a temp folder for each. ``make layout`` now gives every
+drawing its own temp folder, and ``make test`` gives one to each signoff
+run. The CI run of commit 1e3b38b that failed on the tracker after 913 s
+without a readable cause was most likely the same race. ``make test`` now
+also prints the exit status and verdict of every signoff run at its end.

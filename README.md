@@ -85,14 +85,16 @@ the floor's gate line PF, so the floor now runs an 8 uA tail with 1:4
 mirrors and the boost is 10 um wide (failure notes).
 
 From OUT resting at either rail, an input step back into the range moves
-OUT by 10 % of its way within 0.259 us of the source's edge and overshoots
-by at most 34.4 mV, at 20 times the overdrive of the earlier step rows (an
-input asking for VDD + 2.0 V at the top, -20 mV between the pins at the
-floor). From the
+OUT by 10 % of its way within 0.259 us of the source's edge at gains 50 and
+20 (0.287 us at 100 and 200) and overshoots by at most 33.8 mV (32.4 mV),
+at 20 times the overdrive of the earlier step rows (an input asking for
+VDD + 2.0 V at the top, -20 mV between the pins at the floor). From the
 largest differential the pins allow (INP 1.5 V and INN -0.11 V, or the
-reverse) it takes at most 0.369 us, with at most 14.2 mV of overshoot
-(ss_3v0_125, tt, ss_3v0_125 and ff_3v6_125, extracted core and summing
-stage, step and step_deep testbenches).
+reverse) it takes at most 0.369 us at gains 50 and 20, with at most 16.5 mV
+of overshoot. At gains 100 and 200 the same deep step from the top
+overshoots by up to 1263 mV, which stays open (failure notes). Figures from
+the CI run below (extracted core and summing stage, step, step_deep,
+step_high_gain and step_deep_high_gain testbenches).
 
 ```
  INP ──┐                                            ┌──────────────┐
@@ -126,7 +128,7 @@ to 50 mV and 100 mV as well as at REF, so they hold over the whole OUT range.
 ## Results
 
 Every figure below comes from one `signoff run signoff/bitshuntamp.toml` in a
-fresh clone of commit 94de25a (`bash .ci/run`), at the corners tt (3.3 V,
+fresh clone of commit 06f8386 (`bash .ci/run`), at the corners tt (3.3 V,
 27 C), ss_3v0_m40, ss_3v0_125 and ff_3v6_125, with 30 fixed-seed mismatch
 samples where a row names samples (10 for the switch rows at ss_3v0_m40).
 gm_core and the summing stage are simulated from the project's netlists of
@@ -141,38 +143,43 @@ limit and the model's figures per corner, is in the
 |---|---|---|---|
 | gain at typical, at every corner (function_tt, function) | 49 to 51 | 49.985, 49.929 | tt, ff_3v6_125 |
 | gain 20 at typical, at every corner (function_g20_tt, function_g20) | 19.6 to 20.4 | 19.995, 19.974 | tt, ff_3v6_125 |
-| gain error at gain 50, worst of three input and REF cases | 2 % | 0.46 % | ss_3v0_m40, sample 3 |
-| gain error at gain 20, the same cases | 2 % | 0.37 % | ss_3v0_m40, sample 3 |
-| input offset, at typical and at every corner | 5 mV | 0.84 mV, 0.94 mV | tt sample 12, ss_3v0_125 sample 12 |
-| input noise at 10 kHz, gain 50 and gain 20 | 30 nV/rtHz | 20.2, 21.8 nV/rtHz | ss_3v0_125 |
-| model against transistors, noise at 10 kHz (model_noise) | 15 % | 0.22 % | ff_3v6_125 |
-| DC CMRR, -0.1 to 1.5 V, every corner | 70 dB | 109.4 dB | ff_3v6_125, sample 17 |
-| DC CMRR from the slope over 50 mV at -0.1 V and at 1.5 V | 70 dB | 83.3, 107.9 dB | ff_3v6_125 sample 17, ss_3v0_m40 sample 6 |
-| AC CMRR at -0.1 V, 1 kHz and 10 kHz | 70 dB | 75.6, 75.6 dB | ff_3v6_125, sample 17 |
-| -3 dB bandwidth, gain 50 and gain 20, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 229, 184 kHz | ss_3v0_125 |
-| phase margin, gain 50 and gain 20, worst of five output levels | 50 deg | 64.2, 66.6 deg | ff_3v6_125 |
+| gain 100 at typical, at every corner | 98 to 102 | 99.961, 99.844 | tt, ff_3v6_125 |
+| gain 200 at typical, at every corner | 196 to 204 | 199.887, 199.626 | tt, ff_3v6_125 |
+| gain error, worst of three input and REF cases, gains 50, 20, 100 and 200 | 2 % | 0.37, 0.33, 0.45, 0.51 % | ff_3v6_125 sample 22, ss_3v0_m40 sample 12, ss_3v0_m40 sample 16, ff_3v6_125 sample 20 |
+| input offset, at typical and at every corner | 5 mV | 0.83 mV, 0.94 mV | tt sample 12, ss_3v0_125 sample 12 |
+| input noise at 10 kHz, gains 50, 20, 100 and 200 | 30 nV/rtHz | 20.2, 21.8, 19.6, 19.3 nV/rtHz | ss_3v0_125 |
+| model against transistors, noise at 10 kHz, every gain (model_noise) | 15 % | 0.22, 0.17, 0.24, 0.24 % (gains 50, 20, 100, 200) | ff_3v6_125 |
+| DC CMRR, -0.1 to 1.5 V, every corner | 70 dB | 109.5 dB | ff_3v6_125, sample 14 |
+| DC CMRR from the slope over 50 mV at -0.1 V and at 1.5 V | 70 dB | 84.3, 108.0 dB | ff_3v6_125 sample 17, ss_3v0_m40 |
+| AC CMRR at -0.1 V, 1 kHz and 10 kHz | 70 dB | 76.8, 76.8 dB | ff_3v6_125, samples 14 and 17 |
+| -3 dB bandwidth, gains 50, 20, 100 and 200, worst of OUT at 50 mV, 100 mV and 1.0 V | 100 kHz | 228, 184, 167, 146 kHz | ss_3v0_125 |
+| phase margin, gains 50, 20, 100 and 200, worst of five output levels | 50 deg | 64.2, 66.5, 70.6, 71.7 deg | ff_3v6_125 |
 | supply current | 1.3 mA | 0.800 mA | tt |
-| start-up settling after the 10 us ramp, gain 50 and gain 20 | 100 us | 2.28 us | ss_3v0_125 |
-| settling after G20 toggles, under the proof's sine, near either end of the output range and 1.5 us after a full-range step | 4.3 us | 2.26 us | ff_3v6_125 |
-| excursion of OUT outside its old and new levels after G20 toggles | 50 mV | 37.3 mV | ss_3v0_125 |
-| the same two over 10 mismatch samples | 4.3 us, 50 mV | 1.47 us, 25.0 mV | ss_3v0_m40, samples 7 and 3 |
-| step from either rail at 20 times the overdrive, both gains: delay to 10 %, overshoot, wrong-way kick | 0.3 us, 50 mV, 50 mV | 0.259 us, 34.4 mV, 9.8 mV | ss_3v0_125, tt, ss_3v0_125 |
-| step from the largest differential at either rail, both gains: the same | 0.5 us, 50 mV, 50 mV | 0.369 us, 14.2 mV, 21.5 mV | ss_3v0_125, ff_3v6_125, ss_3v0_125 |
-| OUT's distance from its level over the last 20 % of each step record (step_end, step_deep_end) | 20 mV | 0.64, 0.91 mV | ss_3v0_m40, ss_3v0_125 |
-| YC and YP inside the rails in the step and switch testbenches | -0.2 V | at least 766 mV inside | ff_3v6_125 (deep step, low side) |
-| VDD - VOH, gain 50 and gain 20 | 300 mV | 152 mV | ff_3v6_125 |
+| start-up settling after the 10 us ramp, gains 50, 20 and 200 | 100 us | 4.10 us | ss_3v0_125, gain 200 |
+| changes of gain through every ordered pair of gains, DC inputs: settling and excursion | 4.3 us, 50 mV | 2.94 us, 16.5 mV | ff_3v6_125 (20 to 200), ss_3v0_m40 (100 to 20) |
+| changes of gain under the proof's sine and 1.5 us after a full-range step, into gain 20 and out of gain 200: the same | 4.3 us, 50 mV | 2.00 us, 38.4 mV | ss_3v0_125 |
+| the same two over 10 mismatch samples | 4.3 us, 50 mV | 1.66 us, 25.8 mV | ss_3v0_m40, samples 7 and 3 |
+| step from either rail at 20 times the overdrive, gains 50 and 20: delay to 10 %, overshoot, wrong-way kick | 0.3 us, 50 mV, 50 mV | 0.259 us, 33.8 mV, 9.8 mV | ss_3v0_125, tt, ss_3v0_125 |
+| the same at gains 100 and 200 | 0.3 us, 50 mV, 50 mV | 0.287 us, 32.4 mV, 0.9 mV | ss_3v0_125, ss_3v0_m40, ss_3v0_125 |
+| step from the largest differential at either rail, gains 50 and 20: the same | 0.5 us, 50 mV, 50 mV | 0.369 us, 16.5 mV, 21.2 mV | ss_3v0_125, ff_3v6_125, ss_3v0_125 |
+| the same at gains 100 and 200 | 0.5 us, 50 mV, 50 mV | 0.141 us, missed: 1263 mV, 4.8 mV | ss_3v0_125 (gain 200, from the top) |
+| OUT's distance from its level over the last 20 % of each step record, every gain | 20 mV | 6.3 mV | ss_3v0_125 (deep, gain 200) |
+| YC1 to YC3 and YP inside the rails in the step, switch and gain-change testbenches | -0.2 V | at least 428 mV inside | ff_3v6_125 (deep step, gain 200) |
+| VDD - VOH, every gain | 300 mV | 153 mV | ff_3v6_125 |
 | VOL, REF 1.5 V | 50 mV | 15.8 mV | ss_3v0_125 |
 | T1, sink and bias-leg headroom margins | 30 mV | 60.6, 67.8, 52.2 mV | ff_3v6_125, ss_3v0_m40 |
-| noise at 100 Hz (stretch) | 80 nV/rtHz | 74.9 nV/rtHz | ss_3v0_125 |
-| CMRR over the range (stretch) | 85 dB | 109.4 dB | ff_3v6_125, sample 17 |
-| CMRR near -0.1 V, DC slope and AC (stretch) | 85 dB | missed: 83.3 and 75.6 dB | ff_3v6_125, sample 17 |
-| PSRR at DC over 3.0 to 3.6 V and at 1 kHz (stretch) | 90 dB | 107.1, 101.9 dB | ff_3v6_125 |
-| lowest linear output (stretch) | 50 mV | 30.3 mV | ss_3v0_125 |
+| noise at 100 Hz, gains 50, 100 and 200 (stretch) | 80 nV/rtHz | 74.9, 74.8, 74.7 nV/rtHz | ss_3v0_125 |
+| CMRR over the range (stretch) | 85 dB | 109.5 dB | ff_3v6_125 |
+| CMRR near -0.1 V, DC slope and AC (stretch) | 85 dB | missed: 84.3 and 76.8 dB | ff_3v6_125, samples 17 and 14 |
+| PSRR at DC over 3.0 to 3.6 V and at 1 kHz (stretch) | 90 dB | 104.6, 99.8 dB | ff_3v6_125 |
+| lowest linear output (stretch) | 50 mV | 30.2 mV | ss_3v0_125 |
 | common-mode depth below ground with the gain within 2 % (stretch) | 150 mV | 167 mV | ff_3v6_125 |
 | Gm1 against Gm2, core alone (`signoff/gm_core.toml`, Magic's netlist) | 1 % | 0.29 % | ff_3v6_125, sample 7 |
 | sinks' current difference referred to the input, stage alone (`signoff/summing_stage.toml`, Magic's netlist) | 900 uV | 414 uV | ss_3v0_125, sample 9 |
 
-The three configurations end in SIGNOFF PASS. The signoff log calls every
+The configurations of the two drawn blocks end in SIGNOFF PASS, and that of
+the amplifier in SIGNOFF OPEN, whose one failed row, the deep-step overshoot
+at gains 100 and 200, is in `signoff/pending`. The signoff log calls every
 row "met on the schematic", because three of the five blocks are
 schematics. Its note lists those three, and neither drawn block is among
 them. The CMRR near -0.1 V at the fast, hot corner is set by the random
@@ -197,22 +204,28 @@ sink now takes 12 draws of the kit's per-device W and L shift), the noise at
 183.7 to 183.8 kHz (ss_3v0_125), and the phase margin from 64.5 to 64.2 deg
 and from 66.7 to 66.6 deg (ff_3v6_125).
 
-Seven planted faults, each a patch in `tests/faults/` that signoff applies
+Eight planted faults, each a patch in `tests/faults/` that signoff applies
 to a copy, show that the checks catch a designer's slip (same CI run):
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `miller_to_vss` | the Miller capacitors return to VSS | phase margin, -55.9 deg at ss_3v0_m40 |
+| `miller_to_vss` | the Miller capacitors and their banks return to VSS | phase margin, -72.5 deg at ss_3v0_m40 |
 | `clamps_removed` | the Y clamps XMCH and XMCL are left out | step delay, 1.33 us at ff_3v6_125 |
 | `catch_removed` | the fold-node catches XMKA and XMKB are left out of the schematic and the drawing | deep step delay, 2.53 us at ss_3v0_m40 |
-| `boost_tied_off` | the gate of the tail boost XMBST is tied to VDD in the schematic and the drawing | deep step overshoot, 137.3 mV at ff_3v6_125 |
+| `boost_tied_off` | the gate of the tail boost XMBST is tied to VDD in the schematic and the drawing | deep step overshoot, 135.5 mV at ff_3v6_125 |
+| `tap_on_two_lines` | the NMOS of the gain-100 tap switch takes its gate from the gain-200 line | gain 200 at typical, 174.2 |
 | `t2_well_on_vdd` | T2's well is tied to VDD in the layout script | LVS of gm_core |
 | `sink_source_crossed` | one XRSA bar lands on SB in the layout script | LVS of the summing stage |
 | `sink_length_mistyped` | the sink resistor XRSA is entered in the schematic with l=32.6u instead of 30.6u | LVS of the summing stage |
 
-That CI run took 927 s on 8 cores. The three configurations run at once:
-476 s for the testbenches of `signoff/bitshuntamp.toml` and 145 s for its
-faults, 353 s and 330 s for the rows of the two drawn blocks alone.
+That CI run took 808 s on 8 cores (638 s for commit 1e3b38b before the four
+gains, in the same conditions). The three configurations run at once: 458 s
+for the testbenches of `signoff/bitshuntamp.toml` and 123 s for its faults,
+245 s and 221 s for the rows of the two drawn blocks alone. In that run the
+build of `boost_tied_off` failed on a race in the kit's PCell library between
+the two fault builds (failure notes), so its figure above is from the CI run
+of commit 773078d, whose circuits are the same. Each drawing now has a temp
+folder of its own.
 
 The open items are listed in `signoff/pending`. The design review and its
 runs are in `doc/design_review.rst`, and the failures met on the way in
@@ -469,7 +482,8 @@ its path.
 |---|---|---|
 | `noise_density.png` | input noise density, 0.1 Hz to 1 MHz, each corner, with the model's line | `spec/noise/CORNER/noise_density.dat`, `spec/model/CORNER/model_noise.dat` |
 | `loop_gain.png` | loop gain and phase at each output level of the loop testbench, at the corner of the lowest phase margin | `spec/loop/CORNER/loop_*.dat`, `spec/values.csv` |
-| `closed_loop.png` | closed-loop response at gain 50 and 20, at the corner of the lowest bandwidth | `spec/ac/CORNER/ac_*.dat`, `spec/ac_g20/CORNER/ac_*.dat`, `spec/values.csv` |
+| `noise_gains.png` | input noise density at each gain at the model's first corner, transistors and model | `spec/model/CORNER/model_noise*.dat` |
+| `closed_loop.png` | closed-loop response at each gain, at the corner of the lowest gain-50 bandwidth | `spec/ac/CORNER/ac_*.dat`, `spec/ac_gN/CORNER/ac_*.dat` for N of 20, 100 and 200, `spec/values.csv` |
 | `gain_error.png` | gain error of every mismatch sample | the gain_error row in `spec/values.csv` |
 | `linearity.png` | incremental gain against OUT near ground, REF 0 V | `spec/swing/CORNER/swing.dat` |
 | `error_budget.png` | the model's error budget over temperature | `spec/model/CORNER/model_budget.dat` |

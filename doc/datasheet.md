@@ -2,8 +2,8 @@
 
 bitshuntamp is a low-noise instrumentation amplifier IP for automotive and
 battery-powered sensor chips, built on the sg13_hv devices of IHP SG13G2. It
-amplifies the difference of INP and INN by 50, or by 20 with G20 high, and
-adds it to REF. Its inputs work from 0.11 V below ground to 1.5 V, so it reads
+amplifies the difference of INP and INN by 20, 50, 100 or 200, set by the
+pins G1 and G0, and adds it to REF. Its inputs work from 0.11 V below ground to 1.5 V, so it reads
 a low-side shunt or a bridge whose ground has moved. It runs from 3.0 to
 3.6 V over -40 to 125 C and draws about 0.77 mA.
 
@@ -22,7 +22,7 @@ common-centroid core and simulated from its extraction.
 | REF | 0 to 1.5 V | output reference, from a low impedance |
 | OUT | 0.05 V to VDD - 0.3 V | output, for 100 kOhm and 20 pF |
 | SENSE | tied to OUT at the load | top of the feedback divider |
-| G20 | VSS or VDD | low for gain 50, high for gain 20 |
+| G1, G0 | VSS or VDD | gain select: 00 for 50, 01 for 20, 10 for 100, 11 for 200 |
 | IBIAS | about 0.9 V | 10 uA into the pin |
 
 ## Operating conditions
@@ -47,7 +47,7 @@ summing stage"), or by the model from its own block runs. A stretch row
 gates nothing.
 
 <!-- rows: written by tools/datasheet.py from a signoff run, not by hand -->
-Figures from signoff run signoff/bitshuntamp.toml, commit 94de25a. Transistor rows: extracted core and summing stage (the other blocks from their schematics). Model rows: the model's own block runs.
+Figures from signoff run signoff/bitshuntamp.toml, commit 06f8386. Transistor rows: extracted core and summing stage (the other blocks from their schematics). Model rows: the model's own block runs.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -55,68 +55,105 @@ Figures from signoff run signoff/bitshuntamp.toml, commit 94de25a. Transistor ro
 | function: the same proof at every corner | 49 to 51 | 49.929 | ff_3v6_125 | extracted core and summing stage | met |
 | function_g20_tt: gain 20 selected by its pins: 1 kHz 10 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 19.6 to 20.4 | 19.995 | tt | extracted core and summing stage | met |
 | function_g20: the gain-20 proof at every corner | 19.6 to 20.4 | 19.974 | ff_3v6_125 | extracted core and summing stage | met |
-| gain_error: gain error against 50, untrimmed, worst of the mismatch run, every corner | at most 2 % | 0.46144 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
-| offset: input offset voltage, magnitude, untrimmed, worst of the mismatch run | at most 5 mV | 0.84199 | tt sample 12 | extracted core and summing stage | met |
+| gain_error: gain error against 50, untrimmed, worst of the mismatch run, every corner | at most 2 % | 0.36926 | ff_3v6_125 sample 22 | extracted core and summing stage | met |
+| offset: input offset voltage, magnitude, untrimmed, worst of the mismatch run | at most 5 mV | 0.83073 | tt sample 12 | extracted core and summing stage | met |
 | noise: input noise density at 10 kHz from .noise, source resistors excluded, every corner, extracted | at most 30 nV/rtHz | 20.186 | ss_3v0_125 | extracted core and summing stage | met |
-| cmrr: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 70 dB | 117.32 | tt sample 6 | extracted core and summing stage | met |
-| bandwidth: closed-loop -3 dB bandwidth at gain 50, every corner, extracted | at least 100 kHz | 229.36 | ss_3v0_125 | extracted core and summing stage | met |
-| phase_margin: loop phase margin, every corner, extracted | at least 50 deg | 64.199 | ff_3v6_125 | extracted core and summing stage | met |
+| cmrr: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 70 dB | 117.39 | tt sample 6 | extracted core and summing stage | met |
+| bandwidth: closed-loop -3 dB bandwidth at gain 50, every corner, extracted | at least 100 kHz | 227.99 | ss_3v0_125 | extracted core and summing stage | met |
+| phase_margin: loop phase margin, every corner, extracted | at least 50 deg | 64.214 | ff_3v6_125 | extracted core and summing stage | met |
 | supply_current: supply current at typical, 3.3 V and 27 C | at most 1.3 mA | 0.79997 | tt | extracted core and summing stage | met |
 | noise_100hz: input noise density at 100 Hz, every corner | at most 80 nV/rtHz | 74.91 | ss_3v0_125 | extracted core and summing stage | met, stretch |
-| cmrr_85: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 85 dB | 117.32 | tt sample 6 | extracted core and summing stage | met, stretch |
-| startup: time from the end of the supply ramp until the output stays within 10 mV of its final value, every corner | at most 100 us | 2.2782 | ss_3v0_125 | extracted core and summing stage | met |
+| cmrr_85: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run | at least 85 dB | 117.39 | tt sample 6 | extracted core and summing stage | met, stretch |
+| startup: time from the end of the supply ramp until the output stays within 10 mV of its final value, every corner | at most 100 us | 4.0955 | ss_3v0_125 | extracted core and summing stage | met |
 | model_noise: model's input noise density at 10 kHz against the transistors' .noise, every corner | at most 15 % | 0.22379 | ff_3v6_125 | model | met |
-| gain_error_cm_low: gain error with inputs at -0.1 V and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.41927 | ff_3v6_125 sample 3 | extracted core and summing stage | met |
-| gain_error_cm_high: gain error with inputs at 1.485 V (INP up to 1.5 V) and REF at 0 V, where the T1 tail has the least voltage across it | at most 2 % | 0.46144 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
-| gain_error_ref_high: gain error with inputs at -0.1 V and REF at 1.5 V, where the T2 tail has the least voltage across it | at most 2 % | 0.40734 | ss_3v0_m40 sample 13 | extracted core and summing stage | met |
-| cmrr_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 109.43 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
-| cmrr_85_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 109.43 | ff_3v6_125 sample 17 | extracted core and summing stage | met, stretch |
-| cmrr_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 70 dB | 83.261 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
-| cmrr_85_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 85 dB | 83.261 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
-| cmrr_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 107.88 | ss_3v0_m40 sample 6 | extracted core and summing stage | met |
-| cmrr_85_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 107.88 | ss_3v0_m40 sample 6 | extracted core and summing stage | met, stretch |
-| cmrr_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 75.635 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
-| cmrr_85_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 75.635 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
-| cmrr_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 75.585 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
-| cmrr_85_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 75.585 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
-| offset_corners: input offset voltage, magnitude, untrimmed, worst of the mismatch run, every corner | at most 5 mV | 0.94439 | ss_3v0_125 sample 12 | extracted core and summing stage | met |
+| gain_error_cm_low: gain error with inputs at -0.1 V and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.36926 | ff_3v6_125 sample 22 | extracted core and summing stage | met |
+| gain_error_cm_high: gain error with inputs at 1.485 V (INP up to 1.5 V) and REF at 0 V, where the T1 tail has the least voltage across it | at most 2 % | 0.33928 | ss_3v0_m40 sample 22 | extracted core and summing stage | met |
+| gain_error_ref_high: gain error with inputs at -0.1 V and REF at 1.5 V, where the T2 tail has the least voltage across it | at most 2 % | 0.36434 | ss_3v0_m40 sample 17 | extracted core and summing stage | met |
+| cmrr_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 109.52 | ff_3v6_125 sample 14 | extracted core and summing stage | met |
+| cmrr_85_corners: DC CMRR over -0.1 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 109.52 | ff_3v6_125 sample 14 | extracted core and summing stage | met, stretch |
+| cmrr_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 70 dB | 84.332 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
+| cmrr_85_low_end: DC CMRR from the end-point slope of the output over -0.1 to -0.05 V common mode, worst of the mismatch run, every corner | at least 85 dB | 84.332 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
+| cmrr_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 70 dB | 107.98 | ss_3v0_m40 sample 6 | extracted core and summing stage | met |
+| cmrr_85_high_end: DC CMRR from the end-point slope of the output over 1.45 to 1.5 V common mode, worst of the mismatch run, every corner | at least 85 dB | 107.98 | ss_3v0_m40 sample 6 | extracted core and summing stage | met, stretch |
+| cmrr_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 76.751 | ff_3v6_125 sample 14 | extracted core and summing stage | met |
+| cmrr_85_1k: 1 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 76.751 | ff_3v6_125 sample 14 | extracted core and summing stage | missed, stretch |
+| cmrr_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 70 dB | 76.801 | ff_3v6_125 sample 17 | extracted core and summing stage | met |
+| cmrr_85_10k: 10 kHz differential gain over common-mode gain, inputs at -0.1 V through 1 kOhm each, REF 1.0 V, worst of the mismatch run, every corner | at least 85 dB | 76.801 | ff_3v6_125 sample 17 | extracted core and summing stage | missed, stretch |
+| offset_corners: input offset voltage, magnitude, untrimmed, worst of the mismatch run, every corner | at most 5 mV | 0.93507 | ss_3v0_125 sample 12 | extracted core and summing stage | met |
 | t1_margin: T1 source-drain voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 60.556 | ff_3v6_125 | extracted core and summing stage | met |
 | sink_margin: sink drain-source voltage above its saturation voltage, INN at -0.11 V | at least 30 mV | 67.782 | ss_3v0_m40 | extracted core and summing stage | met |
 | bias_margin: drain-source voltage of the VBO and VBPC leg mirrors XMN2 and XMN3 above their saturation voltage | at least 30 mV | 52.18 | ss_3v0_m40 | extracted core and summing stage | met |
 | vol: lowest output with REF at 1.5 V and 100 mV of overdrive | at most 50 mV | 15.792 | ss_3v0_125 | extracted core and summing stage | met |
 | voh_drop: VDD minus the highest output with REF at 0 V and 100 mV of overdrive | at most 300 mV | 152.05 | ff_3v6_125 | extracted core and summing stage | met |
-| vlin: lowest output above which the incremental gain stays within 2% of 50, REF at 0 V | at most 50 mV | 30.312 | ss_3v0_125 | extracted core and summing stage | met, stretch |
-| startup_state: final output against REF + G x 10 mV after the supply ramp, worse of gain 50 (inputs at -0.1 V, REF 1.0 V, OUT to 1.5 V) and gain 20 (inputs at 1.4 V, REF 0 V, OUT to 0.2 V) | at most 50 mV | 0.72879 | ff_3v6_125 | extracted core and summing stage | met |
+| vlin: lowest output above which the incremental gain stays within 2% of 50, REF at 0 V | at most 50 mV | 30.236 | ss_3v0_125 | extracted core and summing stage | met, stretch |
+| startup_state: final output against REF + G x 10 mV after the supply ramp, worst of gain 50 (inputs at -0.1 V, REF 1.0 V, OUT to 1.5 V), gain 20 (inputs at 1.4 V, REF 0 V, OUT to 0.2 V) and gain 200 (inputs at 1.4 V, REF 0 V, OUT to 2.0 V) | at most 50 mV | 1.5968 | ss_3v0_m40 | extracted core and summing stage | met |
 | cm_depth: depth below ground to which the input common mode can go with the incremental gain within 2% of 50 at every 5 mV step from 0 V, REF 1.0 V | at least 150 mV | 167.32 | ff_3v6_125 | extracted core and summing stage | met, stretch |
-| psrr_dc: input-referred shift of (OUT - REF) / 50 as VDD goes from 3.0 to 3.6 V, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 107.06 | ff_3v6_125 | extracted core and summing stage | met, stretch |
-| psrr_1k: 1 kHz ripple on VDD against the output ripple over 50, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 101.92 | ff_3v6_125 | extracted core and summing stage | met, stretch |
-| offset_sigma: sigma of the signed input offset over the mismatch run, inputs at 0 V | at most 1.67 mV | 0.26942 | tt, sigma of 30 samples | extracted core and summing stage | met |
+| psrr_dc: input-referred shift of (OUT - REF) / 50 as VDD goes from 3.0 to 3.6 V, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 104.58 | ff_3v6_125 | extracted core and summing stage | met, stretch |
+| psrr_1k: 1 kHz ripple on VDD against the output ripple over 50, inputs at -0.1 V, REF 1.0 V, every corner | at least 90 dB | 99.818 | ff_3v6_125 | extracted core and summing stage | met, stretch |
+| offset_sigma: sigma of the signed input offset over the mismatch run, inputs at 0 V | at most 1.67 mV | 0.26877 | tt, sigma of 30 samples | extracted core and summing stage | met |
 | model_offset_sigma: the model's random input offset, one sigma, from the kit's mismatch parameters and the sensitivities of the block runs | at most 1.67 mV | 0.24373 | tt | model | met |
-| gain_error_g20_cm_low: gain error against 20 with inputs at -0.0975 V (the lower pin down to -0.11 V) and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.34598 | ff_3v6_125 sample 1 | extracted core and summing stage | met |
-| gain_error_g20_cm_high: gain error against 20 with inputs at 1.4625 V (INP up to 1.5 V) and REF at 0 V, worst of the mismatch run | at most 2 % | 0.37046 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
-| gain_error_g20_ref_high: gain error against 20 with inputs at -0.0975 V and REF at 1.5 V, worst of the mismatch run | at most 2 % | 0.35011 | ss_3v0_m40 sample 29 | extracted core and summing stage | met |
+| gain_error_g20_cm_low: gain error against 20 with inputs at -0.0975 V (the lower pin down to -0.11 V) and REF at 1.0 V, worst of the mismatch run | at most 2 % | 0.29058 | ff_3v6_125 sample 12 | extracted core and summing stage | met |
+| gain_error_g20_cm_high: gain error against 20 with inputs at 1.4625 V (INP up to 1.5 V) and REF at 0 V, worst of the mismatch run | at most 2 % | 0.32789 | ss_3v0_m40 sample 12 | extracted core and summing stage | met |
+| gain_error_g20_ref_high: gain error against 20 with inputs at -0.0975 V and REF at 1.5 V, worst of the mismatch run | at most 2 % | 0.29289 | ss_3v0_m40 sample 2 | extracted core and summing stage | met |
 | noise_g20: input noise density at 10 kHz at gain 20, source resistors excluded, every corner | at most 30 nV/rtHz | 21.828 | ss_3v0_125 | extracted core and summing stage | met |
-| bandwidth_g20: closed-loop -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 183.84 | ss_3v0_125 | extracted core and summing stage | met |
-| phase_margin_g20: loop phase margin at gain 20, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 66.564 | ff_3v6_125 | extracted core and summing stage | met |
+| bandwidth_g20: closed-loop -3 dB bandwidth at gain 20, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 183.57 | ss_3v0_125 | extracted core and summing stage | met |
+| phase_margin_g20: loop phase margin at gain 20, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 66.547 | ff_3v6_125 | extracted core and summing stage | met |
 | voh_drop_g20: VDD minus the highest output at gain 20, REF at 0 V and an input asking for VDD + 0.1 V, pins at 0 V and up to 0.185 V | at most 300 mV | 152.33 | ff_3v6_125 | extracted core and summing stage | met |
-| switch_settle: G20 toggled through 1 kOhm with 20 ns edges: at the peak of the proof's sine (raised and lowered), with REF at 0 V and OUT at 0.1 V and at VDD - 0.3 V (raised and lowered at each), and raised 1.5 us after an input step (5 ns, through 1 kOhm) that takes OUT from VDD - 0.3 V to 0.1 V or back at gain 50, with REF at 0 V and at 1.5 V. Time from each edge until OUT stays within 20 mV of REF + G (INP - INN) at the new gain plus OUT's own offset there, which is taken at the end of the segment, worst edge. The band holds the 5 mV that the output lags at 1 kHz with the minimum 100 kHz bandwidth. The limit is the time a single pole at 100 kHz takes to settle the 0.3 V jump of the sine case into 20 mV, ln(15) / (2 pi 100 kHz), and it holds the larger jumps at REF 0 V as well. | at most 4.3 us | 2.2554 | ff_3v6_125 | extracted core and summing stage | met |
-| switch_excursion: the same edges: how far OUT goes outside the span between its levels at the old and the new gain after each edge, worst edge. Each level is REF + G (INP - INN) plus OUT's own offset at that gain, the old one taken where OUT was last settled before the edge (for the cases after an input step, the DC start). | at most 50 mV | 37.329 | ss_3v0_125 | extracted core and summing stage | met |
-| switch_settle_mismatch: switch_settle over 10 mismatch samples, worst sample | at most 4.3 us | 1.4718 | ss_3v0_m40 sample 7 | extracted core and summing stage | met |
-| switch_excursion_mismatch: switch_excursion over 10 mismatch samples, worst sample | at most 50 mV | 24.974 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
-| switch_park_low: lowest level of the gain-20 bank's node YC or its park node YP over every switch case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 884.64 | ff_3v6_125 | extracted core and summing stage | met |
-| switch_park_top: VDD minus the highest level of YC or YP over every switch case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1236.8 | ss_3v0_m40 | extracted core and summing stage | met |
-| step_delay: time from the edge of the differential source, ahead of the 1 kOhm resistors, until OUT has moved 10 % of the way to REF + G (INP - INN), from OUT at its floor (REF 0 V, -20 mV at the input) to 1.0 V and from OUT at its top (REF 1.5 V, an input asking for VDD + 2.0 V) to 2.0 V, common mode 0 V, 5 ns input edges, at gain 50 and 20, worst case | at most 0.3 us | 0.25907 | ss_3v0_125 | extracted core and summing stage | met |
-| step_overshoot: the same steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 34.363 | tt | extracted core and summing stage | met |
-| step_kick: the same steps: how far OUT first moves away from REF + G (INP - INN) after the edge, before it has moved 10 % of the way, worst case | at most 50 mV | 9.8482 | ss_3v0_125 | extracted core and summing stage | met |
-| step_deep_delay: as step_delay, from the largest differential that keeps each pin within -0.11 to 1.5 V (INP 1.5 V and INN -0.11 V at the top, the reverse at the floor, common mode 0.695 V throughout). T1's tail must slew about 0.8 V back as well. | at most 0.5 us | 0.36873 | ss_3v0_125 | extracted core and summing stage | met |
-| step_deep_overshoot: the same deep steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 14.166 | ff_3v6_125 | extracted core and summing stage | met |
-| step_deep_kick: the same deep steps: how far OUT first moves away from REF + G (INP - INN) after the edge, worst case | at most 50 mV | 21.45 | ss_3v0_125 | extracted core and summing stage | met |
-| step_end: the same steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, so that the overshoot and kick are read on a finished step, worst case | at most 20 mV | 0.64377 | ss_3v0_m40 | extracted core and summing stage | met |
-| step_deep_end: the same deep steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, worst case | at most 20 mV | 0.91039 | ss_3v0_125 | extracted core and summing stage | met |
-| step_park_low: lowest level of YC or YP over every step case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 991.68 | ff_3v6_125 | extracted core and summing stage | met |
-| step_park_top: VDD minus the highest level of YC or YP over every step case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1269.5 | ss_3v0_m40 | extracted core and summing stage | met |
-| step_deep_park_low: lowest level of YC or YP over every deep step case, so that neither goes more than 0.2 V below VSS | at least -200 mV | 766.34 | ff_3v6_125 | extracted core and summing stage | met |
-| step_deep_park_top: VDD minus the highest level of YC or YP over every deep step case, so that neither goes more than 0.2 V above VDD | at least -200 mV | 1252.1 | ss_3v0_m40 | extracted core and summing stage | met |
+| function_g100_tt: gain 100 selected by its pins: 1 kHz 5 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 98 to 102 | 99.961 | tt | extracted core and summing stage | met |
+| function_g100: the gain-100 proof at every corner | 98 to 102 | 99.844 | ff_3v6_125 | extracted core and summing stage | met |
+| gain_error_g100: gain error against 100, worst of inputs at -0.1 V with REF at 1.0 V and at 1.5 V, and inputs up to 1.5 V with REF at 0 V, each over an output span of 0.5 V, worst of the mismatch run | at most 2 % | 0.45073 | ss_3v0_m40 sample 16 | extracted core and summing stage | met |
+| noise_g100: input noise density at 10 kHz at gain 100, source resistors excluded, every corner | at most 30 nV/rtHz | 19.585 | ss_3v0_125 | extracted core and summing stage | met |
+| noise_100hz_g100: input noise density at 100 Hz at gain 100, every corner | at most 80 nV/rtHz | 74.75 | ss_3v0_125 | extracted core and summing stage | met, stretch |
+| bandwidth_g100: closed-loop -3 dB bandwidth at gain 100, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 167.1 | ss_3v0_125 | extracted core and summing stage | met |
+| phase_margin_g100: loop phase margin at gain 100, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 70.629 | ff_3v6_125 | extracted core and summing stage | met |
+| voh_drop_g100: VDD minus the highest output at gain 100, REF at 0 V and an input asking for VDD + 0.1 V | at most 300 mV | 152.67 | ff_3v6_125 | extracted core and summing stage | met |
+| function_g200_tt: gain 200 selected by its pins: 1 kHz 2.5 mV peak differential sine, 1 kOhm source, -0.1 V common mode, 100 kOhm and 20 pF load, REF 1.0 V: output amplitude over input amplitude, typical | 196 to 204 | 199.89 | tt | extracted core and summing stage | met |
+| function_g200: the gain-200 proof at every corner | 196 to 204 | 199.63 | ff_3v6_125 | extracted core and summing stage | met |
+| gain_error_g200: gain error against 200, worst of inputs at -0.1 V with REF at 1.0 V and at 1.5 V, and inputs up to 1.5 V with REF at 0 V, each over an output span of 0.5 V, worst of the mismatch run | at most 2 % | 0.50681 | ff_3v6_125 sample 20 | extracted core and summing stage | met |
+| noise_g200: input noise density at 10 kHz at gain 200, source resistors excluded, every corner | at most 30 nV/rtHz | 19.273 | ss_3v0_125 | extracted core and summing stage | met |
+| noise_100hz_g200: input noise density at 100 Hz at gain 200, every corner | at most 80 nV/rtHz | 74.669 | ss_3v0_125 | extracted core and summing stage | met, stretch |
+| bandwidth_g200: closed-loop -3 dB bandwidth at gain 200, worst of OUT at 50 mV, 100 mV and REF, every corner | at least 100 kHz | 146.34 | ss_3v0_125 | extracted core and summing stage | met |
+| phase_margin_g200: loop phase margin at gain 200, worst of OUT at 50, 100 and 250 mV, at REF and at VDD - 0.3 V, every corner | at least 50 deg | 71.691 | ff_3v6_125 | extracted core and summing stage | met |
+| voh_drop_g200: VDD minus the highest output at gain 200, REF at 0 V and an input asking for VDD + 0.1 V | at most 300 mV | 152.81 | ff_3v6_125 | extracted core and summing stage | met |
+| gain_change_settle: the pins taken through 50, 20, 50, 100, 50, 200, 20, 100, 20, 200, 100, 200 and 50, one change every 5.5 us through 1 kOhm with 20 ns edges, REF at 0 V, with the input that puts OUT at VDD - 0.3 V at gain 200 (G1 5 ns ahead of G0 where both move) and with the input that puts OUT at 0.05 V at gain 20 (G1 5 ns behind). Time from the first pin edge of each change until OUT stays within 20 mV of REF + G (INP - INN) at the new gain plus OUT's own offset there, worst change. | at most 4.3 us | 2.9425 | ff_3v6_125 | extracted core and summing stage | met |
+| gain_change_excursion: the same changes: how far OUT goes outside the span between its levels at the old and the new gain, worst change | at most 50 mV | 16.532 | ss_3v0_m40 | extracted core and summing stage | met |
+| gain_change_park_low: lowest level of the Miller banks' nodes YC1 to YC3 or their park node YP over the gain changes, so that none goes more than 0.2 V below VSS | at least -200 mV | 928.37 | ff_3v6_125 | extracted core and summing stage | met |
+| gain_change_park_top: VDD minus the highest level of YC1 to YC3 or YP over the gain changes, so that none goes more than 0.2 V above VDD | at least -200 mV | 1248.8 | ss_3v0_m40 | extracted core and summing stage | met |
+| switch_settle: the gain pins driven through 1 kOhm with 20 ns edges: G0 raised and lowered at the peaks of the proof's sine (gain 50 to 20 and back), and a change of gain 1.5 us after an input step (5 ns, through 1 kOhm) that takes OUT from VDD - 0.3 V to 0.1 V with REF at 1.5 V, or back with REF at 0 V, at the first gain. The changes after a step go into gain 20 from each other gain and out of gain 200 into each other gain, both ways, and gain 50 to 20 also with the other REF. Time from the first pin edge of each change until OUT stays within 20 mV of REF + G (INP - INN) at the new gain plus OUT's own offset there, which is taken at the end of the segment, worst change. The band holds the 5 mV that the output lags at 1 kHz with the minimum 100 kHz bandwidth. The limit is the time a single pole at 100 kHz takes to settle the 0.3 V jump of the sine case into 20 mV, ln(15) / (2 pi 100 kHz). | at most 4.3 us | 1.9995 | ss_3v0_125 | extracted core and summing stage | met |
+| switch_excursion: the same edges: how far OUT goes outside the span between its levels at the old and the new gain after each edge, worst edge. Each level is REF + G (INP - INN) plus OUT's own offset at that gain, the old one taken where OUT was last settled before the edge (for the cases after an input step, the DC start). | at most 50 mV | 38.443 | ss_3v0_125 | extracted core and summing stage | met |
+| switch_settle_mismatch: switch_settle over 10 mismatch samples, worst sample | at most 4.3 us | 1.656 | ss_3v0_m40 sample 7 | extracted core and summing stage | met |
+| switch_excursion_mismatch: switch_excursion over 10 mismatch samples, worst sample | at most 50 mV | 25.752 | ss_3v0_m40 sample 3 | extracted core and summing stage | met |
+| switch_park_low: lowest level of the Miller banks' nodes YC1 to YC3 or their park node YP over every switch case, so that none goes more than 0.2 V below VSS | at least -200 mV | 469.38 | ff_3v6_125 | extracted core and summing stage | met |
+| switch_park_top: VDD minus the highest level of YC1 to YC3 or YP over every switch case, so that none goes more than 0.2 V above VDD | at least -200 mV | 1237 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_delay: time from the edge of the differential source, ahead of the 1 kOhm resistors, until OUT has moved 10 % of the way to REF + G (INP - INN), from OUT at its floor (REF 0 V, -20 mV at the input) to 1.0 V and from OUT at its top (REF 1.5 V, an input asking for VDD + 2.0 V) to 2.0 V, common mode 0 V, 5 ns input edges, at gain 50 and 20, worst case | at most 0.3 us | 0.25894 | ss_3v0_125 | extracted core and summing stage | met |
+| step_overshoot: the same steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 33.755 | tt | extracted core and summing stage | met |
+| step_kick: the same steps: how far OUT first moves away from REF + G (INP - INN) after the edge, before it has moved 10 % of the way, worst case | at most 50 mV | 9.7629 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_delay: as step_delay, from the largest differential that keeps each pin within -0.11 to 1.5 V (INP 1.5 V and INN -0.11 V at the top, the reverse at the floor, common mode 0.695 V throughout). T1's tail must slew about 0.8 V back as well. | at most 0.5 us | 0.3687 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_overshoot: the same deep steps: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 16.47 | ff_3v6_125 | extracted core and summing stage | met |
+| step_deep_kick: the same deep steps: how far OUT first moves away from REF + G (INP - INN) after the edge, worst case | at most 50 mV | 21.235 | ss_3v0_125 | extracted core and summing stage | met |
+| step_end: the same steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, so that the overshoot and kick are read on a finished step, worst case | at most 20 mV | 0.64369 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_deep_end: the same deep steps: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, worst case | at most 20 mV | 0.97095 | ss_3v0_125 | extracted core and summing stage | met |
+| step_park_low: lowest level of YC1 to YC3 or YP over every step case, so that none goes more than 0.2 V below VSS | at least -200 mV | 979.6 | ff_3v6_125 | extracted core and summing stage | met |
+| step_park_top: VDD minus the highest level of YC1 to YC3 or YP over every step case, so that none goes more than 0.2 V above VDD | at least -200 mV | 1269.6 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_deep_park_low: lowest level of YC1 to YC3 or YP over every deep step case, so that none goes more than 0.2 V below VSS | at least -200 mV | 674.88 | ff_3v6_125 | extracted core and summing stage | met |
+| step_deep_park_top: VDD minus the highest level of YC1 to YC3 or YP over every deep step case, so that none goes more than 0.2 V above VDD | at least -200 mV | 1252.4 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_high_gain_delay: as step_delay, at gains 100 and 200, worst case | at most 0.3 us | 0.28692 | ss_3v0_125 | extracted core and summing stage | met |
+| step_high_gain_overshoot: the same steps at gains 100 and 200: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 32.425 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_high_gain_kick: the same steps at gains 100 and 200: how far OUT first moves away from REF + G (INP - INN) after the edge, before it has moved 10 % of the way, worst case | at most 50 mV | 0.86032 | ss_3v0_125 | extracted core and summing stage | met |
+| step_high_gain_end: the same steps at gains 100 and 200: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, worst case | at most 20 mV | 2.9031 | ss_3v0_125 | extracted core and summing stage | met |
+| step_high_gain_park_low: lowest level of YC1 to YC3 or YP over the same steps | at least -200 mV | 998.81 | ff_3v6_125 | extracted core and summing stage | met |
+| step_high_gain_park_top: VDD minus the highest level of YC1 to YC3 or YP over the same steps | at least -200 mV | 1260.6 | ss_3v0_m40 | extracted core and summing stage | met |
+| step_deep_high_gain_delay: as step_deep_delay, at gains 100 and 200, worst case | at most 0.5 us | 0.14143 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_high_gain_overshoot: the same steps at gains 100 and 200: how far OUT goes past REF + G (INP - INN) after the edge, worst case | at most 50 mV | 1263.1 | ss_3v0_125 | extracted core and summing stage | missed |
+| step_deep_high_gain_kick: the same steps at gains 100 and 200: how far OUT first moves away from REF + G (INP - INN) after the edge, before it has moved 10 % of the way, worst case | at most 50 mV | 4.8481 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_high_gain_end: the same steps at gains 100 and 200: how far OUT is from REF + G (INP - INN) over the last 20 % of its record, worst case | at most 20 mV | 6.3377 | ss_3v0_125 | extracted core and summing stage | met |
+| step_deep_high_gain_park_low: lowest level of YC1 to YC3 or YP over the same steps | at least -200 mV | 427.62 | ff_3v6_125 | extracted core and summing stage | met |
+| step_deep_high_gain_park_top: VDD minus the highest level of YC1 to YC3 or YP over the same steps | at least -200 mV | 1222.4 | ss_3v0_m40 | extracted core and summing stage | met |
+| startup_g200: time from the end of the supply ramp until the output stays within 10 mV of its final value at gain 200, inputs at 1.4 V, REF 0 V, OUT to 2.0 V, every corner | at most 100 us | 4.0955 | ss_3v0_125 | extracted core and summing stage | met |
+| startup_state_g200: final output against 2.0 V after the supply ramp at gain 200, inputs at 1.4 V, REF 0 V, every corner | at most 50 mV | 1.5968 | ss_3v0_m40 | extracted core and summing stage | met |
+| model_noise_g20: model's input noise density at 10 kHz at gain 20 against the transistors' .noise, every corner | at most 15 % | 0.17454 | ff_3v6_125 | model | met |
+| model_noise_g100: model's input noise density at 10 kHz at gain 100 against the transistors' .noise, every corner | at most 15 % | 0.23824 | ff_3v6_125 | model | met |
+| model_noise_g200: model's input noise density at 10 kHz at gain 200 against the transistors' .noise, every corner | at most 15 % | 0.24483 | ff_3v6_125 | model | met |
 <!-- end of rows -->
 
 ## Curves
@@ -137,6 +174,13 @@ is the noisiest because Gm1 is lowest there (0.73 mS against 0.90 mS at
 typical). Above 100 kHz the transistors' density rises as the loop gain
 falls, which the model's white and flicker terms leave out, so the model is
 held to the transistors at 10 kHz and below.
+
+![input noise at each gain](noise_gains.png)
+
+Input noise density at each gain at the model's first corner, from the
+model testbench's own whole-amplifier .noise (solid) and the model (dashed).
+A higher gain takes less of its noise from the divider, so gains 100 and 200
+are a little quieter than gain 50, and gain 20 a little noisier.
 
 ### Error budget over temperature
 
@@ -162,10 +206,11 @@ where the output driver carries the least current.
 
 ![closed-loop response](closed_loop.png)
 
-Closed-loop response at gain 50 (solid) and gain 20 (dashed), at the corner
-of the lowest bandwidth and at each output level of the ac testbench
-(extracted core and summing stage). With G20 high 13.5 pF more Miller capacitance joins Y, so
-the crossover and the bandwidth stay a little below those at gain 50.
+Closed-loop response at each gain, at the corner of the lowest gain-50
+bandwidth and at each output level of the ac testbench (extracted core and
+summing stage). Each gain switches in about as much Miller capacitance as
+keeps the loop's crossover near gain 50's, so the bandwidths stay within a
+factor of two of each other.
 
 ### Gain error over the mismatch run
 
@@ -204,29 +249,47 @@ columns.
 
 ## Gain selection
 
-G20 selects the divider tap (5 of 100 units instead of 2) through a
-transmission gate in T2's gate path, which carries no DC current, and joins
-13.5 pF more Miller capacitance to Y through an NMOS switch (four 3 pF units
-and one of 1.5 pF). With G20 low those capacitors wait between OUT and YP,
-which a class-AB follower holds at a replica of Y's level at mid-range output
-current, so little charge moves onto Y when they are switched in, even
-shortly after a full-range output step. The switch testbench toggles G20
-through 1 kOhm with 20 ns edges, up and down near a peak of the proof's 1 kHz sine,
-with DC inputs, REF at 0 V and OUT at 0.1 V or at VDD - 0.3 V before or
-after the edge, and 1.5 us after OUT has stepped across its whole range
-(down and up, REF at 0 V and at 1.5 V). It measures the time until OUT
-stays within 20 mV of its new settled level, and how far OUT goes outside
-the span between its old and new levels, both against the run's own levels
-so that the offset of a mismatch sample does not count. The 20 mV band
-holds the 5 mV by which the output lags at 1 kHz with the minimum
-bandwidth, and 15 mV of output offset.
+| G1 | G0 | Gain | Divider tap above REF | Miller capacitance on Y |
+|---|---|---|---|---|
+| 0 | 0 | 50 | 2 of 100 units | 6 pF |
+| 0 | 1 | 20 | 5 units | 19.5 pF |
+| 1 | 0 | 100 | 1 unit | 3.75 pF |
+| 1 | 1 | 200 | 0.5 unit | 2 pF |
 
-In the run of the table above (extracted core and summing stage) OUT
-settles within 2.26 us at worst (ff_3v6_125, G20 lowered so that OUT rises
-to VDD - 0.3 V) and goes at most 37.3 mV outside the span (ss_3v0_125, G20
-raised 1.5 us after a step down at REF 0 V). Over 10 mismatch samples at
-ss_3v0_m40 the worst is 1.47 us and 25.0 mV. Under the sine it settles within 0.87 to 1.27 us,
-the slowest at ss_3v0_125.
+The divider is 100 units of 1 kOhm from SENSE to REF at every gain, and the
+bottom unit is split into two halves of two whole units in parallel for the
+gain-200 tap. A decoder of sg13_hv gates selects one transmission gate per
+tap in T2's gate path, which carries no DC current. The output stage has its
+own decoder for three banks of Miller capacitance (1.75 pF below gain 200,
+2.25 pF at gains 50 and 20, and 13.5 pF at gain 20) beside 2 pF that stays
+on Y. A bank that is off waits between OUT and YP, which a class-AB follower
+holds at a replica of Y's level at mid-range output current, so little
+charge moves onto Y when it is switched in, even shortly after a
+full-range output step.
+
+The pins may change together or one after the other while a signal is
+applied. Two testbenches drive them through 1 kOhm with 20 ns edges. The
+gain-change testbench takes DC inputs, REF at 0 V, through 50, 20, 50, 100,
+50, 200, 20, 100, 20, 200, 100, 200 and 50, every ordered pair once, with
+the input that puts OUT at VDD - 0.3 V at gain 200 (G1 5 ns ahead of G0 where
+both move) and with the input that puts OUT at 0.05 V at gain 20 (G1 5 ns
+behind). The switch testbench raises and lowers G0 near the peaks of the
+proof's sine, and changes the gain 1.5 us after OUT has stepped across its
+whole range (down with REF at 1.5 V, up with REF at 0 V): into gain 20 from
+every other gain and out of gain 200 into every other gain. Both measure the
+time from the first pin edge until OUT stays within 20 mV of its new settled
+level, and how far OUT goes outside the span between its old and new levels,
+against the run's own levels so that the offset of a mismatch sample does
+not count.
+
+| Testbench | Settling, worst | Excursion, worst |
+|---|---|---|
+| gain change, every ordered pair | 2.94 us (20 to 200, ff_3v6_125) | 16.5 mV (100 to 20, ss_3v0_m40) |
+| switch, under the sine and after a step | 2.00 us (200 to 20 after a step up, ss_3v0_125) | 38.4 mV (50 to 20 after a step down at REF 0 V, ss_3v0_125) |
+| switch, 10 mismatch samples at ss_3v0_m40 | 1.66 us | 25.8 mV |
+
+Figures from the CI run of commit 06f8386 (extracted core and summing
+stage). The limits are 4.3 us and 50 mV.
 
 ## Output at its rails
 
@@ -257,16 +320,21 @@ and on the same signal a PMOS adds 220 to 320 uA to T1's tail so that T1
 conducts again within 0.1 us. In range these leak 2.5 nA, 1.5 nA and
 16.5 nA (ff_3v6_125).
 
-The step testbench holds OUT at its floor (REF 0 V, -20 mV at the input) or
-at its top (REF 1.5 V, an input asking for VDD + 2.0 V) at DC, then steps
-the input through 1 kOhm to ask for 1.0 V or 2.0 V, at both gains. In the
-run of the table above OUT moves 10 % of its way within 0.267 us of the
-source's edge at worst (ss_3v0_125) and overshoots by at most 33.3 mV (tt).
-From the largest differential that the pins allow (INP at 1.5 V and INN at
--0.11 V at the top, the reverse at the floor, stepping back at a 0.695 V
-common mode) it takes at most 0.335 us (ff_3v6_125, from the floor), with
-at most 22.7 mV of overshoot. The cost is at the rails themselves: VOL is
-14 to 16 mV and VDD - VOH up to 152 mV, both well inside their rows.
+The step testbenches hold OUT at its floor (REF 0 V, -20 mV at the input) or
+at its top (REF 1.5 V, an input asking for VDD + 2.0 V) at DC, then step
+the input through 1 kOhm to ask for 1.0 V or 2.0 V, at every gain. In the
+run of the table above OUT moves 10 % of its way within 0.259 us of the
+source's edge at gains 50 and 20 (ss_3v0_125) and within 0.287 us at gains
+100 and 200 (ss_3v0_125, from the top at gain 200), and overshoots by at
+most 33.8 mV (tt) and 32.4 mV (ss_3v0_m40). From the largest differential
+that the pins allow (INP at 1.5 V and INN at -0.11 V at the top, the reverse
+at the floor, stepping back at a 0.695 V common mode) it takes at most
+0.369 us at gains 50 and 20 (ss_3v0_125), with at most 16.5 mV of
+overshoot. At gains 100 and 200 that deep step is quick (0.141 us) but from
+the top it overshoots by up to 1263 mV at gain 200, because the small Miller
+capacitance lets OUT follow the fold nodes' recovery from the overload. That
+row is open. The cost is at the rails themselves: VOL is 14 to 16 mV and
+VDD - VOH up to 153 mV at every gain, both well inside their rows.
 
 ## Error and noise model
 
@@ -343,7 +411,7 @@ the model's 0.33 mV offset sigma.
 ### Model figures per corner
 
 <!-- model: written by tools/datasheet.py from the model testbench's logs, not by hand -->
-From the model testbench of signoff run signoff/bitshuntamp.toml, commit 94de25a, with its block runs on the extracted core and summing stage and the other blocks' schematics.
+From the model testbench of signoff run signoff/bitshuntamp.toml, commit 06f8386, with its block runs on the extracted core and summing stage and the other blocks' schematics.
 
 | Figure | tt | ss_3v0_m40 | ss_3v0_125 | ff_3v6_125 |
 |---|---|---|---|---|
@@ -360,17 +428,17 @@ From the model testbench of signoff run signoff/bitshuntamp.toml, commit 94de25a
 | Gm1 (mS) | 0.8965 | 0.9529 | 0.7273 | 0.7997 |
 | Gm1 / Gm2 | 0.9998 | 1 | 0.9996 | 0.9982 |
 | loop gain T0, model (dB) | 81.66 | 82.26 | 80.03 | 79.33 |
-| loop gain T0, transistors (dB) | 81.22 | 81.98 | 79.17 | 76.4 |
-| crossover, model (kHz) | 457.9 | 442 | 337.9 | 454.1 |
-| crossover, transistors (kHz) | 442.7 | 429.4 | 325.9 | 434.2 |
-| gain error, systematic (%) | -0.02994 | 0.007416 | -0.04618 | -0.1911 |
-| gain error, one sigma (%) | 0.1558 | 0.1579 | 0.154 | 0.1537 |
+| loop gain T0, transistors (dB) | 81.22 | 81.98 | 79.17 | 76.39 |
+| crossover, model (kHz) | 457.6 | 441.7 | 337.7 | 453.8 |
+| crossover, transistors (kHz) | 442.4 | 429.1 | 325.7 | 433.8 |
+| gain error, systematic (%) | -0.02994 | 0.007416 | -0.04615 | -0.1909 |
+| gain error, one sigma (%) | 0.129 | 0.1315 | 0.1269 | 0.1264 |
 | offset, systematic, model (mV) | 0.0007486 | 0.001748 | 0.001992 | -0.0008047 |
-| offset, systematic, transistors (mV) | 0.000752 | 0.00175 | 0.0006668 | -0.0005831 |
+| offset, systematic, transistors (mV) | 0.0007509 | 0.00175 | -0.0004959 | -0.002793 |
 | offset, one sigma (mV) | 0.2437 | 0.2413 | 0.267 | 0.2517 |
 | CMRR, systematic (dB) | 150.2 | 145.1 | 145 | 142.9 |
-| output error for 10 mV in, systematic (mV) | -0.1119 | 0.1247 | -0.1276 | -0.991 |
-| output error, one sigma (mV) | 12.21 | 12.09 | 13.37 | 12.61 |
+| output error for 10 mV in, systematic (mV) | -0.1119 | 0.1247 | -0.1274 | -0.9902 |
+| output error, one sigma (mV) | 12.2 | 12.08 | 13.36 | 12.6 |
 <!-- end of model -->
 
 The systematic offset is under 0.06 mV at every corner, since the second
