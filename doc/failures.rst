@@ -1222,8 +1222,8 @@ ss_3v0_125, changing only the capacitance on Y at gain 200:
 
 - 2 pF, the design: OUT down to 0.82 V (1263 mV past 2.0 V).
 - 3.75 pF: down to 1.758 V (242 mV).
-- 6 pF: no undershoot, but OUT was still 157 mV above 2.0 V after 1.9 us,
-  and that much capacitance costs the 20-times step its delay row.
+- 6 pF: no undershoot, but OUT was still 157 mV above 2.0 V after 1.9 us.
+  The other rows were not run with it.
 
 Capacitance alone does not reach the row, and the repair belongs in the
 catches and the boost of the drawn summing stage, so that TAIL1 does not
@@ -1246,7 +1246,7 @@ Fault build lost the kit's PCell library
 ----------------------------------------
 
 In the CI run of commit 06f8386 the fault boost_tied_off failed to build:
-KLayout reported ``FileNotFoundError`` for ``/tmp/bondpad_code_pre.py`` and
+KLayout reported ``FileNotFoundError`` for ``bondpad_code_pre.py`` in the temp folder and
 the SG13_dev PCells did not load. The kit's PCell library writes each module
 that it preprocesses into the temp folder under a fixed name, loads it and
 deletes it, and signoff builds the two fault copies with drawings
