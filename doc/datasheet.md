@@ -34,6 +34,7 @@ common-centroid core and simulated from its extraction.
 | bias current into IBIAS | 10 uA |
 | load on OUT | 100 kOhm and 20 pF to VSS |
 | source resistance of each input in the testbenches | 1 kOhm |
+| supply ramp in the start-up rows | VDD from 0 V to its level in 10 us, a straight ramp, with a gain pin held high rising beside it; the inputs, REF and IBIAS at their levels from the start. A faster ramp settles later |
 | corners judged in CI | tt (3.3 V, 27 C), ss_3v0_m40, ss_3v0_125, ff_3v6_125 (process, supply, temperature; resistors and capacitors at their slow or fast corner with the MOS) |
 
 ## Figures
